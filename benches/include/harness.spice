@@ -1,0 +1,52 @@
+* ==============================================================================
+* harness.spice -- channel bench supplies, clock, references, loads
+* ==============================================================================
+* The including deck defines the pins pd_src, row_src, g4_src and the
+* photocurrents (sources from diode_sig and diode_ref to ground).
+
+* ------------------------------------------------------------------------------
+* Supplies and references
+* ------------------------------------------------------------------------------
+vvdd    vdd      0  {vdd}
+vvddpix vddpix   0  {vddpix}
+vvcm    vcm_src  0  0.9
+vvrst   vrst_src 0  2.5
+rvcm    vcm_src  vcm  50
+rvrst   vrst_src vrst 50
+
+* ------------------------------------------------------------------------------
+* Clock: 20 MHz, two phases, 2 ns apart, 0.5 ns edges
+* ------------------------------------------------------------------------------
+vph1 ph1_src 0 pulse(0 {vdd} 0.5n  0.5n 0.5n 22n 50n)
+vph2 ph2_src 0 pulse(0 {vdd} 25.5n 0.5n 0.5n 22n 50n)
+rph1 ph1_src ph1 100
+rph2 ph2_src ph2 100
+
+* ------------------------------------------------------------------------------
+* Logic pins through their source resistance
+* ------------------------------------------------------------------------------
+rpd  pd_src  pd  100
+rrow row_src row 100
+rg4  g4_src  g4  100
+
+* ------------------------------------------------------------------------------
+* Photodiodes, 25 um2 n+ on p-well
+* ------------------------------------------------------------------------------
+xdsig 0 diode_sig sky130_fd_pr__diode_pw2nd_05v5 area=25 perim=20
+xdref 0 diode_ref sky130_fd_pr__diode_pw2nd_05v5 area=25 perim=20
+
+* ------------------------------------------------------------------------------
+* Channel and its loads
+* ------------------------------------------------------------------------------
+xchan ph1 ph2 pd row g4 vcm vrst outp outn valid diode_sig diode_ref
++     col_sig col_ref vddpix vdd 0 channel
+
+* next ADC's sampling network
+coutp outp 0 1p
+coutn outn 0 1p
+
+* column wire
+ccolsig col_sig 0 1p
+ccolref col_ref 0 1p
+
+.ic v(diode_sig)=2.5 v(diode_ref)=2.5

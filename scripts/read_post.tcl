@@ -1,0 +1,248 @@
+# ==============================================================================
+# read_post.tcl -- figures of the channel read benches
+# ==============================================================================
+# Usage: tclsh scripts/read_post.tcl BENCH [FILE]
+# BENCH is read_g4, read_g1, wake or cm; FILE defaults to BENCH.dat in
+# $SIGNOFF_DIR. Prints "name = value" lines and exits 1 on any failure.
+
+source [file join [file dirname [info script]] wave.tcl]
+
+namespace eval read {}
+
+# ------------------------------------------------------------------------------
+# Read events
+# ------------------------------------------------------------------------------
+# First element of a sorted list of times greater than t, or error.
+proc read::after {times t what} {
+    foreach x $times {
+        if {$x > $t} {return $x}
+    }
+    error "no $what after [format %.1f [expr {$t * 1e9}]] ns"
+}
+
+proc read::before {times t what} {
+    set found {}
+    foreach x $times {
+        if {$x < $t} {set found $x}
+    }
+    if {$found eq {}} {
+        error "no $what before [format %.1f [expr {$t * 1e9}]] ns"
+    }
+    return $found
+}
+
+# One dict a read, in time order. A read starts where the column switches close
+# on the reset level (s_col rising) and is held from s_col falling.
+proc read::events {data threshold} {
+    set time [wave::column $data time]
+    set out {}
+    foreach t [wave::column $data v(outp)] n [wave::column $data v(outn)] {
+        lappend out [expr {$t - $n}]
+    }
+    set col [wave::column $data v(xchan.s_col)]
+    set amp [wave::edges $time $col $threshold rise]
+    set hold [wave::edges $time $col $threshold fall]
+    set azend [wave::edges $time [wave::column $data v(xchan.s_az)] $threshold fall]
+    set release [wave::edges $time [wave::column $data v(xchan.s_rst)] $threshold fall]
+    set valid [wave::edges $time [wave::column $data v(valid)] $threshold rise]
+    set rowfall [wave::edges $time [wave::column $data v(row)] $threshold fall]
+    set colsig [wave::column $data v(col_sig)]
+    set colref [wave::column $data v(col_ref)]
+    set end [lindex $time end]
+
+    set reads {}
+    foreach start $amp {
+        set read [dict create start $start]
+        dict set read azend [read::before $azend $start "auto-zero end"]
+        dict set read hold [read::after $hold $start "hold start"]
+        dict set read valid [read::after $valid $start "valid"]
+        dict set read release [read::after $release [dict get $read hold] "pixel reset release"]
+        set sample [expr {[dict get $read release] + 100e-9}]
+        if {$sample > $end} {
+            error "the run ends before the sample of the read at [format %.1f [expr {$start * 1e9}]] ns is held"
+        }
+
+        # the host may drop row only once valid has risen
+        foreach fall $rowfall {
+            if {$fall > [dict get $read azend] && $fall < [dict get $read valid]} {
+                error "row fell at [format %.1f [expr {$fall * 1e9}]] ns, before valid"
+            }
+        }
+
+        # column steps, reset level minus signal level
+        set az [dict get $read azend]
+        set reset [expr {[dict get $read hold] - 0.5e-9}]
+        set stepsig [expr {[wave::at $time $colsig $reset] - [wave::at $time $colsig $az]}]
+        set stepref [expr {[wave::at $time $colref $reset] - [wave::at $time $colref $az]}]
+        dict set read input [expr {$stepsig - $stepref}]
+
+        # output at the amplify edge, at three tail points, held and released
+        dict set read outaz [wave::at $time $out [expr {$start - 1e-9}]]
+        set v1 [wave::at $time $out [expr {$start + 150e-9}]]
+        set v2 [wave::at $time $out [expr {$start + 200e-9}]]
+        set v3 [wave::at $time $out [expr {$start + 250e-9}]]
+        set final [wave::final $v1 $v2 $v3]
+        dict set read final $final
+        dict set read step [expr {$final - [dict get $read outaz]}]
+        dict set read held [wave::at $time $out [expr {[dict get $read release] - 1e-9}]]
+        dict set read sample [wave::at $time $out $sample]
+        dict set read move [expr {[dict get $read sample] - [dict get $read held]}]
+        set band [expr {1e-3 * abs([dict get $read step])}]
+        if {$band < 1e-4} {
+            set band 1e-4
+        }
+        dict set read band $band
+        dict set read settle [wave::settle $time $out $start [dict get $read hold] $final $band]
+        lappend reads $read
+    }
+    return [list $time $out $reads]
+}
+
+proc read::expect {reads count} {
+    if {[llength $reads] != $count} {
+        error "found [llength $reads] reads, expected $count"
+    }
+}
+
+# The settle and wake reads must move the output 0.5 V within 5%.
+proc read::check_step {step} {
+    if {$step < 0.475 || $step > 0.525} {
+        error "settling step [format %.4f $step] V lies outside 0.475 to 0.525 V"
+    }
+}
+
+proc read::slope {a b} {
+    set dx [expr {[dict get $b input] - [dict get $a input]}]
+    if {abs($dx) < 1e-3} {
+        error "input steps differ by [format %.2g $dx] V, too little for a slope"
+    }
+    return [expr {([dict get $b sample] - [dict get $a sample]) / $dx}]
+}
+
+proc read::say {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+# read_g4: dark, low, settle and full-scale reads at gain 4
+proc read::read_g4 {data threshold} {
+    lassign [read::events $data $threshold] time out reads
+    read::expect $reads 4
+    lassign $reads dark low settle full
+    read::check_step [dict get $settle step]
+    set gain [read::slope $low $full]
+    set expected [expr {4.0 * ([dict get $full input] - [dict get $dark input])}]
+    set error [expr {100.0 * abs(([dict get $full sample] - [dict get $dark sample]) / $expected - 1.0)}]
+    set colmax 0.0
+    foreach name {v(col_sig) v(col_ref)} {
+        lassign [wave::extremes $time [wave::column $data $name] [lindex $time 0] [lindex $time end]] low high
+        set colmax [expr {max($colmax, $high)}]
+    }
+    set move 0.0
+    foreach read $reads {
+        set move [expr {max($move, abs([dict get $read move]))}]
+    }
+    read::say gain $gain
+    read::say fs_error_pct $error
+    read::say settle_ns [expr {[dict get $settle settle] * 1e9}]
+    read::say col_max_v $colmax
+    read::say step_v [dict get $settle step]
+    read::say sample_v [dict get $settle sample]
+    read::say held_error_mv [expr {([dict get $settle held] - [dict get $settle final]) * 1e3}]
+    read::say hold_move_mv [expr {$move * 1e3}]
+}
+
+# read_g1: a dark read on waking, then two lit reads at gain 1
+proc read::read_g1 {data threshold} {
+    lassign [read::events $data $threshold] time out reads
+    read::expect $reads 3
+    lassign $reads dark low high
+    read::say gain [read::slope $low $high]
+    read::say settle_ns [expr {[dict get $high settle] * 1e9}]
+    read::say sample_v [dict get $high sample]
+}
+
+# wake: one lit read from PD release, timed from the release itself
+proc read::wake {data threshold} {
+    lassign [read::events $data $threshold] time out reads
+    read::expect $reads 1
+    set read [lindex $reads 0]
+    read::check_step [dict get $read step]
+    set release [lindex [wave::edges $time [wave::column $data v(pd)] $threshold fall] 0]
+    if {$release eq {}} {
+        error "pd is never released"
+    }
+    set settle [wave::settle $time $out $release [dict get $read hold] [dict get $read final] [dict get $read band]]
+    set enable [lindex [wave::edges $time [wave::column $data v(xchan.en)] $threshold rise] 0]
+    if {$enable eq {}} {
+        error "the OTA is never enabled"
+    }
+    set cmfb [expr {[wave::at $time [wave::column $data v(xchan.cmfb)] $enable] - [wave::at $time [wave::column $data v(xchan.vbtail)] $enable]}]
+    set azend [dict get $read azend]
+    set cm [expr {([wave::at $time [wave::column $data v(outp)] $azend] + [wave::at $time [wave::column $data v(outn)] $azend]) / 2.0 - [wave::at $time [wave::column $data v(vcm)] $azend]}]
+    read::say settle_ns [expr {$settle * 1e9}]
+    read::say step_v [dict get $read step]
+    read::say sample_v [dict get $read sample]
+    read::say cmfb_vbtail_mv [expr {$cmfb * 1e3}]
+    read::say cm_error_az_mv [expr {$cm * 1e3}]
+}
+
+# cm: a full-scale read at gain 1, then at gain 4, each held until valid falls
+proc read::cm {data threshold} {
+    lassign [read::events $data $threshold] time out reads
+    read::expect $reads 2
+    set outp [wave::column $data v(outp)]
+    set outn [wave::column $data v(outn)]
+    set vcm [wave::column $data v(vcm)]
+    set g4 [wave::column $data v(xchan.s_g4)]
+    set validfall [wave::edges $time [wave::column $data v(valid)] $threshold fall]
+    foreach read $reads expected {0 1} name {error_g1_mv error_g4_mv} span {hold_g1_us hold_g4_us} {
+        set gain [expr {[wave::at $time $g4 [dict get $read start]] > $threshold}]
+        if {$gain != $expected} {
+            error "read at [format %.1f [expr {[dict get $read start] * 1e9}]] ns has the wrong gain"
+        }
+        set t0 [dict get $read valid]
+        set t1 [read::after $validfall $t0 "end of hold"]
+        set worst 0.0
+        foreach t $time p $outp n $outn r $vcm {
+            if {$t < $t0} continue
+            if {$t > $t1} break
+            set worst [expr {max($worst, abs(($p + $n) / 2.0 - $r))}]
+        }
+        read::say $name [expr {$worst * 1e3}]
+        read::say $span [expr {($t1 - $t0) * 1e6}]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+proc read::main {argv} {
+    global env
+    set bench [lindex $argv 0]
+    if {$bench ni {read_g4 read_g1 wake cm}} {
+        error "usage: read_post.tcl read_g4|read_g1|wake|cm \[FILE\]"
+    }
+    if {[llength $argv] > 1} {
+        set path [lindex $argv 1]
+    } else {
+        if {![info exists env(SIGNOFF_DIR)]} {
+            error "SIGNOFF_DIR is not set and no file was given"
+        }
+        set path [file join $env(SIGNOFF_DIR) $bench.dat]
+    }
+    if {![info exists env(SIGNOFF_VDD)]} {
+        error "SIGNOFF_VDD is not set"
+    }
+    set threshold [expr {$env(SIGNOFF_VDD) / 2.0}]
+    read::$bench [wave::load $path] $threshold
+}
+
+if {[info script] eq $::argv0} {
+    if {[catch {read::main $argv} message]} {
+        puts stderr "read_post: $message"
+        exit 1
+    }
+}
