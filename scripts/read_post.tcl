@@ -92,10 +92,30 @@ proc read::events {data threshold} {
             set band 1e-4
         }
         dict set read band $band
-        dict set read settle [wave::settle $time $out $start [dict get $read hold] $final $band]
+        dict set read settle [read::settle $time $out $start [dict get $read hold] $final $band $v1 $v2 $v3]
         lappend reads $read
     }
     return [list $time $out $reads]
+}
+
+# Settling time against the extrapolated final value. Where the output is not
+# in the band when hold freezes it, the time is carried on along the tail's own
+# time constant, so a frozen error is reported rather than hidden.
+proc read::settle {time out start hold final band v1 v2 v3} {
+    if {![catch {wave::settle $time $out $start $hold $final $band} settle]} {
+        return $settle
+    }
+    if {$v2 == $v1} {
+        error "the amplify tail is flat but outside the settling band"
+    }
+    set ratio [expr {($v3 - $v2) / ($v2 - $v1)}]
+    if {$ratio <= 0.0 || $ratio >= 1.0} {
+        error "the amplify tail rings or grows (ratio [format %.3g $ratio]), no settling time"
+    }
+    set tau [expr {-50e-9 / log($ratio)}]
+    set last [expr {$hold - 1e-9}]
+    set error [expr {abs([wave::at $time $out $last] - $final)}]
+    return [expr {$last - $start + $tau * log($error / $band)}]
 }
 
 proc read::expect {reads count} {

@@ -73,10 +73,12 @@ close $channel
 # A gain-4 read bench: four reads with known column steps and outputs
 # ------------------------------------------------------------------------------
 # Each read: auto-zero ends at a, amplify from s to h (300 ns), reset released
-# at h + 50 ns, valid from h until the next auto-zero. Signal column steps (reset minus signal level)
-# are 0, 0.06, 0.2375 and 0.245 V; the dark column steps 0. The output settles
-# with tau 30 ns to gain * input - 0.45 V, gain 3.98, and the dark read carries
-# 2 mV of offset.
+# at h + 50 ns, valid from h until the next auto-zero. Signal column steps
+# (reset minus signal level) are 0, 0.06, 0.2375 and 0.245 V; the dark column
+# steps 0. The output settles with tau 30 ns to gain * input - 0.45 V, gain
+# 3.98, and the dark read carries 2 mV of offset. In the frozen case the
+# settling read has tau 45 ns and is held at 300 ns, 0.16% short of its final
+# value: its true 0.1% settling time is 45 ns x ln(1000) = 310.8 ns.
 set vdd 1.8
 set gain 3.98
 set inputs {0.0 0.06 0.2375 0.245}
@@ -84,45 +86,44 @@ set starts {}
 for {set k 0} {$k < 4} {incr k} {
     lappend starts [expr {1000e-9 + $k * 750e-9}]
 }
-proc level {t edges} {
-    # edges: list of {time value}; the value of the last edge before t
-    set value 0.0
-    foreach edge $edges {
-        lassign $edge te ve
-        if {$t >= $te} {set value $ve}
-    }
-    return $value
-}
-set rows {}
-for {set i 0} {$i <= 2000} {incr i} {
-    set t [expr {$i * 2e-9}]
-    set az 0.0; set col 0.0; set rst 0.0; set valid 0.0; set row 0.0
-    set colsig 1.2; set colref 1.2
-    set out 0.0
-    set pd [expr {$t < 100e-9 ? $vdd : 0.0}]
-    set row [expr {$t < 100e-9 ? $vdd : 0.0}]
-    foreach s $starts input $inputs {
-        set a [expr {$s - 100e-9}]
-        set h [expr {$s + 300e-9}]
-        set r [expr {$h + 50e-9}]
-        set next [expr {$s + 750e-9}]
-        if {$t >= $a - 100e-9 && $t < $a} {set az $vdd}
-        if {$t >= $s && $t < $h} {set col $vdd}
-        if {$t >= $a && $t < $r} {set rst $vdd}
-        if {$t >= $h && $t < $next - 200e-9} {set valid $vdd}
-        if {$t >= $a - 300e-9 && $t < $h + 20e-9} {set row $vdd}
-        # signal column: signal level until the reset, reset level after
-        if {$t >= $a - 200e-9 && $t < $next - 400e-9} {
-            set colsig [expr {$t < $a + 10e-9 ? 1.2 - $input : 1.2}]
+foreach {name slow} {read_g4_known.dat 30e-9 read_g4_frozen.dat 45e-9} {
+    set rows {}
+    for {set i 0} {$i <= 2000} {incr i} {
+        set t [expr {$i * 2e-9}]
+        set az 0.0; set col 0.0; set rst 0.0; set valid 0.0
+        set colsig 1.2; set colref 1.2
+        set out 0.0
+        set pd [expr {$t < 100e-9 ? $vdd : 0.0}]
+        set row [expr {$t < 100e-9 ? $vdd : 0.0}]
+        set k 0
+        foreach s $starts input $inputs {
+            set a [expr {$s - 100e-9}]
+            set h [expr {$s + 300e-9}]
+            set r [expr {$h + 50e-9}]
+            set next [expr {$s + 750e-9}]
+            if {$t >= $a - 100e-9 && $t < $a} {set az $vdd}
+            if {$t >= $s && $t < $h} {set col $vdd}
+            if {$t >= $a && $t < $r} {set rst $vdd}
+            if {$t >= $h && $t < $next - 200e-9} {set valid $vdd}
+            if {$t >= $a - 300e-9 && $t < $h + 20e-9} {set row $vdd}
+            # signal column: signal level until the reset, reset level after
+            if {$t >= $a - 200e-9 && $t < $next - 400e-9} {
+                set colsig [expr {$t < $a + 10e-9 ? 1.2 - $input : 1.2}]
+            }
+            # the settling read (third) takes the case's time constant and
+            # freezes at hold, as a held sample does
+            set tau [expr {$k == 2 ? $slow : 30e-9}]
+            set target [expr {$gain * $input - 0.45 + ($input == 0.0 ? 0.002 : 0.0)}]
+            if {$t >= $s && $t < $next - 200e-9} {
+                set te [expr {min($t, $h) - $s}]
+                set out [expr {$target * (1.0 - exp(-$te / $tau))}]
+            }
+            incr k
         }
-        set target [expr {$gain * $input - 0.45 + ($input == 0.0 ? 0.002 : 0.0)}]
-        if {$t >= $s && $t < $next - 200e-9} {
-            set out [expr {$target * (1.0 - exp(-($t - $s) / 30e-9))}]
-        }
+        set outp [expr {0.9 + $out / 2.0}]
+        set outn [expr {0.9 - $out / 2.0}]
+        lappend rows [list $t $outp $outn $colsig $colref 0.9 $valid $row $pd $az $col $rst 0.0]
     }
-    set outp [expr {0.9 + $out / 2.0}]
-    set outn [expr {0.9 - $out / 2.0}]
-    lappend rows [list $t $outp $outn $colsig $colref 0.9 $valid $row $pd $az $col $rst 0.0]
+    write_case [file join $cases $name] \
+        {time v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4)} $rows
 }
-write_case [file join $cases read_g4_known.dat] \
-    {time v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4)} $rows

@@ -148,6 +148,14 @@ test read_g4_known_answer {
     near [dict get $figures hold_move_mv] 0.0 0.05
 }
 
+test read_g4_frozen_tail {
+    # held at 300 ns, 0.16% short: the figure must be the true 310.8 ns, not
+    # the time to reach the held value
+    set figures [post read_g4 [file join $::cases read_g4_frozen.dat]]
+    near [dict get $figures settle_ns] 310.8 2.0
+    near [dict get $figures held_error_mv] -0.63 0.05
+}
+
 test read_g4_without_vdd {
     fails {post read_g4 [file join $::cases read_g4_known.dat] {}} "*SIGNOFF_VDD*"
 }

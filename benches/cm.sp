@@ -1,0 +1,51 @@
+cm -- output common mode through full-scale reads and whole holds
+* ==============================================================================
+* cm.sp -- output common mode at gain 1 and gain 4
+* ==============================================================================
+
+.include cells/channel.spice
+.include cells/sequencer_rtl.spice
+.include benches/include/harness.spice
+
+* ------------------------------------------------------------------------------
+* Schedule, in ph2 rising edges t(n) = 25.5 ns + n x 50 ns
+* ------------------------------------------------------------------------------
+* A gain-1 read from wake-up is held until the sequencer drops valid after
+* 40 cycles (t(61)); a gain-4 read is then requested from idle, accepted at
+* t(63), held from t(73) and dropped at t(113).
+.param tc = 50n
+.param t0 = 25.5n
+.param trel = {t0 + 4*tc + 0.7n}
+.param h1 = {t0 + 21*tc}
+.param tedge = 0.5n
+
+.param corner_light = {vddpix < 3.15 ? 1.13 : (vddpix > 3.45 ? 0.83 : 1.0)}
+.param ig1 = {78.0n * corner_light}
+.param ig4 = {39.8n * corner_light}
+
+* ------------------------------------------------------------------------------
+* Pins
+* ------------------------------------------------------------------------------
+vpd  pd_src  0 pwl(0 {vdd} {trel} {vdd} {trel+tedge} 0)
+vg4  g4_src  0 pwl(0 0 {t0+40*tc} 0 {t0+40*tc+tedge} {vdd})
+vrow row_src 0 pwl(0 {vdd} {h1+10n} {vdd} {h1+10n+tedge} 0
++ {t0+62*tc+10n} 0 {t0+62*tc+10n+tedge} {vdd} {t0+73*tc+10n} {vdd} {t0+73*tc+10n+tedge} 0)
+
+* light for the gain-1 read during power-down, for the gain-4 read in idle
+iphsig diode_sig 0 pwl(0 0 50n 0 {50n+tedge} {ig1} 200n {ig1} {200n+tedge} 0
++ {t0+55*tc} 0 {t0+55*tc+tedge} {ig4} {t0+58*tc} {ig4} {t0+58*tc+tedge} 0)
+iphref diode_ref 0 0
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+.control
+set num_threads=1
+save v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4)
+tran 0.5n 5.75u
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata cm.dat v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4)
+.endc
+.end

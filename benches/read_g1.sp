@@ -1,0 +1,53 @@
+read_g1 -- dark and two lit reads at gain 1
+* ==============================================================================
+* read_g1.sp -- channel reads at gain 1
+* ==============================================================================
+
+.include cells/channel.spice
+.include cells/sequencer_rtl.spice
+.include benches/include/harness.spice
+
+* ------------------------------------------------------------------------------
+* Schedule, in ph2 rising edges t(n) = 25.5 ns + n x 50 ns
+* ------------------------------------------------------------------------------
+.param tc = 50n
+.param t0 = 25.5n
+.param trel = {t0 + 4*tc + 0.7n}
+.param h1 = {t0 + 21*tc}
+.param h2 = {h1 + 14*tc}
+.param h3 = {h2 + 14*tc}
+.param tedge = 0.5n
+
+* column steps of about 0.1 V and 0.45 V at every corner
+.param corner_light = {vddpix < 3.15 ? 1.13 : (vddpix > 3.45 ? 0.83 : 1.0)}
+.param ilow  = {16.3n * corner_light}
+.param ihigh = {73.0n * corner_light}
+
+* ------------------------------------------------------------------------------
+* Pins
+* ------------------------------------------------------------------------------
+vpd  pd_src  0 pwl(0 {vdd} {trel} {vdd} {trel+tedge} 0)
+vg4  g4_src  0 0
+vrow row_src 0 pwl(0 {vdd}
++ {h1+10n} {vdd} {h1+10n+tedge} 0 {h1+60n} 0 {h1+60n+tedge} {vdd}
++ {h2+10n} {vdd} {h2+10n+tedge} 0 {h2+60n} 0 {h2+60n+tedge} {vdd}
++ {h3+10n} {vdd} {h3+10n+tedge} 0)
+
+iphsig diode_sig 0 pwl(0 0
++ {h1+80n} 0 {h1+80n+tedge} {ilow}  {h1+230n} {ilow}  {h1+230n+tedge} 0
++ {h2+80n} 0 {h2+80n+tedge} {ihigh} {h2+230n} {ihigh} {h2+230n+tedge} 0)
+iphref diode_ref 0 0
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+.control
+set num_threads=1
+save v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4)
+tran 0.5n 2.7u
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata read_g1.dat v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4)
+.endc
+.end
