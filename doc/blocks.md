@@ -44,10 +44,10 @@ The meaning of each internal control is given below.
 | `en` | phase driver | OTA enabled (`s_ota` and not `pd`) |
 | `az` | phase driver | auto-zero switches `sp-outn`, `sn-outp` closed: `s_az` and ph1 (early phase) |
 | `col` | phase driver | column switches closed: `s_az` and late ph1, or `s_col` |
-| `g1` | phase driver | gain-1 section of Cf (3 Cu) connected to the summing node (`s_g4` low) |
+| `g1` | phase driver | gain-1 section of Cf (3 Cu) connected to the summing node (`s_g4` low); parked on its own output when low |
 | `ped` | phase driver | pedestal stepped: sp-side quarter unit bottom plate at VSS, sn-side at `vcm` (low: the reverse) |
-| `crs` | phase driver | Cr across the outputs and `cmfb` (sense): `s_crclk` and ph2 |
-| `crr` | phase driver | Cr on `vcm` and `vbtail` (refresh level): ph1 while `s_crclk`, always otherwise |
+| `crs` | phase driver | Cr across the outputs and `cmfb` (sense): `s_crclk` and ph2, and not `pd` |
+| `crr` | phase driver | Cr on `vcm` and `vbtail` (refresh level): ph1 while `s_crclk`, always otherwise, and never with `pd` |
 | `pdsw` | phase driver | power-down discharge switches closed (buffered raw `pd`) |
 | `sel_pix`, `rst_b_pix` | row driver | row select (high, `vddpix`), pixel reset (active low, `vddpix`), both gated off by raw `pd` |
 
