@@ -1,0 +1,105 @@
+loop_cm -- CM loop phase margin, CMFB in its amplify phase
+* ==============================================================================
+* loop_cm.sp -- common-mode loop gain by loop break
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Supplies, references and controls
+* ------------------------------------------------------------------------------
+vvdd    vdd      0  {vdd}
+vvcm    vcm_src  0  0.9
+rvcm    vcm_src  vcm  50
+vcol    col_src  0  1.2
+rcolsig col_src  col_sig  10k
+rcolref col_src  col_ref  10k
+ccolsig col_sig  0  1p
+ccolref col_ref  0  1p
+
+* amplify at gain 1
+vhi     hi  0  {vdd}
+vlo     lo  0  0
+
+* ------------------------------------------------------------------------------
+* Bias, OTA, capacitors and CMFB
+* ------------------------------------------------------------------------------
+xbias lo vbn vbp vbcn vbcp vbtail vbncol vdd 0 bias
+xota  sp sn outp outn cmfb hi lo vbn vbp vbcn vbcp vdd 0 ota
+xcaps col_sig col_ref sp sn outp outn vcm lo hi hi lo hi lo hi lo lo hi vdd 0
++     pga_caps
+xcmfb outp outn cmfbs vcm vbtail lo hi lo hi hi lo lo hi vdd 0 cmfb
+
+* bias line wiring
+cwvbn    vbn    0  20f
+cwvbp    vbp    0  20f
+cwvbcn   vbcn   0  20f
+cwvbcp   vbcp   0  20f
+cwvbtail vbtail 0  20f
+
+* next ADC's sampling network
+coutp outp 0 1p
+coutn outn 0 1p
+
+* ------------------------------------------------------------------------------
+* DC closure
+* ------------------------------------------------------------------------------
+* The summing nodes see only capacitors in amplify, so each Cf is bridged
+* for DC and cmfb gets the converged SC CMFB level, vbtail plus the output
+* CM error. A 1 Tohm bridge lets pA of switch leakage at ff and 85 C move
+* a summing node by volts, so 1 GH is used. Both are open at the crossover.
+ldcp  sp  outn  1g
+ldcn  sn  outp  1g
+ecmfb cmfbd 0 vol='v(vbtail) + (v(outp)+v(outn))/2 - v(vcm)'
+lcmfb cmfbd cmfb  1g
+lcms  cmfbd cmfbs 1g
+
+* ------------------------------------------------------------------------------
+* Loop break at the controlled tail gate
+* ------------------------------------------------------------------------------
+* Cc drives cmfbs, which loses the tail gate load here. The Cc divider then
+* reads high, which errs towards a lower margin.
+vinjc injc 0  dc 0 ac 1
+cinjc injc cmfb  1
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(vcm) v(vbtail) v(cmfb) v(cmfbs)
+
+* operating point against the hold state
+op
+let op_cm_error_mv = 1000 * abs(v(outp) - v(vcm))
+let errn = 1000 * abs(v(outn) - v(vcm))
+if errn > op_cm_error_mv
+  let op_cm_error_mv = errn
+end
+let vbtail_v = v(vbtail)
+echo "op_cm_error_mv = $&op_cm_error_mv"
+echo "vbtail_v = $&vbtail_v"
+if op_cm_error_mv > 40
+  echo "operating point is not the hold state"
+  quit 1
+end
+
+* loop gain
+ac dec 50 1e4 10g
+let loop = -v(cmfbs) / v(cmfb)
+let loop_db = db(loop)
+let loop_ph = 180/pi * cph(loop)
+
+let fc = -1e99
+let ph_c = -1e99
+meas ac fc when loop_db=0
+meas ac ph_c find loop_ph when loop_db=0
+if fc = -1e99
+  quit 1
+end
+if ph_c = -1e99
+  quit 1
+end
+let pm_deg = 180 + ph_c
+let fc_mhz = fc / 1e6
+echo "fc_mhz = $&fc_mhz"
+echo "pm_deg = $&pm_deg"
+quit 0
+.endc
+
+.end

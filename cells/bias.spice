@@ -1,0 +1,128 @@
+* ==============================================================================
+* bias.spice -- beta-multiplier bias with start-up and power-down
+* ==============================================================================
+
+.subckt bias pd vbn vbp vbcn vbcp vbtail vbncol vdd vss
+
+* ------------------------------------------------------------------------------
+* Beta-multiplier core, 5 uA a side
+* ------------------------------------------------------------------------------
+
+xcn1   ng     ng     vss    vss  sky130_fd_pr__nfet_01v8
++ w=4    l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58
+* K = 4
+xcn2   pg     ng     nr     vss  sky130_fd_pr__nfet_01v8
++ w=16   l=1     ad=4.64  as=4.64  pd=32.58  ps=32.58  nf=4
+xcp1   ng     pg     vdd    vdd  sky130_fd_pr__pfet_01v8
++ w=10   l=1     ad=2.9   as=2.9   pd=20.58  ps=20.58
+xcp2   pg     pg     vdd    vdd  sky130_fd_pr__pfet_01v8
++ w=10   l=1     ad=2.9   as=2.9   pd=20.58  ps=20.58
+xres   nr     vss    vss         sky130_fd_pr__res_high_po
++ w=0.69 l=26
+
+* ------------------------------------------------------------------------------
+* Start-up and power-down
+* ------------------------------------------------------------------------------
+
+* start-up
+* The weak pull-up holds st high until the core conducts, then vbcn takes
+* it low. Its current flows for as long as the bias runs.
+xsup   st     pd     vdd    vdd  sky130_fd_pr__pfet_01v8
++ w=0.42 l=20    ad=0.12  as=0.12  pd=1.42   ps=1.42
+xsdn   st     vbcn   vss    vss  sky130_fd_pr__nfet_01v8
++ w=1    l=0.5   ad=0.29  as=0.29  pd=2.58   ps=2.58
+xkick  pg     st     vss    vss  sky130_fd_pr__nfet_01v8
++ w=1    l=0.5   ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+* pd inverter
+xpdp   pdb    pd     vdd    vdd  sky130_fd_pr__pfet_01v8
++ w=1    l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58
+xpdn   pdb    pd     vss    vss  sky130_fd_pr__nfet_01v8
++ w=0.5  l=0.15  ad=0.15  as=0.15  pd=1.58   ps=1.58
+
+* clamps to the off rails
+xoffst st     pd     vss    vss  sky130_fd_pr__nfet_01v8
++ w=0.42 l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42
+xoffng ng     pd     vss    vss  sky130_fd_pr__nfet_01v8
++ w=0.42 l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42
+xoffpg pg     pdb    vdd    vdd  sky130_fd_pr__pfet_01v8
++ w=0.42 l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42
+xoffn  vbn    pd     vss    vss  sky130_fd_pr__nfet_01v8
++ w=0.42 l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42
+xoffcn vbcn   pd     vss    vss  sky130_fd_pr__nfet_01v8
++ w=0.42 l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42
+xofft  vbtail pd     vss    vss  sky130_fd_pr__nfet_01v8
++ w=0.42 l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42
+xoffcl vbncol pd     vss    vss  sky130_fd_pr__nfet_01v8
++ w=0.42 l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42
+xoffp  vbp    pdb    vdd    vdd  sky130_fd_pr__pfet_01v8
++ w=0.42 l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42
+xoffcp vbcp   pdb    vdd    vdd  sky130_fd_pr__pfet_01v8
++ w=0.42 l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42
+
+* ------------------------------------------------------------------------------
+* OTA references
+* ------------------------------------------------------------------------------
+
+* vbn, 5 uA
+* Cascoded and switched as the OTA sinks, so their drain voltages match.
+xvnp   vbn    pg     vdd    vdd  sky130_fd_pr__pfet_01v8
++ w=10   l=1     ad=2.9   as=2.9   pd=20.58  ps=20.58
+xvnc   vbn    vbcn   vnc    vss  sky130_fd_pr__nfet_01v8
++ w=4    l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58
+xvnn   vnc    vbn    vns    vss  sky130_fd_pr__nfet_01v8
++ w=4    l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58
+xvns   vns    pdb    vss    vss  sky130_fd_pr__nfet_01v8
++ w=1    l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+* vbp, 5 uA
+* Cascoded and switched as the OTA sources, whose drain sits 1 V off the
+* diode level.
+xvpn   vpn    vbn    vpns   vss  sky130_fd_pr__nfet_01v8
++ w=4    l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58
+xvpns  vpns   pdb    vss    vss  sky130_fd_pr__nfet_01v8
++ w=1    l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58
+xvpnc  vbp    vbcn   vpn    vss  sky130_fd_pr__nfet_01v8
++ w=4    l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58
+xvpc   vbp    vbcp   vpc    vdd  sky130_fd_pr__pfet_01v8
++ w=8    l=1     ad=2.32  as=2.32  pd=16.58  ps=16.58
+xvpp   vpc    vbp    vps    vdd  sky130_fd_pr__pfet_01v8
++ w=5    l=0.5   ad=1.45  as=1.45  pd=10.58  ps=10.58
+xvps   vps    pd     vdd    vdd  sky130_fd_pr__pfet_01v8
++ w=2    l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58
+
+* vbcn, 2.5 uA
+xcnp   vbcn   pg     vdd    vdd  sky130_fd_pr__pfet_01v8
++ w=5    l=1     ad=1.45  as=1.45  pd=10.58  ps=10.58
+xcnd   vbcn   vbcn   vss    vss  sky130_fd_pr__nfet_01v8
++ w=1    l=5     ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+* vbcp, 2.5 uA
+xcpn   vbcp   vbn    vss    vss  sky130_fd_pr__nfet_01v8
++ w=2    l=1     ad=0.58  as=0.58  pd=4.58   ps=4.58
+xcpd   vbcp   vbcp   vdd    vdd  sky130_fd_pr__pfet_01v8
++ w=1    l=2     ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+* ------------------------------------------------------------------------------
+* Tail replica and column reference
+* ------------------------------------------------------------------------------
+
+* vbtail, 5 uA
+* One fifth of the OTA controlled tail and its enable switch. vmeas reads
+* the replica drain current for the start-up testbench.
+xtp    vbtail pg     vdd    vdd  sky130_fd_pr__pfet_01v8
++ w=10   l=1     ad=2.9   as=2.9   pd=20.58  ps=20.58
+vmeas  vbtail rd     0
+xtn    rd     vbtail ts     vss  sky130_fd_pr__nfet_01v8
++ w=4    l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58
+xts    ts     pdb    vss    vss  sky130_fd_pr__nfet_01v8
++ w=1    l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+* vbncol, 2.5 uA
+* One quarter of a column load
+xclp   vbncol pg     vdd    vdd  sky130_fd_pr__pfet_01v8
++ w=5    l=1     ad=1.45  as=1.45  pd=10.58  ps=10.58
+xcln   vbncol vbncol vss    vss  sky130_fd_pr__nfet_01v8
++ w=1    l=4     ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+.ends bias
