@@ -1,0 +1,122 @@
+=========================================
+oricol design review
+=========================================
+
+1. Findings
+===========
+
+The architecture was reviewed before design work by reading it against the
+specification, and each finding was fixed in the plan. The table gives each
+failing case, its severity, the fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Cr clocked at 20 MHz through ``amp`` and ``hold`` loads each output
+       with 1 Mohm and kicks a 0.5 V gain-4 sample by about 9 mV a period;
+       the gain reads 0.4 to 2.5% low.
+     - high
+     - Cr is clocked only in ``az`` and ``rst`` (``s_crclk``) and parked on
+       vcm and vbtail through ``amp`` and ``hold``, where Cc alone senses.
+     - ``read_g4.settle_ns`` and ``read_g4.gain`` at every corner; ``cm``
+       holds each sample for the whole 2 us hold and prints its drift.
+   * - R2
+     - At ss, 1.62 V, -20 C a standard transmission gate leaves a dead band
+       from about 0.75 to 1.15 V, so auto-zero, precharge, pedestal and the
+       gain-1 section stall.
+     - high
+     - Every switch on a node between 0.5 and 1.4 V is an lvt transmission
+       gate (``tgate``) sized for 5 kohm at that corner.
+     - ``switch`` sweeps the on-resistance over 0.4 to 1.5 V at every corner
+       and prints the worst; ``read_g4`` and ``read_g1`` at ss.
+   * - R3
+     - The sequencer current is unseen in an RTL co-simulation, and the clock
+       toggling in power-down costs about 11 uA at ff.
+     - high
+     - ph1 and ph2 are gated with ``pd`` at the phase driver's first gate; the
+       sequencer is budgeted 15 uA active and 0.3 uA in power-down; ``power``
+       runs the synthesised sequencer as kit cells at transistor level.
+     - ``power.pd_ua`` at ff with the clock running; ``power.active_ua`` at
+       tt.
+   * - R4
+     - An asynchronous PD release can let the state flops leave reset on
+       different edges and skip ``pre``.
+     - high
+     - Two-flop synchroniser on ph2; bias and precharge start from the raw
+       pin; ``pre`` lasts 5 cycles after the synchronised release.
+     - ``wake`` releases PD 0.7 ns after a ph2 rising edge.
+   * - R5
+     - Two minimum inverters give 40 to 70 ps between early and late phases
+       at ff, so a column switch can open while the summing-node switch
+       still conducts.
+     - medium
+     - The late phase is made from the auto-zero switch gate itself
+       (interlock) plus a designed delay; true and complement come from
+       matched drivers.
+     - ``phase_driver`` prints the early-to-late skew at ff and ss.
+   * - R6
+     - ``bias_start`` probed the OTA tail, which stays off until ``az``.
+     - medium
+     - The bench probes the bias block's vbtail replica current with the
+       precharge load connected.
+     - ``bias_start.settle_ns`` at every corner.
+   * - R7
+     - A pedestal of 0.28 Cu is no unit ratio, and a half-scale wake read
+       lands near 0 V, proving nothing about settling.
+     - medium
+     - Cu is four quarter units and the pedestal is one quarter unit; the
+       settle and wake reads move the output 0.5 V.
+     - ``read_g4`` and ``wake`` print ``step_v`` and fail outside 0.475 to
+       0.525 V.
+   * - R8
+     - In the AC loop-break benches the summing nodes and ``cmfb`` see only
+       capacitors, so the operating point is set by leakage.
+     - medium
+     - Both loops are closed at DC only (1 Tohm across each Cf, ``cmfb`` at
+       vbtail plus the output CM error through 1 GH).
+     - ``loop_dm`` and ``loop_cm`` at every corner, failing unless both
+       outputs sit within 40 mV of vcm.
+   * - C1
+     - Settling judged against the held output passes a slow tail that
+       ``hold`` freezes: a 45 ns tail reaches 0.1% at 341 ns, yet lies within
+       0.1% of its own frozen value at 295 ns.
+     - high
+     - The final value is extrapolated from three points of the amplify
+       tail (150, 200 and 250 ns), and a read not inside the band when held
+       is carried on along its own time constant.
+     - ``read_g4.settle_ns`` and ``wake.settle_ns``; the test
+       ``read_g4_frozen_tail`` of the measurement scripts.
+   * - C2
+     - An unlimited hold lets ``cmfb`` drift on leakage (5 mV/us for 1 nA),
+       past 40 mV after 8 us, while the bench stops at 2 us.
+     - high
+     - ``hold`` lasts at most 40 cycles (2 us); then ``valid`` falls and the
+       channel returns to precharge. The CMFB discharge switches are
+       standard (not lvt) devices.
+     - ``cm`` holds each read until ``valid`` falls and prints the hold
+       length.
+   * - C3
+     - The sequencer's reset state serves both power-down and sync, so
+       ``sel`` and precharge stay on in power-down: the column rises and
+       precharge fights the discharge switches from vcm.
+     - high
+     - The row driver and the phase driver gate ``sel`` and precharge with the
+       raw ``pd``; ``power.pd_ua`` adds the vcm and vrst currents;
+       ``col_max_v`` covers the power-down interval.
+     - ``power.pd_ua`` at ff; ``read_g4.col_max_v`` at every corner.
+   * - C4
+     - A ``row`` pulse during power-down or sync is lost, because the clock
+       is gated and the sequencer is held in reset.
+     - medium
+     - ``row`` is a level request, held by the host until ``valid`` rises;
+       ``g4`` is latched at acceptance, and nothing is kept through
+       power-down.
+     - ``wake`` holds ``row`` across the release; the read measurement fails
+       if ``row`` falls before ``valid``.
