@@ -10,13 +10,13 @@ cm -- output common mode through full-scale reads and whole holds
 * ------------------------------------------------------------------------------
 * Schedule, in ph2 rising edges t(n) = 25.5 ns + n x 50 ns
 * ------------------------------------------------------------------------------
-* A gain-1 read from wake-up is held until the sequencer drops valid after
-* 40 cycles (t(61)); a gain-4 read is then requested from idle, accepted at
-* t(63), held from t(73) and dropped at t(113).
+* A gain-1 read from wake-up is held from t(20) until the sequencer drops
+* valid after 40 cycles (t(60)); a gain-4 read is then requested from idle,
+* accepted at t(62), held from t(72) and dropped at t(112).
 .param tc = 50n
 .param t0 = 25.5n
 .param trel = {t0 + 4*tc + 0.7n}
-.param h1 = {t0 + 21*tc}
+.param h1 = {t0 + 20*tc}
 .param tedge = 0.5n
 
 .param corner_light = {vddpix < 3.15 ? 1.13 : (vddpix > 3.45 ? 0.83 : 1.0)}
@@ -26,14 +26,14 @@ cm -- output common mode through full-scale reads and whole holds
 * ------------------------------------------------------------------------------
 * Pins
 * ------------------------------------------------------------------------------
-vpd  pd_src  0 pwl(0 {vdd} {trel} {vdd} {trel+tedge} 0)
-vg4  g4_src  0 pwl(0 0 {t0+40*tc} 0 {t0+40*tc+tedge} {vdd})
-vrow row_src 0 pwl(0 {vdd} {h1+10n} {vdd} {h1+10n+tedge} 0
-+ {t0+62*tc+10n} 0 {t0+62*tc+10n+tedge} {vdd} {t0+73*tc+10n} {vdd} {t0+73*tc+10n+tedge} 0)
+vpd  pd_src  0 pwl(0 0 2n 0 {2n+tedge} {vdd} {trel} {vdd} {trel+tedge} 0)
+vg4  g4_src  0 pwl(0 {vdd} 20n {vdd} {20n+tedge} 0 {h1+20*tc} 0 {h1+20*tc+tedge} {vdd})
+vrow row_src 0 pwl(0 0 20n 0 {20n+tedge} {vdd} {h1+10n} {vdd} {h1+10n+tedge} 0
++ {h1+41*tc+10n} 0 {h1+41*tc+10n+tedge} {vdd} {h1+52*tc+10n} {vdd} {h1+52*tc+10n+tedge} 0)
 
 * light for the gain-1 read during power-down, for the gain-4 read in idle
 iphsig diode_sig 0 pwl(0 0 50n 0 {50n+tedge} {ig1} 200n {ig1} {200n+tedge} 0
-+ {t0+55*tc} 0 {t0+55*tc+tedge} {ig4} {t0+58*tc} {ig4} {t0+58*tc+tedge} 0)
++ {h1+34*tc} 0 {h1+34*tc+tedge} {ig4} {h1+37*tc} {ig4} {h1+37*tc+tedge} 0)
 iphref diode_ref 0 0
 
 * ------------------------------------------------------------------------------
@@ -41,11 +41,11 @@ iphref diode_ref 0 0
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4)
-tran 0.5n 5.75u
+save v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.col)
+tran 0.5n 5.7u
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata cm.dat v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4)
+wrdata cm.dat v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.col)
 .endc
 .end

@@ -11,11 +11,11 @@ power -- supply current in power-down and while reading rows
 * Schedule, in ph2 rising edges t(n) = 25.5 ns + n x 50 ns
 * ------------------------------------------------------------------------------
 * 2 us of power-down with the clock running, release just after t(40), a read
-* from wake-up held at t(57), then two reads a row period (14 cycles) apart.
+* from wake-up held at t(56), then two reads a row period (14 cycles) apart.
 .param tc = 50n
 .param t0 = 25.5n
 .param trel = {t0 + 40*tc + 0.7n}
-.param h1 = {t0 + 57*tc}
+.param h1 = {t0 + 56*tc}
 .param h2 = {h1 + 14*tc}
 .param h3 = {h2 + 14*tc}
 .param tedge = 0.5n
@@ -24,9 +24,9 @@ power -- supply current in power-down and while reading rows
 * ------------------------------------------------------------------------------
 * Pins
 * ------------------------------------------------------------------------------
-vpd  pd_src  0 pwl(0 {vdd} {trel} {vdd} {trel+tedge} 0)
-vg4  g4_src  0 {vdd}
-vrow row_src 0 pwl(0 {vdd}
+vpd  pd_src  0 pwl(0 0 2n 0 {2n+tedge} {vdd} {trel} {vdd} {trel+tedge} 0)
+vg4  g4_src  0 pwl(0 0 20n 0 {20n+tedge} {vdd})
+vrow row_src 0 pwl(0 0 20n 0 {20n+tedge} {vdd}
 + {h1+10n} {vdd} {h1+10n+tedge} 0 {h1+60n} 0 {h1+60n+tedge} {vdd}
 + {h2+10n} {vdd} {h2+10n+tedge} 0 {h2+60n} 0 {h2+60n+tedge} {vdd}
 + {h3+10n} {vdd} {h3+10n+tedge} 0)
@@ -41,11 +41,11 @@ iphref diode_ref 0 0
 * ------------------------------------------------------------------------------
 * Power-down current is the mean over the last 200 ns of the 2 us, from both
 * supplies and from the vcm and vrst references. Active current is the mean
-* from both supplies over the two row periods h1 to h3 (2.875 to 4.275 us).
+* from both supplies over the two row periods h1 to h3 (2.825 to 4.225 us).
 .control
 set num_threads=1
 save i(vvdd) i(vvddpix) i(vvcm) i(vvrst) v(valid)
-tran 0.5n 4.3u
+tran 0.5n 4.25u
 let pd_vdd = -1e99
 let pd_pix = -1e99
 let pd_vcm = -1e99
@@ -56,8 +56,8 @@ meas tran pd_vdd avg i(vvdd) from=1.8u to=2.0u
 meas tran pd_pix avg i(vvddpix) from=1.8u to=2.0u
 meas tran pd_vcm avg i(vvcm) from=1.8u to=2.0u
 meas tran pd_vrst avg i(vvrst) from=1.8u to=2.0u
-meas tran act_vdd avg i(vvdd) from=2.8755u to=4.2755u
-meas tran act_pix avg i(vvddpix) from=2.8755u to=4.2755u
+meas tran act_vdd avg i(vvdd) from=2.8255u to=4.2255u
+meas tran act_pix avg i(vvddpix) from=2.8255u to=4.2255u
 if ( pd_vdd = -1e99 | pd_pix = -1e99 | pd_vcm = -1e99 | pd_vrst = -1e99 | act_vdd = -1e99 | act_pix = -1e99 )
   echo "ERROR: a current measure failed"
   quit 1

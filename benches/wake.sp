@@ -16,7 +16,7 @@ wake -- PD release just after a ph2 edge to a settled read at gain 4
 .param tc = 50n
 .param t0 = 25.5n
 .param trel = {t0 + 4*tc + 0.7n}
-.param h1 = {t0 + 21*tc}
+.param h1 = {t0 + 20*tc}
 .param tedge = 0.5n
 
 .param corner_light = {vddpix < 3.15 ? 1.13 : (vddpix > 3.45 ? 0.83 : 1.0)}
@@ -25,9 +25,9 @@ wake -- PD release just after a ph2 edge to a settled read at gain 4
 * ------------------------------------------------------------------------------
 * Pins
 * ------------------------------------------------------------------------------
-vpd  pd_src  0 pwl(0 {vdd} {trel} {vdd} {trel+tedge} 0)
-vg4  g4_src  0 {vdd}
-vrow row_src 0 pwl(0 {vdd} {h1+10n} {vdd} {h1+10n+tedge} 0)
+vpd  pd_src  0 pwl(0 0 2n 0 {2n+tedge} {vdd} {trel} {vdd} {trel+tedge} 0)
+vg4  g4_src  0 pwl(0 0 20n 0 {20n+tedge} {vdd})
+vrow row_src 0 pwl(0 0 20n 0 {20n+tedge} {vdd} {h1+10n} {vdd} {h1+10n+tedge} 0)
 
 iphsig diode_sig 0 pwl(0 0 50n 0 {50n+tedge} {isettle} 200n {isettle} {200n+tedge} 0)
 iphref diode_ref 0 0
@@ -37,11 +37,11 @@ iphref diode_ref 0 0
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.en) v(xchan.cmfb) v(xchan.vbtail)
-tran 0.5n 1.3u
+save v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.col) v(xchan.en) v(xchan.cmfb) v(xchan.vbtail)
+tran 0.5n 1.2u
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata wake.dat v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.en) v(xchan.cmfb) v(xchan.vbtail)
+wrdata wake.dat v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.col) v(xchan.en) v(xchan.cmfb) v(xchan.vbtail)
 .endc
 .end

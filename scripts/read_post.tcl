@@ -43,6 +43,7 @@ proc read::events {data threshold} {
     set amp [wave::edges $time $col $threshold rise]
     set hold [wave::edges $time $col $threshold fall]
     set azend [wave::edges $time [wave::column $data v(xchan.s_az)] $threshold fall]
+    set sampled [wave::edges $time [wave::column $data v(xchan.col)] $threshold fall]
     set release [wave::edges $time [wave::column $data v(xchan.s_rst)] $threshold fall]
     set valid [wave::edges $time [wave::column $data v(valid)] $threshold rise]
     set rowfall [wave::edges $time [wave::column $data v(row)] $threshold fall]
@@ -54,6 +55,7 @@ proc read::events {data threshold} {
     foreach start $amp {
         set read [dict create start $start]
         dict set read azend [read::before $azend $start "auto-zero end"]
+        dict set read sampled [read::before $sampled [dict get $read azend] "column sample"]
         dict set read hold [read::after $hold $start "hold start"]
         dict set read valid [read::after $valid $start "valid"]
         dict set read release [read::after $release [dict get $read hold] "pixel reset release"]
@@ -69,8 +71,9 @@ proc read::events {data threshold} {
             }
         }
 
-        # column steps, reset level minus signal level
-        set az [dict get $read azend]
+        # column steps, reset level minus the signal level where the column
+        # switch opened last in auto-zero
+        set az [dict get $read sampled]
         set reset [expr {[dict get $read hold] - 0.5e-9}]
         set stepsig [expr {[wave::at $time $colsig $reset] - [wave::at $time $colsig $az]}]
         set stepref [expr {[wave::at $time $colref $reset] - [wave::at $time $colref $az]}]

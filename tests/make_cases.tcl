@@ -90,7 +90,7 @@ foreach {name slow} {read_g4_known.dat 30e-9 read_g4_frozen.dat 45e-9} {
     set rows {}
     for {set i 0} {$i <= 2000} {incr i} {
         set t [expr {$i * 2e-9}]
-        set az 0.0; set col 0.0; set rst 0.0; set valid 0.0
+        set az 0.0; set col 0.0; set rst 0.0; set valid 0.0; set colgate 0.0
         set colsig 1.2; set colref 1.2
         set out 0.0
         set pd [expr {$t < 100e-9 ? $vdd : 0.0}]
@@ -102,7 +102,8 @@ foreach {name slow} {read_g4_known.dat 30e-9 read_g4_frozen.dat 45e-9} {
             set r [expr {$h + 50e-9}]
             set next [expr {$s + 750e-9}]
             if {$t >= $a - 100e-9 && $t < $a} {set az $vdd}
-            if {$t >= $s && $t < $h} {set col $vdd}
+            if {$t >= $a - 100e-9 && $t < $a - 2e-9} {set colgate $vdd}
+            if {$t >= $s && $t < $h} {set col $vdd; set colgate $vdd}
             if {$t >= $a && $t < $r} {set rst $vdd}
             if {$t >= $h && $t < $next - 200e-9} {set valid $vdd}
             if {$t >= $a - 300e-9 && $t < $h + 20e-9} {set row $vdd}
@@ -122,8 +123,8 @@ foreach {name slow} {read_g4_known.dat 30e-9 read_g4_frozen.dat 45e-9} {
         }
         set outp [expr {0.9 + $out / 2.0}]
         set outn [expr {0.9 - $out / 2.0}]
-        lappend rows [list $t $outp $outn $colsig $colref 0.9 $valid $row $pd $az $col $rst 0.0]
+        lappend rows [list $t $outp $outn $colsig $colref 0.9 $valid $row $pd $az $col $rst 0.0 $colgate]
     }
     write_case [file join $cases $name] \
-        {time v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4)} $rows
+        {time v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.col)} $rows
 }

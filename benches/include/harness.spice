@@ -2,7 +2,10 @@
 * harness.spice -- channel bench supplies, clock, references, loads
 * ==============================================================================
 * The including deck defines the pins pd_src, row_src, g4_src and the
-* photocurrents (sources from diode_sig and diode_ref to ground).
+* photocurrents (sources from diode_sig and diode_ref to ground). d_cosim
+* passes only input changes to the RTL, so pd must rise after time zero and
+* row and g4 must each make an edge during power-down, or the RTL sees them
+* unknown and is never reset.
 
 * ------------------------------------------------------------------------------
 * Supplies and references
