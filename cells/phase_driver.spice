@@ -82,8 +82,11 @@ xpre   pre_n  pre    pre_b  vdd vss phd_pair
 xen_n  s_ota  pdn    en_n   vdd vss phd_nand2
 xen    en_n   en     en_b   vdd vss phd_pair
 
-* auto-zero, early phase
-xaz_n  s_az   p1     az_n   vdd vss phd_nand2
+* Auto-zero, early phase. The switches also close through precharge, so the
+* summing nodes sit at vcm and Cs follows the column before the first read.
+xaz_r  s_az   p1     az_r_n vdd vss phd_nand2
+xaz_o  az_r_n pre_n  az_req vdd vss phd_nand2
+xaz_i  az_req az_n   vdd vss phd_inv
 xaz    az_n   az     az_b   vdd vss phd_pair
 
 * Column switches, late phase. The delay senses the az switch gate itself, so
@@ -100,11 +103,13 @@ xg1p   s_g4   g1     g1_b   vdd vss phd_pair
 xped_n s_ped  ped_n  vdd vss phd_inv
 xped   ped_n  ped    ped_b  vdd vss phd_pair
 
-* Cr sense and refresh. Each request also waits for the other switch to be
-* off at its own gate, because s_crclk changes while ph2 is high.
-xcrr_r s_crclk p1_b  crr_req vdd vss phd_nand2
-xcrs_n s_crclk p2    crr_b   crs_n vdd vss phd_nand3
-xcrr_n crr_req crs_b crr_n  vdd vss phd_nand2
+* Cr sense on ph1 and refresh on ph2, so neither moves at the ph2 edge where
+* s_crclk changes. Each request also waits for the other switch to be off at
+* its own gate. Refresh is off in power-down, where the discharge switches
+* hold the Cr plates.
+xcrr_r s_crclk p2_b  crr_req vdd vss phd_nand2
+xcrs_n s_crclk p1    crr_b   crs_n vdd vss phd_nand3
+xcrr_n crr_req crs_b pdn    crr_n vdd vss phd_nand3
 xcrs   crs_n  crs    crs_b  vdd vss phd_pair
 xcrr   crr_n  crr    crr_b  vdd vss phd_pair
 

@@ -41,6 +41,10 @@ module sequencer (
     localparam logic [5:0] AMP_LAST  = 6'd5;
     localparam logic [5:0] HOLD_LAST = 6'd39;
 
+    // The OTA is enabled for the last three PRE cycles, while the precharge
+    // still holds its outputs, so its own bias settles before auto-zero.
+    localparam logic [5:0] OTA_FIRST = 6'd2;
+
     // -------------------------------------------------------------------------
     // Reset synchroniser
     // -------------------------------------------------------------------------
@@ -148,11 +152,11 @@ module sequencer (
 
             s_pre   <= state_next == PRE || state_next == IDLE;
             s_sel   <= 1'b1;
-            s_ota   <= !(state_next == PRE || state_next == IDLE);
+            s_ota   <= !(state_next == PRE && count_next < OTA_FIRST);
             s_az    <= state_next == AZ;
             s_rst   <= state_next == RST || state_next == AMP ||
                        (state_next == HOLD && count_next == '0);
-            s_col   <= state_next == AMP;
+            s_col   <= state_next == AMP || state_next == SEL;
             s_ped   <= state_next == SEL || state_next == AMP || state_next == HOLD;
             s_crclk <= state_next == AZ || state_next == RST;
             valid   <= state_next == HOLD;

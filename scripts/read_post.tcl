@@ -32,20 +32,30 @@ proc read::before {times t what} {
 }
 
 # One dict a read, in time order. A read starts where the column switches close
-# on the reset level (s_col rising) and is held from s_col falling.
+# on the reset level (s_col rising with s_rst high) and is held from s_col
+# falling.
 proc read::events {data threshold} {
     set time [wave::column $data time]
     set out {}
     foreach t [wave::column $data v(outp)] n [wave::column $data v(outn)] {
         lappend out [expr {$t - $n}]
     }
+    # The column switches also close in SEL, ahead of auto-zero; only AMP has
+    # the pixel reset on with them.
     set col [wave::column $data v(xchan.s_col)]
-    set amp [wave::edges $time $col $threshold rise]
+    set rst [wave::column $data v(xchan.s_rst)]
+    set amp {}
+    foreach edge [wave::edges $time $col $threshold rise] {
+        if {$edge + 1e-9 <= [lindex $time end] && [wave::at $time $rst [expr {$edge + 1e-9}]] > $threshold} {
+            lappend amp $edge
+        }
+    }
     set hold [wave::edges $time $col $threshold fall]
     set azend [wave::edges $time [wave::column $data v(xchan.s_az)] $threshold fall]
     set sampled [wave::edges $time [wave::column $data v(xchan.col)] $threshold fall]
-    set release [wave::edges $time [wave::column $data v(xchan.s_rst)] $threshold fall]
+    set release [wave::edges $time $rst $threshold fall]
     set valid [wave::edges $time [wave::column $data v(valid)] $threshold rise]
+    set validfall [wave::edges $time [wave::column $data v(valid)] $threshold fall]
     set rowfall [wave::edges $time [wave::column $data v(row)] $threshold fall]
     set colsig [wave::column $data v(col_sig)]
     set colref [wave::column $data v(col_ref)]
@@ -59,9 +69,13 @@ proc read::events {data threshold} {
         dict set read hold [read::after $hold $start "hold start"]
         dict set read valid [read::after $valid $start "valid"]
         dict set read release [read::after $release [dict get $read hold] "pixel reset release"]
-        set sample [expr {[dict get $read release] + 100e-9}]
+        set sample [expr {[dict get $read release] + 40e-9}]
         if {$sample > $end} {
             error "the run ends before the sample of the read at [format %.1f [expr {$start * 1e9}]] ns is held"
+        }
+        set drop [read::after [concat $validfall [list $end]] [dict get $read valid] "end of valid"]
+        if {$drop < $sample} {
+            error "valid falls at [format %.1f [expr {$drop * 1e9}]] ns, before the held sample is taken"
         }
 
         # the host may drop row only once valid has risen

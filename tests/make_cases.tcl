@@ -72,8 +72,9 @@ close $channel
 # ------------------------------------------------------------------------------
 # A gain-4 read bench: four reads with known column steps and outputs
 # ------------------------------------------------------------------------------
-# Each read: auto-zero ends at a, amplify from s to h (300 ns), reset released
-# at h + 50 ns, valid from h until the next auto-zero. Signal column steps
+# Each read: SEL closes the column switches from a - 200 ns, auto-zero ends
+# at a, amplify from s to h (300 ns), reset released at h + 50 ns, valid from h
+# until the next auto-zero. Signal column steps
 # (reset minus signal level) are 0, 0.06, 0.2375 and 0.245 V; the dark column
 # steps 0. The output settles with tau 30 ns to gain * input - 0.45 V, gain
 # 3.98, and the dark read carries 2 mV of offset. In the frozen case the
@@ -104,6 +105,8 @@ foreach {name slow} {read_g4_known.dat 30e-9 read_g4_frozen.dat 45e-9} {
             if {$t >= $a - 100e-9 && $t < $a} {set az $vdd}
             if {$t >= $a - 100e-9 && $t < $a - 2e-9} {set colgate $vdd}
             if {$t >= $s && $t < $h} {set col $vdd; set colgate $vdd}
+            # SEL: column switches closed ahead of auto-zero, pixel reset off
+            if {$t >= $a - 200e-9 && $t < $a - 100e-9} {set col $vdd; set colgate $vdd}
             if {$t >= $a && $t < $r} {set rst $vdd}
             if {$t >= $h && $t < $next - 200e-9} {set valid $vdd}
             if {$t >= $a - 300e-9 && $t < $h + 20e-9} {set row $vdd}

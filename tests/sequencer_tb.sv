@@ -28,8 +28,9 @@ module sequencer_tb;
     function automatic bit [9:0] expected();
         bit [9:0] out;
         case (mode)
-            M_PRE, M_IDLE: out = 10'b11_0000_0000;
-            M_SEL:         out = 10'b01_1000_1000;
+            M_PRE:         out = {2'b11, cycles >= 2, 7'b000_0000};
+            M_IDLE:        out = 10'b11_1000_0000;
+            M_SEL:         out = 10'b01_1001_1000;
             M_AZ:          out = 10'b01_1100_0100;
             M_RST:         out = 10'b01_1010_0100;
             M_AMP:         out = 10'b01_1011_1000;

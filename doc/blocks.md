@@ -42,12 +42,12 @@ The meaning of each internal control is given below.
 | `s_*` | sequencer | state outputs, registered on the rising edge of `clk` |
 | `pre` | phase driver | precharge: `outp`, `outn` and the Cr plates at `vcm`, `cmfb` at `vbtail` (`s_pre` and not `pd`) |
 | `en` | phase driver | OTA enabled (`s_ota` and not `pd`) |
-| `az` | phase driver | auto-zero switches `sp-outn`, `sn-outp` closed: `s_az` and ph1 (early phase) |
-| `col` | phase driver | column switches closed: `s_az` and late ph1, or `s_col` |
+| `az` | phase driver | auto-zero switches `sp-outn`, `sn-outp` closed: `s_az` and ph1 (early phase), or `pre` |
+| `col` | phase driver | column switches closed: `az` delayed (late phase), or `s_col` |
 | `g1` | phase driver | gain-1 section of Cf (3 Cu) connected to the summing node (`s_g4` low); parked on its own output when low |
 | `ped` | phase driver | pedestal stepped: sp-side quarter unit bottom plate at VSS, sn-side at `vcm` (low: the reverse) |
-| `crs` | phase driver | Cr across the outputs and `cmfb` (sense): `s_crclk` and ph2, and not `pd` |
-| `crr` | phase driver | Cr on `vcm` and `vbtail` (refresh level): ph1 while `s_crclk`, always otherwise, and never with `pd` |
+| `crs` | phase driver | Cr across the outputs and `cmfb` (sense): `s_crclk` and ph1, and not `pd` |
+| `crr` | phase driver | Cr on `vcm` and `vbtail` (refresh level): ph2 while `s_crclk`, always otherwise, and never with `pd` |
 | `pdsw` | phase driver | power-down discharge switches closed (buffered raw `pd`) |
 | `sel_pix`, `rst_b_pix` | row driver | row select (high, `vddpix`), pixel reset (active low, `vddpix`), both gated off by raw `pd` |
 
@@ -66,9 +66,9 @@ seen low). `g4` is latched at acceptance. The host holds `row` high until `valid
 | State | Cycles | Next | s_pre | s_sel | s_ota | s_az | s_rst | s_col | s_ped | s_crclk | valid |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | reset | sync | PRE | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| PRE | 5 | AZ if accepted, else IDLE | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| IDLE | until row | AZ | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| SEL | 2 | AZ | 0 | 1 | 1 | 0 | 0 | 0 | 1 | 0 | 0 |
+| PRE | 5 | AZ if accepted, else IDLE | 1 | 1 | last 3 | 0 | 0 | 0 | 0 | 0 | 0 |
+| IDLE | until row | AZ | 1 | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| SEL | 2 | AZ | 0 | 1 | 1 | 0 | 0 | 1 | 1 | 0 | 0 |
 | AZ | 2 | RST | 0 | 1 | 1 | 1 | 0 | 0 | 0 | 1 | 0 |
 | RST | 2 | AMP | 0 | 1 | 1 | 0 | 1 | 0 | 0 | 1 | 0 |
 | AMP | 6 | HOLD | 0 | 1 | 1 | 0 | 1 | 1 | 1 | 0 | 0 |
