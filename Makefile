@@ -7,7 +7,9 @@ PDK     ?= $(PDK_ROOT)/sky130A
 IVERILOG = iverilog -g2012
 YOSYS    = TMPDIR=/tmp yosys
 
-.PHONY: rtl synth seq-bench clean
+.PHONY: all rtl synth seq-bench flow flow-test test clean
+
+all: rtl synth
 
 # ------------------------------------------------------------------------------
 # Sequencer RTL for ngspice co-simulation
@@ -33,6 +35,20 @@ seq-bench: $(BUILD)/sequencer_tb.vvp
 
 $(BUILD)/sequencer_tb.vvp: rtl/sequencer.sv tests/sequencer_tb.sv | $(BUILD)
 	$(IVERILOG) -o $@ tests/sequencer_tb.sv rtl/sequencer.sv
+
+# ------------------------------------------------------------------------------
+# Sequencer place and route, sky130hd
+# ------------------------------------------------------------------------------
+flow:
+	tclsh scripts/flow.tcl
+
+# ------------------------------------------------------------------------------
+# Project tests: measurement scripts, then the flow figure reader, which needs
+# a finished flow run
+# ------------------------------------------------------------------------------
+test:
+	tclsh tests/run.tcl
+	tclsh tests/flow_figures.tcl
 
 $(BUILD):
 	mkdir -p $@

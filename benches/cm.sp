@@ -19,7 +19,7 @@ cm -- output common mode through full-scale reads and whole holds
 .param h1 = {t0 + 20*tc}
 .param tedge = 0.5n
 
-.param corner_light = {vddpix < 3.15 ? 1.13 : (vddpix > 3.45 ? 0.83 : 1.0)}
+.param corner_light = {vddpix < 3.15 ? 1.13 : (vddpix > 3.45 ? 0.87 : 1.0)}
 .param ig1 = {78.0n * corner_light}
 .param ig4 = {39.8n * corner_light}
 

@@ -137,7 +137,7 @@ else
   let index = 1
   while index le gaps
     meas tran gap_start when upper=$&half fall=$&index
-    meas tran gap_end   when upper=$&half rise=$&index
+    meas tran gap_end   when upper=$&half rise=1 td=$&gap_start
     if gap_end - gap_start lt smallest
       let smallest = gap_end - gap_start
     end

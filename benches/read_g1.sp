@@ -19,7 +19,7 @@ read_g1 -- dark and two lit reads at gain 1
 .param tedge = 0.5n
 
 * column steps of about 0.1 V and 0.45 V at every corner
-.param corner_light = {vddpix < 3.15 ? 1.13 : (vddpix > 3.45 ? 0.83 : 1.0)}
+.param corner_light = {vddpix < 3.15 ? 1.13 : (vddpix > 3.45 ? 0.87 : 1.0)}
 .param ilow  = {30.6n * corner_light}
 .param ihigh = {137n * corner_light}
 

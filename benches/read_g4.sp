@@ -25,7 +25,7 @@ read_g4 -- dark, low, settling and full-scale reads at gain 4
 
 * light: the pixel conversion gain moves with the corner, so the charge for a
 * 0.5 V settling step is set per corner (picked by the pixel supply)
-.param corner_light = {vddpix < 3.15 ? 1.13 : (vddpix > 3.45 ? 0.83 : 1.0)}
+.param corner_light = {vddpix < 3.15 ? 1.13 : (vddpix > 3.45 ? 0.87 : 1.0)}
 .param ilow    = {18.3n * corner_light}
 .param isettle = {69.3n * corner_light}
 .param ifull   = {74.0n * corner_light}

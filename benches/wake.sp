@@ -19,8 +19,8 @@ wake -- PD release just after a ph2 edge to a settled read at gain 4
 .param h1 = {t0 + 20*tc}
 .param tedge = 0.5n
 
-.param corner_light = {vddpix < 3.15 ? 1.13 : (vddpix > 3.45 ? 0.83 : 1.0)}
-.param isettle = {38.6n * corner_light}
+.param corner_light = {vddpix < 3.15 ? 1.14 : (vddpix > 3.45 ? 0.85 : 1.0)}
+.param isettle = {38.0n * corner_light}
 
 * ------------------------------------------------------------------------------
 * Pins

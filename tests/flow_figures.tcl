@@ -14,10 +14,12 @@ set library $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 set slow    $library/sky130_fd_sc_hd__ss_100C_1v60.lib
 set fast    $library/sky130_fd_sc_hd__ff_n40C_1v95.lib
 set misses  {}
+set passes  0
 
 proc check {name passed {detail ""}} {
-    global misses
+    global misses passes
     if {$passed} {
+        incr passes
         puts "pass  $name $detail"
     } else {
         puts "FAIL  $name $detail"
@@ -212,5 +214,5 @@ write_text $spef [string range [read_text $spef] 0 2000]
 set case [figures $work]
 check short_spef [expr {![dict get $case ok]}] [reason [dict get $case text]]
 
-puts "[llength $misses] failed"
+puts "$passes passed, [llength $misses] failed"
 exit [expr {[llength $misses] > 0}]
