@@ -135,11 +135,14 @@ if vecmax(lower) gt half
 else
   let smallest = 1
   let index = 1
+  meas tran last_rise when upper=$&half rise=last
   while index le gaps
     meas tran gap_start when upper=$&half fall=$&index
-    meas tran gap_end   when upper=$&half rise=1 td=$&gap_start
-    if gap_end - gap_start lt smallest
-      let smallest = gap_end - gap_start
+    if gap_start lt last_rise
+      meas tran gap_end when upper=$&half rise=1 td=$&gap_start
+      if gap_end - gap_start lt smallest
+        let smallest = gap_end - gap_start
+      end
     end
     let index = index + 1
   end
