@@ -86,9 +86,9 @@ xvpnc  vbp    vbcn   vpn    vss  sky130_fd_pr__nfet_01v8
 + w=4    l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58
 xvpc   vbp    vbcp   vpc    vdd  sky130_fd_pr__pfet_01v8
 + w=8    l=1     ad=2.32  as=2.32  pd=16.58  ps=16.58
-xvpp   vpc    vbp    vps    vdd  sky130_fd_pr__pfet_01v8
+xvpp   vps    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8
 + w=5    l=0.5   ad=1.45  as=1.45  pd=10.58  ps=10.58
-xvps   vps    pd     vdd    vdd  sky130_fd_pr__pfet_01v8
+xvps   vpc    pd     vps    vdd  sky130_fd_pr__pfet_01v8
 + w=2    l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58
 
 * vbcn, 2.5 uA
@@ -107,16 +107,18 @@ xcpd   vbcp   vbcp   vdd    vdd  sky130_fd_pr__pfet_01v8
 * Tail replica and column reference
 * ------------------------------------------------------------------------------
 
-* vbtail, 5 uA
-* One fifth of the OTA controlled tail and its enable switch. vmeas reads
+* vbtail, 25 uA
+* A full copy of the OTA controlled tail and its enable switch. At one fifth
+* the OTA enable in PRE pulled vbtail out of 1% for 150 ns through the
+* precharge switch; the full copy has a fifth of the impedance. vmeas reads
 * the replica drain current for the start-up testbench.
 xtp    vbtail pg     vdd    vdd  sky130_fd_pr__pfet_01v8
-+ w=10   l=1     ad=2.9   as=2.9   pd=20.58  ps=20.58
++ w=50   l=1     ad=14.5  as=14.5  pd=62.9   ps=62.9   nf=5
 vmeas  vbtail rd     0
 xtn    rd     vbtail ts     vss  sky130_fd_pr__nfet_01v8
-+ w=4    l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58
++ w=20   l=1     ad=5.8   as=5.8   pd=24.58  ps=24.58  nf=5
 xts    ts     pdb    vss    vss  sky130_fd_pr__nfet_01v8
-+ w=1    l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58
++ w=5    l=0.15  ad=1.45  as=1.45  pd=12.9   ps=12.9   nf=5
 
 * vbncol, 2.5 uA
 * One quarter of a column load

@@ -35,14 +35,16 @@ xtails tsrc  en    vss   vss  sky130_fd_pr__nfet_01v8
 
 * PMOS sources, 50 uA each
 * 10 x the bias vbp reference and its switch. Short L keeps the gate load
-* on vbp small for the bias start.
-xsrcn  foldn vbp   psrcn vdd  sky130_fd_pr__pfet_01v8
+* on vbp small for the bias start. The enable switch sits on the drain side:
+* a source switch let the source float low when off, and the source step
+* at enable kicked vbp by 0.17 V through Cgs, which rang for 150 ns.
+xsrcn  psrcn vbp   vdd   vdd  sky130_fd_pr__pfet_01v8
 + w=50   l=0.5   ad=14.5  as=14.5  pd=100.58 ps=100.58  nf=10
-xsrcp  foldp vbp   psrcp vdd  sky130_fd_pr__pfet_01v8
+xsrcp  psrcp vbp   vdd   vdd  sky130_fd_pr__pfet_01v8
 + w=50   l=0.5   ad=14.5  as=14.5  pd=100.58 ps=100.58  nf=10
-xswpn  psrcn en_b  vdd   vdd  sky130_fd_pr__pfet_01v8
+xswpn  foldn en_b  psrcn vdd  sky130_fd_pr__pfet_01v8
 + w=20   l=0.15  ad=5.8   as=5.8   pd=40.58  ps=40.58   nf=10
-xswpp  psrcp en_b  vdd   vdd  sky130_fd_pr__pfet_01v8
+xswpp  foldp en_b  psrcp vdd  sky130_fd_pr__pfet_01v8
 + w=20   l=0.15  ad=5.8   as=5.8   pd=40.58  ps=40.58   nf=10
 
 * PMOS cascodes
