@@ -97,11 +97,14 @@ xcnp   vbcn   pg     vdd    vdd  sky130_fd_pr__pfet_01v8
 xcnd   vbcn   vbcn   vss    vss  sky130_fd_pr__nfet_01v8
 + w=1    l=5     ad=0.29  as=0.29  pd=2.58   ps=2.58
 
-* vbcp, 2.5 uA
+* vbcp, 10 uA
+* vbcp drives the OTA cascode gates, and vbp follows it through xvpc. At
+* 2.5 uA it slewed for 300 ns at ss and held the tail replica out of 1%;
+* four fingers of the old pair give the same level at four times the speed.
 xcpn   vbcp   vbn    vss    vss  sky130_fd_pr__nfet_01v8
-+ w=2    l=1     ad=0.58  as=0.58  pd=4.58   ps=4.58
++ w=8    l=1     ad=2.32  as=2.32  pd=16.58  ps=16.58  nf=4
 xcpd   vbcp   vbcp   vdd    vdd  sky130_fd_pr__pfet_01v8
-+ w=1    l=2     ad=0.29  as=0.29  pd=2.58   ps=2.58
++ w=4    l=2     ad=1.16  as=1.16  pd=8.58   ps=8.58   nf=4
 
 * ------------------------------------------------------------------------------
 * Tail replica and column reference

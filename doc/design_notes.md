@@ -27,3 +27,15 @@ Each design failure met while building the channel, with its cause and fix. Figu
 | 13 | Output CM 309 mV off at the first auto-zero (tt) | Cs bottom plates and summing nodes came out of power-down at 0 V; closing them onto the column and vcm kicked the column by 0.4 V and the just-enabled OTA | Precharge also closes the auto-zero and column switches, so the summing nodes sit at vcm and Cs follows the column before the first read; the OTA is enabled for the last three PRE cycles while the outputs are still held |
 | 14 | Gain 3.82 at tt, error growing with signal | Cs bottom plate held the previous reset level; reconnecting it to the column in auto-zero kicked the column, whose follower settles with a 15 ns time constant, so the sample was taken on a moving column | The column switches also close in SEL, so Cs tracks the column for two cycles before auto-zero |
 | 15 | `crs` runt pulse at the RST to AMP edge | `s_crclk` changes on the ph2 edge that gated `crs` | Cr sense moved to ph1 and refresh to ph2 |
+
+## 3. Bias start in the channel
+
+The `bias_start` row (PD release to the tail replica current within 1% of its final value, at most
+300 ns) missed at ss three times before it was met; each attempt is a `signoff sim ... bias_start`
+run of the schematic.
+
+| # | Failure | Cause | Fix |
+|---|---|---|---|
+| 16 | Replica current out of 1% for 150 ns after the OTA enable in PRE | The vbtail replica was one fifth of the OTA tail; enabling the OTA in PRE pulled vbtail through the CMFB precharge switch, out of 1% for 150 ns | Full-size replica of the controlled tail and its enable switch, a fifth of the impedance |
+| 17 | 351 ns at ss after fix 16 | The OTA PMOS source switches sat between the supply and the sources; off, the sources floated low, and the step at enable kicked `vbp` by 0.17 V through Cgs, which rang for 150 ns | Enable switches moved to the drain side of the PMOS sources, and the `vbp` reference reordered to match |
+| 18 | 327 ns at ss after fix 17, with `vbp` at 0.02 V 75 ns after release and 0.3 V short 100 ns later | `vbcp` ran at 2.5 uA into the OTA cascode gates and slewed for 300 ns; `vbp` follows it through the reference cascode | `vbcp` branch at 10 uA (four fingers of the old pair, same level): 197 ns tt, 230 ns ss, 156 ns ff |
