@@ -79,8 +79,10 @@ failing case, its severity, the fix and the test or run that covers it.
      - In the AC loop-break benches the summing nodes and ``cmfb`` see only
        capacitors, so the operating point is set by leakage.
      - medium
-     - Both loops are closed at DC only (1 Tohm across each Cf, ``cmfb`` at
-       vbtail plus the output CM error through 1 GH).
+     - Both loops are closed at DC only: 1 GH across each Cf, a DC short
+       that is open at the loop crossover (a 1 Tohm resistor let switch
+       leakage set the operating point at ff), and ``cmfb`` at vbtail plus
+       the output CM error through 1 GH.
      - ``loop_dm`` and ``loop_cm`` at every corner, failing unless both
        outputs sit within 40 mV of vcm.
    * - C1
