@@ -60,6 +60,11 @@ lcms  cmfbd cmfbs 1g
 vinjc injc 0  dc 0 ac 1
 cinjc injc cmfb  1
 
+* SPARSE 1.3 returns a loop gain of noise above 1 MHz at tt and ff with the
+* 1 GH and 1 F loop elements (a false 0 dB crossing gave pm -262 deg at ff);
+* KLU solves the same matrix cleanly at every corner.
+.options klu
+
 .control
 set num_threads=1
 save v(outp) v(outn) v(vcm) v(vbtail) v(cmfb) v(cmfbs)
@@ -93,6 +98,16 @@ if fc = -1e99
   quit 1
 end
 if ph_c = -1e99
+  quit 1
+end
+* a second 0 dB crossing means the curve is not one loop's roll-off
+let npts = length(loop_db)
+let above_lo = loop_db[0,npts-2] gt 0
+let above_hi = loop_db[1,npts-1] gt 0
+let n_cross = mean(abs(above_lo - above_hi)) * length(above_lo)
+echo "n_cross = $&n_cross"
+if n_cross > 1.5
+  echo "loop gain crosses 0 dB more than once"
   quit 1
 end
 let pm_deg = 180 + ph_c

@@ -39,3 +39,9 @@ run of the schematic.
 | 16 | Replica current out of 1% for 150 ns after the OTA enable in PRE | The vbtail replica was one fifth of the OTA tail; enabling the OTA in PRE pulled vbtail through the CMFB precharge switch, out of 1% for 150 ns | Full-size replica of the controlled tail and its enable switch, a fifth of the impedance |
 | 17 | 351 ns at ss after fix 16 | The OTA PMOS source switches sat between the supply and the sources; off, the sources floated low, and the step at enable kicked `vbp` by 0.17 V through Cgs, which rang for 150 ns | Enable switches moved to the drain side of the PMOS sources, and the `vbp` reference reordered to match |
 | 18 | 327 ns at ss after fix 17, with `vbp` at 0.02 V 75 ns after release and 0.3 V short 100 ns later | `vbcp` ran at 2.5 uA into the OTA cascode gates and slewed for 300 ns; `vbp` follows it through the reference cascode | `vbcp` branch at 10 uA (four fingers of the old pair, same level): 197 ns tt, 230 ns ss, 156 ns ff |
+
+## 4. Benches
+
+| # | Failure | Cause | Fix |
+|---|---|---|---|
+| 19 | `loop_dm` phase margin -262 deg at ff, and a plausible but false 112 deg at tt, in the whole `signoff run` | ngspice's default SPARSE 1.3 solver returned a loop gain of noise above about 1 MHz at tt and ff with the 1 GH closure and the 1 F injection capacitors; the first 0 dB crossing of the noise was taken | Both loop benches solve with KLU (clean roll-off at every corner: `pm_dm` 82.8 deg tt, 81.4 deg ff, 81.6 deg ss), and fail when the loop gain crosses 0 dB more than once |
