@@ -116,12 +116,13 @@ xcpd   vbcp   vbcp   vdd    vdd  sky130_fd_pr__pfet_01v8
 * precharge switch; the full copy has a fifth of the impedance. vmeas reads
 * the replica drain current for the start-up testbench.
 xtp    vbtail pg     vdd    vdd  sky130_fd_pr__pfet_01v8
-+ w=50   l=1     ad=14.5  as=14.5  pd=62.9   ps=62.9   nf=5
++ w=50   l=1     ad=14.5  as=14.5  pd=100.58 ps=100.58 nf=5
 vmeas  vbtail rd     0
+* xtn and xts are drawn as xtailc and xtails of the OTA, junctions included
 xtn    rd     vbtail ts     vss  sky130_fd_pr__nfet_01v8
-+ w=20   l=1     ad=5.8   as=5.8   pd=24.58  ps=24.58  nf=5
++ w=20   l=1     ad=5.8   as=5.8   pd=40.58  ps=40.58  nf=5
 xts    ts     pdb    vss    vss  sky130_fd_pr__nfet_01v8
-+ w=5    l=0.15  ad=1.45  as=1.45  pd=12.9   ps=12.9   nf=5
++ w=5    l=0.15  ad=1.45  as=1.45  pd=10.58  ps=10.58  nf=5
 
 * vbncol, 2.5 uA
 * One quarter of a column load

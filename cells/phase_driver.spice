@@ -103,10 +103,11 @@ xg1p   s_g4   g1     g1_b   vdd vss phd_pair
 xped_n s_ped  ped_n  vdd vss phd_inv
 xped   ped_n  ped    ped_b  vdd vss phd_pair
 
-* Cr sense on ph1 and refresh on ph2, so neither moves at the ph2 edge where
-* s_crclk changes. Each request also waits for the other switch to be off at
-* its own gate. Refresh is off in power-down, where the discharge switches
-* hold the Cr plates.
+* With s_crclk high (AZ and RST), Cr senses on ph1 and is refreshed on ph2,
+* so neither moves at the ph2 edge where s_crclk changes; with s_crclk low,
+* Cr stays on its refresh levels and the CMFB is parked. Each request also
+* waits for the other switch to be off at its own gate. Refresh is off in
+* power-down, where the discharge switches hold the Cr plates.
 xcrr_r s_crclk p2_b  crr_req vdd vss phd_nand2
 xcrs_n s_crclk p1    crr_b   crs_n vdd vss phd_nand3
 xcrr_n crr_req crs_b pdn    crr_n vdd vss phd_nand3
