@@ -119,6 +119,10 @@ module sequencer (
         endcase
     end
 
+    // The channel reads its one pixel row whenever it runs, and in sync too,
+    // so select is a constant; the row driver gates it with raw pd.
+    assign s_sel = 1'b1;
+
     // -------------------------------------------------------------------------
     // State, request and output registers
     // -------------------------------------------------------------------------
@@ -131,7 +135,6 @@ module sequencer (
             armed   <= 1'b1;
             s_g4    <= 1'b0;
             s_pre   <= 1'b1;
-            s_sel   <= 1'b1;
             s_ota   <= 1'b0;
             s_az    <= 1'b0;
             s_rst   <= 1'b0;
@@ -151,7 +154,6 @@ module sequencer (
             end
 
             s_pre   <= state_next == PRE || state_next == IDLE;
-            s_sel   <= 1'b1;
             s_ota   <= !(state_next == PRE && count_next < OTA_FIRST);
             s_az    <= state_next == AZ;
             s_rst   <= state_next == RST || state_next == AMP ||
