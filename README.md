@@ -31,7 +31,7 @@ are in `doc/design_notes.md`.
 ## 2. Results
 
 All figures below come from one whole run of `signoff run signoff/oricol.toml` in CI (`bash .ci/run`
-on a clean clone of commit 4febdc7, 847 s on 8 cores), and were typed in from its report. The
+on a clean clone of commit 05fc23f, 984 s on 8 cores), and were typed in from its report. The
 analog rows are **schematic** figures: hand-written transistor netlists with estimated wire
 capacitance, no layout drawn or extracted yet. The logic rows come from the RTL in Icarus, and the
 flow rows from the OpenROAD flow of the synthesised sequencer. Corners are tt (1.8 V, 27 C), ss
@@ -40,19 +40,19 @@ low); "worst" is the corner that sign-off judged.
 
 | Row | Limit | tt | Worst (corner) | Source |
 |---|---|---|---|---|
-| `read_tt` full-scale read error | at most 1 % | 0.252 % | (tt only) | schematic, `read_g4` |
-| `read` full-scale read error | at most 1 % | 0.252 % | 0.730 % (ss) | schematic, `read_g4` |
+| `read_tt` full-scale read error | at most 1 % | 0.251 % | (tt only) | schematic, `read_g4` |
+| `read` full-scale read error | at most 1 % | 0.251 % | 0.729 % (ss) | schematic, `read_g4` |
 | `column_range` highest column voltage | at most 1.62 V | 1.334 V | 1.418 V (ff) | schematic, `read_g4` |
 | `settle_g4` 0.5 V step to 0.1 % | at most 300 ns | 174.1 ns | 202.1 ns (ss) | schematic, `read_g4` |
 | `gain_g1` | 0.99 to 1.01 | 0.9979 | 0.9908 (ss) | schematic, `read_g1` |
-| `gain_g4` | 3.96 to 4.04 | 3.9874 | 3.9628 (ss) | schematic, `read_g4` |
+| `gain_g4` | 3.96 to 4.04 | 3.9875 | 3.9628 (ss) | schematic, `read_g4` |
 | `wake` PD release to a settled sample | at most 1000 ns | 673.5 ns | 701.6 ns (ss) | schematic, `wake` |
 | `bias_start` tail current within 1 % | at most 300 ns | 197.0 ns | 229.6 ns (ss) | schematic, `bias_start` |
-| `cm_g1` output CM error in hold | at most 40 mV | 17.0 mV | 19.5 mV (ff) | schematic, `cm` |
-| `cm_g4` output CM error in hold | at most 40 mV | 20.0 mV | 23.4 mV (ff) | schematic, `cm` |
-| `cm_g1_mismatch`, 8 samples a corner | at most 40 mV | | 29.5 mV (ff, sample 8) | schematic, `cm` |
-| `cm_g4_mismatch`, 8 samples a corner | at most 40 mV | | 33.2 mV (ff, sample 8) | schematic, `cm` |
-| `pm_dm` differential phase margin | at least 60 deg | 82.8 deg | 81.4 deg (ff) | schematic, `loop_dm` |
+| `cm_g1` output CM error in hold | at most 40 mV | 16.9 mV | 19.4 mV (ff) | schematic, `cm` |
+| `cm_g4` output CM error in hold | at most 40 mV | 19.9 mV | 23.3 mV (ff) | schematic, `cm` |
+| `cm_g1_mismatch`, 8 samples a corner | at most 40 mV | | 29.3 mV (ff, sample 8) | schematic, `cm` |
+| `cm_g4_mismatch`, 8 samples a corner | at most 40 mV | | 33.1 mV (ff, sample 8) | schematic, `cm` |
+| `pm_dm` differential phase margin | at least 60 deg | 82.7 deg | 81.4 deg (ff) | schematic, `loop_dm` |
 | `pm_cm` CM phase margin | at least 50 deg | 77.1 deg | 75.0 deg (ss) | schematic, `loop_cm` |
 | `i_active` readout and pixel supplies | at most 260 uA (tt) | 190.7 uA | | schematic with the synthesised sequencer as kit cells, `power` |
 | `i_pd` power-down, with vcm and vrst | at most 1 uA (ff) | | 0.077 uA (ff) | schematic with the synthesised sequencer as kit cells, `power` |
@@ -66,7 +66,7 @@ low); "worst" is the corner that sign-off judged.
 | `hold_g1_length`, `hold_g4_length` | 1.95 to 2.05 us | 2 us | 2 us | schematic, `cm` |
 | `seq_bench` failures, `seq_reset` unknown outputs | 0 | 0, 0 | | RTL, `seq` |
 | `flow_violations` | 0 | 0 | | routed sequencer, `flow` |
-| `flow_setup`, `flow_hold` slack | at least 0 ns | | 36.65 ns (slow), 0.128 ns (fast) | routed sequencer, `flow` |
+| `flow_setup`, `flow_hold` slack | at least 0 ns | | 36.64 ns (slow), 0.134 ns (fast) | routed sequencer, `flow` |
 | `model_agree` model against transistors | at most 3 mV | not built | | open in `signoff/pending` |
 
 The planted faults of `signoff/oricol.toml` are caught in the same run: `g4_not_latched` (the gain
