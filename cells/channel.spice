@@ -35,10 +35,8 @@ xbias   pd vbn vbp vbcn vbcp vbtail vbncol vdd vss bias
 xcaps   col_sig col_ref sp sn outp outn vcm az az_b col col_b g1 g1_b ped ped_b
 +       pdsw pdsw_b vdd vss pga_caps
 
-xota    sp sn outp outn cmfb en en_b vbn vbp vbcn vbcp vdd vss ota
-
-xcmfb   outp outn cmfb vcm vbtail pre pre_b crs crs_b crr crr_b pdsw pdsw_b
-+       vdd vss cmfb
+xcore   sp sn outp outn cmfb en en_b vbn vbp vbcn vbcp vcm vbtail
++       pre pre_b crs crs_b crr crr_b pdsw pdsw_b vdd vss pga_core
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
