@@ -7,7 +7,7 @@ PDK     ?= $(PDK_ROOT)/sky130A
 IVERILOG = iverilog -g2012
 YOSYS    = TMPDIR=/tmp yosys
 
-.PHONY: all rtl synth seq-bench flow flow-test test clean
+.PHONY: all rtl synth layout seq-bench flow flow-test test clean
 
 all: rtl synth
 
@@ -26,6 +26,18 @@ synth: $(BUILD)/sequencer_gl.spice
 
 $(BUILD)/sequencer_gl.spice: rtl/sequencer.sv scripts/synth.tcl | $(BUILD)
 	$(YOSYS) -q -l $(BUILD)/synth.log -c scripts/synth.tcl
+
+# ------------------------------------------------------------------------------
+# Drawn core, Magic from the kit's device generators
+# ------------------------------------------------------------------------------
+MAGIC = magic -dnull -noconsole -rcfile $(PDK)/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/pga_core.gds
+
+$(BUILD)/layout/pga_core.gds: layout/pga_core.tcl | $(BUILD)
+	mkdir -p $(BUILD)/layout
+	$(MAGIC) layout/pga_core.tcl > $(BUILD)/layout/magic.log 2>&1 < /dev/null
+	test -s $@
 
 # ------------------------------------------------------------------------------
 # Self-checking sequencer testbench
