@@ -153,13 +153,15 @@ module sequencer (
                 armed <= 1'b1;
             end
 
-            s_pre   <= state_next == PRE || state_next == IDLE;
+            // SEL precharges as IDLE does, so the OTA stays in its linear
+            // range while Cs follows the column down to the signal level.
+            s_pre   <= state_next == PRE || state_next == IDLE || state_next == SEL;
             s_ota   <= !(state_next == PRE && count_next < OTA_FIRST);
             s_az    <= state_next == AZ;
             s_rst   <= state_next == RST || state_next == AMP ||
                        (state_next == HOLD && count_next == '0);
             s_col   <= state_next == AMP || state_next == SEL;
-            s_ped   <= state_next == SEL || state_next == AMP || state_next == HOLD;
+            s_ped   <= state_next == AMP || state_next == HOLD;
             s_crclk <= state_next == AZ || state_next == RST;
             valid   <= state_next == HOLD;
         end

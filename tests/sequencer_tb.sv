@@ -30,7 +30,7 @@ module sequencer_tb;
         case (mode)
             M_PRE:         out = {2'b11, cycles >= 2, 7'b000_0000};
             M_IDLE:        out = 10'b11_1000_0000;
-            M_SEL:         out = 10'b01_1001_1000;
+            M_SEL:         out = 10'b11_1001_0000;
             M_AZ:          out = 10'b01_1100_0100;
             M_RST:         out = 10'b01_1010_0100;
             M_AMP:         out = 10'b01_1011_1000;
@@ -165,7 +165,7 @@ module sequencer_tb;
         repeat (3) @(posedge clk);
         #10 begin row = 1'b1; g4 = 1'b1; end
         @(posedge clk);
-        #2 if (!(s_ota && s_ped && !s_az && !valid)) begin
+        #2 if (!(s_pre && s_ota && s_col && !s_az && !valid)) begin
             failures++;
             $display("request in HOLD did not enter SEL");
         end
