@@ -1,0 +1,526 @@
+# ==============================================================================
+# pga_core.tcl -- drawn OTA and SC CMFB core
+# ==============================================================================
+
+# ------------------------------------------------------------------------------
+# Device sizes, as in cells/ota.spice, cells/cmfb.spice and cells/tgate.spice
+# ------------------------------------------------------------------------------
+# W is the total width in um; a device is drawn as equal parallel units
+# (the rows below say how many), so only these columns change on a re-size.
+#   name     model            W      L      nf
+set sizes {
+    xin1     nfet_01v8_lvt    30     0.5    6
+    xin2     nfet_01v8_lvt    30     0.5    6
+    xtailf   nfet_01v8        20     1      5
+    xtailc   nfet_01v8        20     1      5
+    xtailg   nfet_01v8        5      0.15   5
+    xtails   nfet_01v8        5      0.15   5
+    xsrcn    pfet_01v8        50     0.5    10
+    xsrcp    pfet_01v8        50     0.5    10
+    xswpn    pfet_01v8        20     0.15   10
+    xswpp    pfet_01v8        20     0.15   10
+    xcasn    pfet_01v8        80     1      10
+    xcasp    pfet_01v8        80     1      10
+    xcnn     nfet_01v8        20     1      5
+    xcnp     nfet_01v8        20     1      5
+    xsnkn    nfet_01v8        20     1      5
+    xsnkp    nfet_01v8        20     1      5
+    xswnn    nfet_01v8        5      0.15   5
+    xswnp    nfet_01v8        5      0.15   5
+    xdop     nfet_01v8        1      0.15   1
+    xdon     nfet_01v8        1      0.15   1
+    xdcm     nfet_01v8        1      0.15   1
+    xdlp     nfet_01v8        1      0.15   1
+    xdln     nfet_01v8        1      0.15   1
+    xdtp     nfet_01v8        1      0.15   1
+    xdtn     nfet_01v8        1      0.15   1
+    tgn      nfet_01v8_lvt    2.5    0.15   1
+    tgp      pfet_01v8_lvt    5.5    0.35   1
+}
+
+# MIM capacitors, plate w and l in um
+#   name     w      l
+set caps {
+    xccp     6.9    6.9
+    xccn     6.9    6.9
+    xcrp     4.85   4.85
+    xcrn     4.85   4.85
+}
+
+# ------------------------------------------------------------------------------
+# Connectivity
+# ------------------------------------------------------------------------------
+# Each transmission gate is two drawn devices, tgn and tgp sized above.
+#   name     drain    gate     source   size
+set devices {
+    xin1     foldn    inp      tail     xin1
+    xin2     foldp    inn      tail     xin2
+    xtailf   tail     vbn      fsrc     xtailf
+    xtailg   fsrc     en       vss      xtailg
+    xtailc   tail     cmfb     tsrc     xtailc
+    xtails   tsrc     en       vss      xtails
+    xsrcn    psrcn    vbp      vdd      xsrcn
+    xsrcp    psrcp    vbp      vdd      xsrcp
+    xswpn    foldn    en_b     psrcn    xswpn
+    xswpp    foldp    en_b     psrcp    xswpp
+    xcasn    outn     vbcp     foldn    xcasn
+    xcasp    outp     vbcp     foldp    xcasp
+    xcnn     outn     vbcn     sinkn    xcnn
+    xcnp     outp     vbcn     sinkp    xcnp
+    xsnkn    sinkn    vbn      nsrcn    xsnkn
+    xsnkp    sinkp    vbn      nsrcp    xsnkp
+    xswnn    nsrcn    en       vss      xswnn
+    xswnp    nsrcp    en       vss      xswnp
+    xdop     outp     pd       vss      xdop
+    xdon     outn     pd       vss      xdon
+    xdcm     cmfb     pd       vss      xdcm
+    xdlp     crlp     pd       vss      xdlp
+    xdln     crln     pd       vss      xdln
+    xdtp     crtp     pd       vss      xdtp
+    xdtn     crtn     pd       vss      xdtn
+    xsop.n   outp     crs      crlp     tgn
+    xson.n   outn     crs      crln     tgn
+    xscp.n   cmfb     crs      crtp     tgn
+    xscn.n   cmfb     crs      crtn     tgn
+    xrvp.n   vcm      crr      crlp     tgn
+    xrvn.n   vcm      crr      crln     tgn
+    xrbp.n   vbtail   crr      crtp     tgn
+    xrbn.n   vbtail   crr      crtn     tgn
+    xpop.n   vcm      pre      outp     tgn
+    xpon.n   vcm      pre      outn     tgn
+    xpcm.n   vbtail   pre      cmfb     tgn
+    xsop.p   outp     crs_b    crlp     tgp
+    xson.p   outn     crs_b    crln     tgp
+    xscp.p   cmfb     crs_b    crtp     tgp
+    xscn.p   cmfb     crs_b    crtn     tgp
+    xrvp.p   vcm      crr_b    crlp     tgp
+    xrvn.p   vcm      crr_b    crln     tgp
+    xrbp.p   vbtail   crr_b    crtp     tgp
+    xrbn.p   vbtail   crr_b    crtn     tgp
+    xpop.p   vcm      pre_b    outp     tgp
+    xpon.p   vcm      pre_b    outn     tgp
+    xpcm.p   vbtail   pre_b    cmfb     tgp
+}
+
+# MIM top plate first
+#   name     top      bottom
+set capnets {
+    xcrn     crtn     crln
+    xccn     cmfb     outn
+    xccp     cmfb     outp
+    xcrp     crtp     crlp
+}
+
+set ports {inp inn outp outn cmfb en en_b vbn vbp vbcn vbcp vcm vbtail
+    pre pre_b crs crs_b crr crr_b pd pd_b vdd vss}
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+# Rows bottom to top, each centred on the mirror axis (outn left, outp right).
+# A row gives its well, fingers per unit and unit pattern ("-" is a shorted
+# dummy); optional track orders put VSS shields beside the input gates.
+#   name     well  fingers  pattern                                  gate tracks
+set rows {
+    nsw      n     1  {- xdon xdln xdtn xswnn xswnn xtailg xtails xdcm xtails xtailg xswnp xswnp xdtp xdlp xdop -}  {}
+    tail     n     2  {- xtailf xtailc xtailc xtailf xtailf xtailc xtailc xtailf -}  {}
+    sink     n     2  {- xsnkn xsnkp xsnkp xsnkn xsnkn xsnkp xsnkp xsnkn -}  {}
+    ncas     n     2  {- xcnn xcnp xcnp xcnn xcnn xcnp xcnp xcnn -}  {}
+    inlow    n     2  {- xin1 xin2 xin2 xin1 -}  {vss inp vss inn vss}
+    inhigh   n     2  {- xin2 xin1 xin1 xin2 -}  {vss inp vss inn vss}
+    tgn      n     1  {- xpon.n xrbn.n xrvn.n xscn.n xson.n xpcm.n xsop.n xscp.n xrvp.n xrbp.n xpop.n -}  {crs crr pre}
+    tgp      p     1  {- xpon.p xrbn.p xrvn.p xscn.p xson.p xpcm.p xsop.p xscp.p xrvp.p xrbp.p xpop.p -}  {crs_b crr_b pre_b}
+    psrc     p     4  {- xsrcn xsrcp xsrcp xsrcn xsrcn xsrcp xsrcp xsrcn -}  {}
+    psw      p     1  {- xswpn xswpp xswpp xswpn xswpn xswpp xswpp xswpn -}  {}
+    pcas     p     4  {- xcasn xcasp xcasp xcasn xcasn xcasp xcasp xcasn -}  {}
+}
+
+# Vertical met3 spines, from the rows outward. Bias lines keep to the left,
+# switch controls to the right, each control beside its complement; the
+# inputs and cmfb sit between VSS spines.
+set spines_left  {vss foldn psrcn sinkn nsrcn outn crln crtn vss inp vss cmfb vss
+    tail fsrc tsrc vbn vbcn vbp vbcp vbtail vcm vdd}
+set spines_right {vss foldp psrcp sinkp nsrcp outp crlp crtp vss inn vss cmfb vss
+    en en_b pd pd_b crs crs_b crr crr_b pre pre_b vdd}
+
+set out build/layout/pga_core.gds
+
+# ------------------------------------------------------------------------------
+# Grid and drawing helpers (internal units, 5 nm)
+# ------------------------------------------------------------------------------
+proc u {um} { return [expr {int(round($um * 200.0))}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] \
+        [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
+    paint $layer
+}
+
+# via1 on a vertical met1 stub and a horizontal met2 track
+proc via1 {x y} {
+    rect metal1 [expr {$x-26}] [expr {$y-32}] [expr {$x+26}] [expr {$y+32}]
+    rect metal2 [expr {$x-32}] [expr {$y-32}] [expr {$x+32}] [expr {$y+32}]
+    rect via1   [expr {$x-26}] [expr {$y-26}] [expr {$x+26}] [expr {$y+26}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x-40}] [expr {$y-32}] [expr {$x+40}] [expr {$y+32}]
+    rect metal3 [expr {$x-40}] [expr {$y-40}] [expr {$x+40}] [expr {$y+40}]
+    rect via2   [expr {$x-28}] [expr {$y-28}] [expr {$x+28}] [expr {$y+28}]
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x-50}] [expr {$y-50}] [expr {$x+50}] [expr {$y+50}]
+    rect metal4 [expr {$x-50}] [expr {$y-50}] [expr {$x+50}] [expr {$y+50}]
+    rect via3   [expr {$x-32}] [expr {$y-32}] [expr {$x+32}] [expr {$y+32}]
+}
+
+# ------------------------------------------------------------------------------
+# Pitches (internal units)
+# ------------------------------------------------------------------------------
+set track_pitch 120
+set track_half  32
+set spine_pitch 150
+set spine_half  40
+set unit_gap    [u 0.7]
+set stripe      58
+set tap_height  100
+
+# ------------------------------------------------------------------------------
+# Tables to arrays
+# ------------------------------------------------------------------------------
+foreach {name model w l nf} $sizes {
+    set size_model($name) $model
+    set size_w($name) $w
+    set size_l($name) $l
+    set size_nf($name) $nf
+}
+foreach {name drain gate source size} $devices {
+    set dev_d($name) $drain
+    set dev_g($name) $gate
+    set dev_s($name) $source
+    set dev_size($name) $size
+}
+
+# units of each device over all rows
+foreach {row well fingers pattern order} $rows {
+    foreach token $pattern {
+        if {$token eq "-"} continue
+        if {![info exists dev_d($token)]} { error "row $row: unknown device $token" }
+        incr units($token)
+    }
+}
+foreach name [array names dev_d] {
+    if {![info exists units($name)]} { error "device $name is not placed" }
+}
+
+# ------------------------------------------------------------------------------
+# Start
+# ------------------------------------------------------------------------------
+drc off
+snap internal
+load pga_core -silent
+
+# net -> list of {y x1 x2 layer} track records, filled while drawing rows
+array set tracks {}
+set serial 0
+
+proc place_mos {model name x_diff y_diff w l nf} {
+    set pmos [string match pfet* $model]
+    set x0 [expr {$x_diff - ($pmos ? 36 : 0)}]
+    set y0 [expr {$y_diff - ($pmos ? 62 : 26)}]
+    box values $x0 $y0 $x0 $y0
+    magic::gencell sky130::sky130_fd_pr__$model $name \
+        w $w l $l nf $nf guard 0 topc 1 botc 0
+}
+
+# ------------------------------------------------------------------------------
+# Rows
+# ------------------------------------------------------------------------------
+set y [u 1.0]
+set row_xmax 0
+set nwell_rows {}
+
+foreach {row well fingers pattern order} $rows {
+    set supply [expr {$well eq "p" ? "vdd" : "vss"}]
+
+    # unit geometry
+    set unit_list {}
+    set n [llength $pattern]
+    for {set i 0} {$i < $n} {incr i} {
+        set token [lindex $pattern $i]
+        set ref $token
+        if {$token eq "-"} {
+            set ref [lindex $pattern [expr {$i == 0 ? 1 : $i - 1}]]
+        }
+        set size $dev_size($ref)
+        set l $size_l($size)
+        if {$l < 0.3 && $fingers != 1} {
+            error "row $row: short gates need one finger a unit (staggered contacts)"
+        }
+        set total [u $size_w($size)]
+        # fingers on the 10 nm grid, as the generator rounds them
+        set finger [expr {2 * int(round(double($total) / (2 * $units($ref) * $fingers)))}]
+        if {abs($finger * $units($ref) * $fingers - $total) > 0.005 * $total} {
+            error "row $row: $ref width $size_w($size) does not split on the grid"
+        }
+        if {$finger < 84} { error "row $row: $ref finger under 0.42 um" }
+        set nf [expr {$token eq "-" ? 1 : $fingers}]
+        set width [expr {$nf * [u $l] + ($nf + 1) * $stripe}]
+        lappend unit_list [list $token $ref $size_model($size) $finger [u $l] $nf $width]
+    }
+
+    # tracks: source and drain nets below, gate nets above
+    set sd_nets {}
+    set gate_nets $order
+    foreach unit $unit_list {
+        lassign $unit token ref
+        if {$token eq "-"} continue
+        foreach net [list $dev_s($ref) $dev_d($ref)] {
+            if {$net ne $supply && [lsearch $sd_nets $net] < 0} { lappend sd_nets $net }
+        }
+        if {[lsearch $gate_nets $dev_g($ref)] < 0} { lappend gate_nets $dev_g($ref) }
+    }
+
+    set tap_y $y
+    set y_track0 [expr {$tap_y + $tap_height + 60 + $track_half}]
+    set i 0
+    foreach net $sd_nets {
+        set track_y($row,$net) [expr {$y_track0 + $i * $track_pitch}]
+        incr i
+    }
+    set y_diff [expr {$y_track0 + [llength $sd_nets] * $track_pitch + 40}]
+
+    # units, left to right about x = 0
+    set total_width [expr {([llength $unit_list] - 1) * $unit_gap}]
+    foreach unit $unit_list { incr total_width [lindex $unit 6] }
+    set x [expr {-($total_width / 2)}]
+    set row_x1 $x
+    set top_gate 0
+    set gate_stubs {}
+    foreach unit $unit_list {
+        lassign $unit token ref model finger l nf width
+        set name [string map {. _} [expr {$token eq "-" ? "dummy[incr serial]" : "${ref}_[incr serial]"}]]
+        place_mos $model $name $x $y_diff [expr {$finger / 200.0}] [expr {$l / 200.0}] $nf
+        set y_top [expr {$y_diff + $finger}]
+        set top_gate [expr {max($top_gate, $y_top + 100)}]
+
+        # gate bar over the poly contacts
+        rect metal1 [expr {$x + 29}] [expr {$y_top + 32}] \
+            [expr {$x + $width - 29}] [expr {$y_top + 100}]
+
+        if {$token eq "-"} {
+            # dummy: gate, source and drain tied to the supply strip
+            rect metal1 $x [expr {$tap_y + 21}] [expr {$x + $width}] [expr {$y_top + 100}]
+        } else {
+            for {set k 0} {$k <= $nf} {incr k} {
+                set xs [expr {$x + $stripe / 2 + $k * ($l + $stripe)}]
+                set net [expr {$k % 2 == 0 ? $dev_s($ref) : $dev_d($ref)}]
+                if {$net eq $supply} {
+                    rect metal1 [expr {$xs - 23}] [expr {$tap_y + 21}] [expr {$xs + 23}] [expr {$y_diff + 10}]
+                } else {
+                    set ty $track_y($row,$net)
+                    rect metal1 [expr {$xs - 23}] [expr {$ty - 32}] [expr {$xs + 23}] [expr {$y_diff + 10}]
+                    via1 $xs $ty
+                    lappend track_x($row,$net) $xs
+                }
+            }
+            lappend gate_stubs [list [expr {$x + $width / 2}] $y_top $dev_g($ref)]
+        }
+        set x [expr {$x + $width + $unit_gap}]
+    }
+    set row_x2 [expr {$x - $unit_gap}]
+    set row_xmax [expr {max($row_xmax, $row_x2, -$row_x1)}]
+
+    # gate tracks and stubs
+    set y_gate0 [expr {$top_gate + 60 + $track_half}]
+    set i 0
+    foreach net $gate_nets {
+        set track_y($row,$net) [expr {$y_gate0 + $i * $track_pitch}]
+        if {![info exists track_x($row,$net)]} { set track_x($row,$net) {} }
+        incr i
+    }
+    foreach stub $gate_stubs {
+        lassign $stub xg y_top net
+        set ty $track_y($row,$net)
+        rect metal1 [expr {$xg - 23}] [expr {$y_top + 60}] [expr {$xg + 23}] [expr {$ty + 32}]
+        via1 $xg $ty
+        lappend track_x($row,$net) $xg
+    }
+    set y_next [expr {$y_gate0 + [llength $gate_nets] * $track_pitch + 60}]
+
+    # supply tap strip
+    set tx1 [expr {$row_x1 - 60}]
+    set tx2 [expr {$row_x2 + 60}]
+    set tap_layer [expr {$well eq "p" ? "nsubdiff" : "psubdiff"}]
+    set tap_cont  [expr {$well eq "p" ? "nsubdiffcont" : "psubdiffcont"}]
+    rect $tap_layer $tx1 $tap_y $tx2 [expr {$tap_y + $tap_height}]
+    rect locali [expr {$tx1 + 8}] [expr {$tap_y + 33}] [expr {$tx2 - 8}] [expr {$tap_y + 67}]
+    rect $tap_cont [expr {$tx1 + 24}] [expr {$tap_y + 33}] [expr {$tx2 - 24}] [expr {$tap_y + 67}]
+    rect metal1 $tx1 [expr {$tap_y + 21}] $tx2 [expr {$tap_y + 79}]
+    rect viali [expr {$tx1 + 40}] [expr {$tap_y + 33}] [expr {$tx2 - 40}] [expr {$tap_y + 67}]
+    lappend supply_strips($supply) [list [expr {$tap_y + 50}] $tx1 $tx2]
+
+    foreach net [concat $sd_nets $gate_nets] {
+        if {$net eq $supply && [lsearch $order $net] < 0} continue
+        lappend tracks($net) [list $track_y($row,$net) $track_x($row,$net)]
+    }
+    puts "row $row: y [expr {$tap_y / 200.0}] to [expr {$y_next / 200.0}] um"
+    if {$well eq "p"} { lappend nwell_rows [list $tap_y $y_next $tx1 $tx2] }
+    set y $y_next
+}
+
+# one well over every PMOS row
+if {[llength $nwell_rows] > 0} {
+    set wy1 [lindex $nwell_rows 0 0]
+    set wy2 [lindex $nwell_rows end 1]
+    set wx1 0
+    set wx2 0
+    foreach r $nwell_rows {
+        set wx1 [expr {min($wx1, [lindex $r 2])}]
+        set wx2 [expr {max($wx2, [lindex $r 3])}]
+    }
+    rect nwell [expr {$wx1 - 60}] [expr {$wy1 - 60}] [expr {$wx2 + 60}] $wy2
+}
+
+# ------------------------------------------------------------------------------
+# Capacitors above the rows, with their own track channel
+# ------------------------------------------------------------------------------
+set cap_nets {}
+foreach {name top bottom} $capnets {
+    foreach net [list $top $bottom] {
+        if {[lsearch $cap_nets $net] < 0} { lappend cap_nets $net }
+    }
+}
+set y_cap_track0 [expr {$y + 60 + $track_half}]
+set i 0
+foreach net $cap_nets {
+    set track_y(caps,$net) [expr {$y_cap_track0 + $i * $track_pitch}]
+    set track_x(caps,$net) {}
+    incr i
+}
+set y_caps [expr {$y_cap_track0 + [llength $cap_nets] * $track_pitch + [u 2.0]}]
+
+set cap_width 0
+foreach {name top bottom} $capnets {
+    foreach {cname w l} $caps { if {$cname eq $name} { set cap_w($name) $w; set cap_l($name) $l } }
+    incr cap_width [expr {[u $cap_w($name)] + 372 + [u 2.0]}]
+}
+set x [expr {-(($cap_width - [u 2.0]) / 2)}]
+set cap_top 0
+foreach {name top bottom} $capnets {
+    set w [u $cap_w($name)]
+    set l [u $cap_l($name)]
+    box values $x $y_caps $x $y_caps
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $cap_w($name) l $cap_l($name)
+    set ox [expr {$x + $w / 2 + 186}]
+    set oy [expr {$y_caps + $l / 2 + 40}]
+    set mim_bottom [expr {$oy - $l / 2}]
+    set cap_top [expr {max($cap_top, $oy + $l / 2 + 40)}]
+
+    # top plate strap (met4) and bottom plate contact strip (met4, kit's)
+    set xt [expr {$ox - 146}]
+    set xb [expr {$ox + $w / 2 - 146 + 280}]
+    foreach {xs net y_end} [list $xt $top [expr {$mim_bottom + 200}] \
+                                $xb $bottom [expr {$mim_bottom}]] {
+        set ty $track_y(caps,$net)
+        rect metal4 [expr {$xs - 48}] [expr {$ty + 100}] [expr {$xs + 48}] $y_end
+        via3 $xs [expr {$ty + 100}]
+        rect metal3 [expr {$xs - 40}] [expr {$ty - 40}] [expr {$xs + 40}] [expr {$ty + 100}]
+        via2 $xs $ty
+        lappend track_x(caps,$net) $xs
+    }
+    set x [expr {$x + $w + 372 + [u 2.0]}]
+}
+foreach net $cap_nets {
+    lappend tracks($net) [list $track_y(caps,$net) $track_x(caps,$net) via2]
+}
+
+# ------------------------------------------------------------------------------
+# Spines and tracks
+# ------------------------------------------------------------------------------
+set spine_x0 [expr {$row_xmax + [u 1.2]}]
+set i 0
+foreach net $spines_left {
+    lappend spine_xs($net) [expr {-$spine_x0 - $i * $spine_pitch}]
+    incr i
+}
+set i 0
+foreach net $spines_right {
+    lappend spine_xs($net) [expr {$spine_x0 + $i * $spine_pitch}]
+    incr i
+}
+set x_left  [expr {-$spine_x0 - [llength $spines_left] * $spine_pitch}]
+set x_right [expr {$spine_x0 + [llength $spines_right] * $spine_pitch}]
+set y_bottom 0
+
+foreach net [lsort [array names tracks]] {
+    set rows_of_net [llength $tracks($net)]
+    if {![info exists spine_xs($net)]} {
+        if {$rows_of_net > 1 || [lsearch $ports $net] >= 0} {
+            error "net $net needs a spine"
+        }
+    }
+    foreach record $tracks($net) {
+        lassign $record ty xs kind
+        set all $xs
+        if {[info exists spine_xs($net)]} { set all [concat $all $spine_xs($net)] }
+        set tx1 [expr {[tcl::mathfunc::min {*}$all] - 60}]
+        set tx2 [expr {[tcl::mathfunc::max {*}$all] + 60}]
+        rect metal2 $tx1 [expr {$ty - $track_half}] $tx2 [expr {$ty + $track_half}]
+        if {[info exists spine_xs($net)]} {
+            foreach sx $spine_xs($net) {
+                via2 $sx $ty
+                lappend spine_ys($net) $ty
+            }
+        }
+    }
+}
+
+# supply strips reach their spines in met1, then via1 and via2 up
+foreach net {vss vdd} {
+    foreach record $supply_strips($net) {
+        lassign $record ty x1 x2
+        set all [concat $x1 $x2 $spine_xs($net)]
+        rect metal1 [expr {[tcl::mathfunc::min {*}$all] - 60}] [expr {$ty - 29}] \
+            [expr {[tcl::mathfunc::max {*}$all] + 60}] [expr {$ty + 29}]
+        foreach sx $spine_xs($net) {
+            # via1 sits beside via2, on the row side, because Magic stacks neither
+            set xv [expr {$sx < 0 ? $sx + 70 : $sx - 70}]
+            rect metal2 [expr {min($sx, $xv) - 40}] [expr {$ty - 32}] [expr {max($sx, $xv) + 40}] [expr {$ty + 32}]
+            rect via1 [expr {$xv - 26}] [expr {$ty - 26}] [expr {$xv + 26}] [expr {$ty + 26}]
+            via2 $sx $ty
+            lappend spine_ys($net) $ty
+        }
+    }
+}
+
+foreach net [array names spine_xs] {
+    set ys {}
+    if {[info exists spine_ys($net)]} { set ys $spine_ys($net) }
+    if {[lsearch $ports $net] >= 0} { lappend ys $y_bottom }
+    if {[llength $ys] == 0} { error "spine $net connects nothing" }
+    set y1 [tcl::mathfunc::min {*}$ys]
+    set y2 [expr {max([tcl::mathfunc::max {*}$ys] + 40, $y1 + 200)}]
+    foreach sx $spine_xs($net) {
+        rect metal3 [expr {$sx - $spine_half}] $y1 [expr {$sx + $spine_half}] $y2
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Ports, labelled on met3 at the foot of their spines
+# ------------------------------------------------------------------------------
+foreach net $ports {
+    set sx [lindex $spine_xs($net) 0]
+    box values [expr {$sx - $spine_half}] $y_bottom [expr {$sx + $spine_half}] [expr {$y_bottom + 80}]
+    label $net c metal3
+    port make
+}
+
+# ------------------------------------------------------------------------------
+# Write
+# ------------------------------------------------------------------------------
+puts "pga_core: [expr {($x_right - $x_left) / 200.0}] x [expr {($cap_top - $y_bottom) / 200.0}] um"
+file mkdir [file dirname $out]
+gds write $out
+quit -noprompt
