@@ -119,7 +119,9 @@ set ports {inp inn outp outn cmfb en en_b vbn vbp vbcn vbcp vcm vbtail
 # ------------------------------------------------------------------------------
 # Rows bottom to top, each centred on the mirror axis (outn left, outp right).
 # A row gives its well, fingers per unit and unit pattern ("-" is a shorted
-# dummy); optional track orders put VSS shields beside the input gates.
+# dummy), and may fix its gate track order. The switch rows carry each
+# control's complement on the next track, with no contact, so the pair runs
+# side by side across both rows.
 #   name     well  fingers  pattern                                  gate tracks
 set rows {
     nsw      n     1  {- xdon xdln xdtn xswnn xswnn xtailg xtails xdcm xtails xtailg xswnp xswnp xdtp xdlp xdop -}  {}
@@ -128,12 +130,18 @@ set rows {
     ncas     n     2  {- xcnn xcnp xcnp xcnn xcnn xcnp xcnp xcnn -}  {}
     inlow    n     2  {- xin1 xin2 xin2 xin1 -}  {vss inp vss inn vss}
     inhigh   n     2  {- xin2 xin1 xin1 xin2 -}  {vss inp vss inn vss}
-    tgn      n     1  {- xpon.n xrbn.n xrvn.n xscn.n xson.n xpcm.n xsop.n xscp.n xrvp.n xrbp.n xpop.n -}  {crs crr pre}
-    tgp      p     1  {- xpon.p xrbn.p xrvn.p xscn.p xson.p xpcm.p xsop.p xscp.p xrvp.p xrbp.p xpop.p -}  {crs_b crr_b pre_b}
+    tgn      n     1  {- xpon.n xrbn.n xrvn.n xscn.n xson.n xpcm.n xsop.n xscp.n xrvp.n xrbp.n xpop.n -}  {crs crs_b crr crr_b pre pre_b}
+    tgp      p     1  {- xpon.p xrbn.p xrvn.p xscn.p xson.p xpcm.p xsop.p xscp.p xrvp.p xrbp.p xpop.p -}  {crs_b crs crr_b crr pre_b pre}
     psrc     p     4  {- xsrcn xsrcp xsrcp xsrcn xsrcn xsrcp xsrcp xsrcn -}  {}
     psw      p     1  {- xswpn xswpp xswpp xswpn xswpn xswpp xswpp xswpn -}  {}
     pcas     p     4  {- xcasn xcasp xcasp xcasn xcasn xcasp xcasp xcasn -}  {}
 }
+
+# Track order of the capacitor channel, mirrored about cmfb
+set cap_tracks {outn crln crtn cmfb crtp crlp outp}
+
+# Nets that run between VSS tracks wherever they have a track
+set shielded {inp inn cmfb}
 
 # Vertical met3 spines, from the rows outward. Bias lines keep to the left,
 # switch controls to the right, each control beside its complement; the
@@ -225,6 +233,20 @@ load pga_core -silent
 array set tracks {}
 set serial 0
 
+proc shield {nets} {
+    global shielded
+    set out {}
+    foreach net $nets {
+        if {[lsearch $shielded $net] >= 0} {
+            if {[lindex $out end] ne "vss"} { lappend out vss }
+            lappend out $net vss
+        } elseif {$net ne "vss" || [lindex $out end] ne "vss"} {
+            lappend out $net
+        }
+    }
+    return $out
+}
+
 proc place_mos {model name x_diff y_diff w l nf} {
     set pmos [string match pfet* $model]
     set x0 [expr {$x_diff - ($pmos ? 36 : 0)}]
@@ -282,11 +304,15 @@ foreach {row well fingers pattern order} $rows {
         if {[lsearch $gate_nets $dev_g($ref)] < 0} { lappend gate_nets $dev_g($ref) }
     }
 
+    set sd_nets [shield $sd_nets]
+    set gate_nets [shield $gate_nets]
+
     set tap_y $y
     set y_track0 [expr {$tap_y + $tap_height + 60 + $track_half}]
     set i 0
     foreach net $sd_nets {
         set track_y($row,$net) [expr {$y_track0 + $i * $track_pitch}]
+        set track_x($row,$net) {}
         incr i
     }
     set y_diff [expr {$y_track0 + [llength $sd_nets] * $track_pitch + 40}]
@@ -337,7 +363,7 @@ foreach {row well fingers pattern order} $rows {
     set i 0
     foreach net $gate_nets {
         set track_y($row,$net) [expr {$y_gate0 + $i * $track_pitch}]
-        if {![info exists track_x($row,$net)]} { set track_x($row,$net) {} }
+        set track_x($row,$net) {}
         incr i
     }
     foreach stub $gate_stubs {
@@ -362,7 +388,6 @@ foreach {row well fingers pattern order} $rows {
     lappend supply_strips($supply) [list [expr {$tap_y + 50}] $tx1 $tx2]
 
     foreach net [concat $sd_nets $gate_nets] {
-        if {$net eq $supply && [lsearch $order $net] < 0} continue
         lappend tracks($net) [list $track_y($row,$net) $track_x($row,$net)]
     }
     puts "row $row: y [expr {$tap_y / 200.0}] to [expr {$y_next / 200.0}] um"
@@ -386,12 +411,7 @@ if {[llength $nwell_rows] > 0} {
 # ------------------------------------------------------------------------------
 # Capacitors above the rows, with their own track channel
 # ------------------------------------------------------------------------------
-set cap_nets {}
-foreach {name top bottom} $capnets {
-    foreach net [list $top $bottom] {
-        if {[lsearch $cap_nets $net] < 0} { lappend cap_nets $net }
-    }
-}
+set cap_nets [shield $cap_tracks]
 set y_cap_track0 [expr {$y + 60 + $track_half}]
 set i 0
 foreach net $cap_nets {
@@ -418,9 +438,17 @@ foreach {name top bottom} $capnets {
     set mim_bottom [expr {$oy - $l / 2}]
     set cap_top [expr {max($cap_top, $oy + $l / 2 + 40)}]
 
-    # top plate strap (met4) and bottom plate contact strip (met4, kit's)
+    # top plate strap (met4) and the kit's bottom plate strip (met4), which
+    # faces outward on both sides
     set xt [expr {$ox - 146}]
     set xb [expr {$ox + $w / 2 - 146 + 280}]
+    if {$ox < 0} {
+        select cell $name
+        sideways
+        select clear
+        set xt [expr {2 * $ox - $xt}]
+        set xb [expr {2 * $ox - $xb}]
+    }
     foreach {xs net y_end} [list $xt $top [expr {$mim_bottom + 200}] \
                                 $xb $bottom [expr {$mim_bottom}]] {
         set ty $track_y(caps,$net)
