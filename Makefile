@@ -30,7 +30,7 @@ $(BUILD)/sequencer_gl.spice: rtl/sequencer.sv scripts/synth.tcl | $(BUILD)
 # ------------------------------------------------------------------------------
 # Drawn core, Magic from the kit's device generators
 # ------------------------------------------------------------------------------
-MAGIC = magic -dnull -noconsole -rcfile $(PDK)/libs.tech/magic/sky130A.magicrc
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(BUILD)/layout/pga_core.gds
 
