@@ -118,18 +118,19 @@ set ports {inp inn outp outn cmfb en en_b vbn vbp vbcn vbcp vcm vbtail
 # Floorplan
 # ------------------------------------------------------------------------------
 # Rows bottom to top, each centred on the mirror axis (outn left, outp right).
+# The input pair comes first, so no spine of another net passes its inputs.
 # A row gives its well, fingers per unit and unit pattern ("-" is a shorted
 # dummy), and may fix its gate track order. The switch rows carry each
 # control's complement on the next track, with no contact, so the pair runs
 # side by side across both rows.
 #   name     well  fingers  pattern                                  gate tracks
 set rows {
-    nsw      n     1  {- xdon xdln xdtn xswnn xswnn xtailg xtails xdcm xtails xtailg xswnp xswnp xdtp xdlp xdop -}  {}
+    inlow    n     2  {- xin1 xin2 xin2 xin1 -}  {vss inp vss inn vss}
+    inhigh   n     2  {- xin2 xin1 xin1 xin2 -}  {vss inp vss inn vss}
     tail     n     2  {- xtailf xtailc xtailc xtailf xtailf xtailc xtailc xtailf -}  {}
     sink     n     2  {- xsnkn xsnkp xsnkp xsnkn xsnkn xsnkp xsnkp xsnkn -}  {}
     ncas     n     2  {- xcnn xcnp xcnp xcnn xcnn xcnp xcnp xcnn -}  {}
-    inlow    n     2  {- xin1 xin2 xin2 xin1 -}  {vss inp vss inn vss}
-    inhigh   n     2  {- xin2 xin1 xin1 xin2 -}  {vss inp vss inn vss}
+    nsw      n     1  {- xdon xdln xdtn xswnn xswnn xtailg xtails xdcm xtails xtailg xswnp xswnp xdtp xdlp xdop -}  {}
     tgn      n     1  {- xpon.n xrbn.n xrvn.n xscn.n xson.n xpcm.n xsop.n xscp.n xrvp.n xrbp.n xpop.n -}  {crs crs_b crr crr_b pre pre_b}
     tgp      p     1  {- xpon.p xrbn.p xrvn.p xscn.p xson.p xpcm.p xsop.p xscp.p xrvp.p xrbp.p xpop.p -}  {crs_b crs crr_b crr pre_b pre}
     psrc     p     4  {- xsrcn xsrcp xsrcp xsrcn xsrcn xsrcp xsrcp xsrcn -}  {}
@@ -143,13 +144,14 @@ set cap_tracks {outn crln crtn cmfb crtp crlp outp}
 # Nets that run between VSS tracks wherever they have a track
 set shielded {inp inn cmfb}
 
-# Vertical met3 spines, from the rows outward. Bias lines keep to the left,
-# switch controls to the right, each control beside its complement; the
-# inputs and cmfb sit between VSS spines.
-set spines_left  {vss foldn psrcn sinkn nsrcn outn crln crtn vss inp vss cmfb vss
-    tail fsrc tsrc vbn vbcn vbp vbcp vbtail vcm vdd}
-set spines_right {vss foldp psrcp sinkp nsrcp outp crlp crtp vss inn vss cmfb vss
-    en en_b pd pd_b crs crs_b crr crr_b pre pre_b vdd}
+# Vertical met3 spines over the rows, from the axis outward, each running
+# only between its lowest and highest track. The inputs and cmfb sit between
+# VSS spines; the switch controls, each beside its complement, take mirrored
+# places on both sides; bias lines keep to the far left.
+set spines_left  {vss inp vss cmfb vss foldn psrcn sinkn nsrcn outn crln crtn
+    tail fsrc tsrc vcm pre pre_b crs crs_b crr crr_b vdd vss vbtail vbcp vbp vbcn vbn}
+set spines_right {vss inn vss cmfb vss foldp psrcp sinkp nsrcp outp crlp crtp
+    en en_b pd pd_b pre pre_b crs crs_b crr crr_b vdd}
 
 set out build/layout/pga_core.gds
 
@@ -428,6 +430,7 @@ foreach {name top bottom} $capnets {
 }
 set x [expr {-(($cap_width - [u 2.0]) / 2)}]
 set cap_top 0
+set cap_terminals {}
 foreach {name top bottom} $capnets {
     set w [u $cap_w($name)]
     set l [u $cap_l($name)]
@@ -457,6 +460,7 @@ foreach {name top bottom} $capnets {
         rect metal3 [expr {$xs - 40}] [expr {$ty - 40}] [expr {$xs + 40}] [expr {$ty + 100}]
         via2 $xs $ty
         lappend track_x(caps,$net) $xs
+        lappend cap_terminals $xs
     }
     set x [expr {$x + $w + 372 + [u 2.0]}]
 }
@@ -467,19 +471,27 @@ foreach net $cap_nets {
 # ------------------------------------------------------------------------------
 # Spines and tracks
 # ------------------------------------------------------------------------------
-set spine_x0 [expr {$row_xmax + [u 1.2]}]
-set i 0
-foreach net $spines_left {
-    lappend spine_xs($net) [expr {-$spine_x0 - $i * $spine_pitch}]
-    incr i
+# slots on the pitch, skipping the columns of the capacitor straps' met3
+proc spine_slots {nets sign} {
+    global spine_pitch spine_xs cap_terminals
+    set x [expr {$spine_pitch / 2}]
+    foreach net $nets {
+        while 1 {
+            set free 1
+            foreach xt $cap_terminals {
+                if {abs($sign * $x - $xt) < 150} { set free 0 }
+            }
+            if {$free} break
+            incr x $spine_pitch
+        }
+        lappend spine_xs($net) [expr {$sign * $x}]
+        set last $x
+        incr x $spine_pitch
+    }
+    return $last
 }
-set i 0
-foreach net $spines_right {
-    lappend spine_xs($net) [expr {$spine_x0 + $i * $spine_pitch}]
-    incr i
-}
-set x_left  [expr {-$spine_x0 - [llength $spines_left] * $spine_pitch}]
-set x_right [expr {$spine_x0 + [llength $spines_right] * $spine_pitch}]
+set x_left  [expr {-max([spine_slots $spines_left -1] + 200, $row_xmax + 60)}]
+set x_right [expr {max([spine_slots $spines_right 1] + 200, $row_xmax + 60)}]
 set y_bottom 0
 
 foreach net [lsort [array names tracks]] {
@@ -526,13 +538,16 @@ foreach net {vss vdd} {
 foreach net [array names spine_xs] {
     set ys {}
     if {[info exists spine_ys($net)]} { set ys $spine_ys($net) }
-    if {[lsearch $ports $net] >= 0} { lappend ys $y_bottom }
-    if {[llength $ys] == 0} { error "spine $net connects nothing" }
+    if {[llength $ys] == 0} {
+        if {[lsearch $ports $net] < 0} { error "spine $net connects nothing" }
+        lappend ys $y_bottom
+    }
     set y1 [tcl::mathfunc::min {*}$ys]
     set y2 [expr {max([tcl::mathfunc::max {*}$ys] + 40, $y1 + 200)}]
     foreach sx $spine_xs($net) {
-        rect metal3 [expr {$sx - $spine_half}] $y1 [expr {$sx + $spine_half}] $y2
+        rect metal3 [expr {$sx - $spine_half}] [expr {$y1 - 40}] [expr {$sx + $spine_half}] $y2
     }
+    set spine_foot($net) [expr {$y1 - 40}]
 }
 
 # ------------------------------------------------------------------------------
@@ -540,7 +555,8 @@ foreach net [array names spine_xs] {
 # ------------------------------------------------------------------------------
 foreach net $ports {
     set sx [lindex $spine_xs($net) 0]
-    box values [expr {$sx - $spine_half}] $y_bottom [expr {$sx + $spine_half}] [expr {$y_bottom + 80}]
+    set y1 $spine_foot($net)
+    box values [expr {$sx - $spine_half}] $y1 [expr {$sx + $spine_half}] [expr {$y1 + 80}]
     label $net c metal3
     port make
 }
