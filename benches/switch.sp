@@ -35,6 +35,15 @@ vvcm      vcm    0      0.9
 vvbt      vbt    0      0.7
 xcmfb     mop mon mcm vcm vbt lo hi lo hi lo hi hi lo vdd 0 cmfb
 
+* wire and bottom-plate loads, carried by the drawn core's extraction
+cwcmfb    mcm        0      5f
+cwcmoutp  mop        0      3f
+cwcmoutn  mon        0      3f
+cwcrlp    xcmfb.crlp 0      2f
+cwcrln    xcmfb.crln 0      2f
+cwcrtp    xcmfb.crtp 0      1f
+cwcrtn    xcmfb.crtn 0      1f
+
 .control
 set num_threads=1
 let ron_tg_kohm  = -1e99

@@ -21,17 +21,52 @@ xccn      cmfb   outn   sky130_fd_pr__cap_mim_m3_1 w=6.9  l=6.9
 xcrp      crtp   crlp   sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcrn      crtn   crln   sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
-* sense phase
-xsop      outp   crlp   crs    crs_b  vdd vss tgate
-xson      outn   crln   crs    crs_b  vdd vss tgate
-xscp      cmfb   crtp   crs    crs_b  vdd vss tgate
-xscn      cmfb   crtn   crs    crs_b  vdd vss tgate
+* ------------------------------------------------------------------------------
+* Cr switches
+* ------------------------------------------------------------------------------
+* Each switch charges 50 fF in a 22 ns phase, so every one is near minimum
+* size: charge injected onto cmfb or a Cr top plate each period is divided
+* only by Cr, about 10 mV of output CM per fC.
 
-* refresh levels
-xrvp      vcm    crlp   crr    crr_b  vdd vss tgate
-xrvn      vcm    crln   crr    crr_b  vdd vss tgate
-xrbp      vbtail crtp   crr    crr_b  vdd vss tgate
-xrbn      vbtail crtn   crr    crr_b  vdd vss tgate
+* sense, output side
+* lvt pair, because the outputs sit near 0.9 V in AZ and RST
+xsopn     outp   crs    crlp   vss  sky130_fd_pr__nfet_01v8_lvt
++ w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xsopp     outp   crs_b  crlp   vdd  sky130_fd_pr__pfet_01v8_lvt
++ w=0.42  l=0.35  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xsonn     outn   crs    crln   vss  sky130_fd_pr__nfet_01v8_lvt
++ w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xsonp     outn   crs_b  crln   vdd  sky130_fd_pr__pfet_01v8_lvt
++ w=0.42  l=0.35  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+
+* sense, cmfb side
+* cmfb sits 0.55 to 0.75 V, where an lvt NMOS alone conducts well. The
+* half-width dummies take back the channel charge that the switches leave
+* on cmfb as they open.
+xscp      cmfb   crs    crtp   vss  sky130_fd_pr__nfet_01v8_lvt
++ w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xscn      cmfb   crs    crtn   vss  sky130_fd_pr__nfet_01v8_lvt
++ w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xscdp     cmfb   crs_b  cmfb   vss  sky130_fd_pr__nfet_01v8_lvt
++ w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xscdn     cmfb   crs_b  cmfb   vss  sky130_fd_pr__nfet_01v8_lvt
++ w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+
+* refresh, vcm side
+xrvpn     vcm    crr    crlp   vss  sky130_fd_pr__nfet_01v8_lvt
++ w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xrvpp     vcm    crr_b  crlp   vdd  sky130_fd_pr__pfet_01v8_lvt
++ w=0.42  l=0.35  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xrvnn     vcm    crr    crln   vss  sky130_fd_pr__nfet_01v8_lvt
++ w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xrvnp     vcm    crr_b  crln   vdd  sky130_fd_pr__pfet_01v8_lvt
++ w=0.42  l=0.35  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+
+* refresh, vbtail side
+xrbp      vbtail crr    crtp   vss  sky130_fd_pr__nfet_01v8_lvt
++ w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xrbn      vbtail crr    crtn   vss  sky130_fd_pr__nfet_01v8_lvt
++ w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * ------------------------------------------------------------------------------
 * Wake precharge
@@ -39,7 +74,10 @@ xrbn      vbtail crtn   crr    crr_b  vdd vss tgate
 * Cc starts at vcm - vbtail, the converged charge.
 xpop      vcm    outp   pre    pre_b  vdd vss tgate
 xpon      vcm    outn   pre    pre_b  vdd vss tgate
-xpcm      vbtail cmfb   pre    pre_b  vdd vss tgate
+xpcm      vbtail pre    cmfb   vss  sky130_fd_pr__nfet_01v8_lvt
++ w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xpcmd     cmfb   pre_b  cmfb   vss  sky130_fd_pr__nfet_01v8_lvt
++ w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * ------------------------------------------------------------------------------
 * Power-down discharge
@@ -60,16 +98,5 @@ xdtp      crtp   pd     vss    vss  sky130_fd_pr__nfet_01v8
 + w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xdtn      crtn   pd     vss    vss  sky130_fd_pr__nfet_01v8
 + w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-
-* ------------------------------------------------------------------------------
-* Estimated wire and bottom-plate loads
-* ------------------------------------------------------------------------------
-cwcmfb    cmfb   vss  5f
-cwoutp    outp   vss  3f
-cwoutn    outn   vss  3f
-cwcrlp    crlp   vss  2f
-cwcrln    crln   vss  2f
-cwcrtp    crtp   vss  1f
-cwcrtn    crtn   vss  1f
 
 .ends cmfb
