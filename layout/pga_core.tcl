@@ -5,15 +5,16 @@
 # ------------------------------------------------------------------------------
 # Device sizes, as in cells/ota.spice, cells/cmfb.spice and cells/tgate.spice
 # ------------------------------------------------------------------------------
-# W is the total width in um; a device is drawn as equal parallel units
-# (the rows below say how many), so only these columns change on a re-size.
+# W is the total width in um; each device is drawn as equal parallel units
+# (the rows below say how many), so a re-size is an edit of this table. The
+# precharge transmission gates xpop and xpon appear as their two devices.
 #   name     model            W      L      nf
 set sizes {
     xin1     nfet_01v8_lvt    30     0.5    6
     xin2     nfet_01v8_lvt    30     0.5    6
     xtailf   nfet_01v8        20     1      5
-    xtailc   nfet_01v8        20     1      5
     xtailg   nfet_01v8        5      0.15   5
+    xtailc   nfet_01v8        20     1      5
     xtails   nfet_01v8        5      0.15   5
     xsrcn    pfet_01v8        50     0.5    10
     xsrcp    pfet_01v8        50     0.5    10
@@ -27,6 +28,26 @@ set sizes {
     xsnkp    nfet_01v8        20     1      5
     xswnn    nfet_01v8        5      0.15   5
     xswnp    nfet_01v8        5      0.15   5
+    xsopn    nfet_01v8_lvt    0.42   0.15   1
+    xsopp    pfet_01v8_lvt    0.42   0.35   1
+    xsonn    nfet_01v8_lvt    0.42   0.15   1
+    xsonp    pfet_01v8_lvt    0.42   0.35   1
+    xscp     nfet_01v8_lvt    0.84   0.15   1
+    xscn     nfet_01v8_lvt    0.84   0.15   1
+    xscdp    nfet_01v8_lvt    0.42   0.15   1
+    xscdn    nfet_01v8_lvt    0.42   0.15   1
+    xrvpn    nfet_01v8_lvt    0.42   0.15   1
+    xrvpp    pfet_01v8_lvt    0.42   0.35   1
+    xrvnn    nfet_01v8_lvt    0.42   0.15   1
+    xrvnp    pfet_01v8_lvt    0.42   0.35   1
+    xrbp     nfet_01v8_lvt    0.42   0.15   1
+    xrbn     nfet_01v8_lvt    0.42   0.15   1
+    xpop.n   nfet_01v8_lvt    2.5    0.15   1
+    xpop.p   pfet_01v8_lvt    5.5    0.35   1
+    xpon.n   nfet_01v8_lvt    2.5    0.15   1
+    xpon.p   pfet_01v8_lvt    5.5    0.35   1
+    xpcm     nfet_01v8_lvt    0.84   0.15   1
+    xpcmd    nfet_01v8_lvt    0.42   0.15   1
     xdop     nfet_01v8        1      0.15   1
     xdon     nfet_01v8        1      0.15   1
     xdcm     nfet_01v8        1      0.15   1
@@ -34,8 +55,6 @@ set sizes {
     xdln     nfet_01v8        1      0.15   1
     xdtp     nfet_01v8        1      0.15   1
     xdtn     nfet_01v8        1      0.15   1
-    tgn      nfet_01v8_lvt    2.5    0.15   1
-    tgp      pfet_01v8_lvt    5.5    0.35   1
 }
 
 # MIM capacitors, plate w and l in um
@@ -50,56 +69,53 @@ set caps {
 # ------------------------------------------------------------------------------
 # Connectivity
 # ------------------------------------------------------------------------------
-# Each transmission gate is two drawn devices, tgn and tgp sized above.
-#   name     drain    gate     source   size
+#   name     drain    gate     source
 set devices {
-    xin1     foldn    inp      tail     xin1
-    xin2     foldp    inn      tail     xin2
-    xtailf   tail     vbn      fsrc     xtailf
-    xtailg   fsrc     en       vss      xtailg
-    xtailc   tail     cmfb     tsrc     xtailc
-    xtails   tsrc     en       vss      xtails
-    xsrcn    psrcn    vbp      vdd      xsrcn
-    xsrcp    psrcp    vbp      vdd      xsrcp
-    xswpn    foldn    en_b     psrcn    xswpn
-    xswpp    foldp    en_b     psrcp    xswpp
-    xcasn    outn     vbcp     foldn    xcasn
-    xcasp    outp     vbcp     foldp    xcasp
-    xcnn     outn     vbcn     sinkn    xcnn
-    xcnp     outp     vbcn     sinkp    xcnp
-    xsnkn    sinkn    vbn      nsrcn    xsnkn
-    xsnkp    sinkp    vbn      nsrcp    xsnkp
-    xswnn    nsrcn    en       vss      xswnn
-    xswnp    nsrcp    en       vss      xswnp
-    xdop     outp     pd       vss      xdop
-    xdon     outn     pd       vss      xdon
-    xdcm     cmfb     pd       vss      xdcm
-    xdlp     crlp     pd       vss      xdlp
-    xdln     crln     pd       vss      xdln
-    xdtp     crtp     pd       vss      xdtp
-    xdtn     crtn     pd       vss      xdtn
-    xsop.n   outp     crs      crlp     tgn
-    xson.n   outn     crs      crln     tgn
-    xscp.n   cmfb     crs      crtp     tgn
-    xscn.n   cmfb     crs      crtn     tgn
-    xrvp.n   vcm      crr      crlp     tgn
-    xrvn.n   vcm      crr      crln     tgn
-    xrbp.n   vbtail   crr      crtp     tgn
-    xrbn.n   vbtail   crr      crtn     tgn
-    xpop.n   vcm      pre      outp     tgn
-    xpon.n   vcm      pre      outn     tgn
-    xpcm.n   vbtail   pre      cmfb     tgn
-    xsop.p   outp     crs_b    crlp     tgp
-    xson.p   outn     crs_b    crln     tgp
-    xscp.p   cmfb     crs_b    crtp     tgp
-    xscn.p   cmfb     crs_b    crtn     tgp
-    xrvp.p   vcm      crr_b    crlp     tgp
-    xrvn.p   vcm      crr_b    crln     tgp
-    xrbp.p   vbtail   crr_b    crtp     tgp
-    xrbn.p   vbtail   crr_b    crtn     tgp
-    xpop.p   vcm      pre_b    outp     tgp
-    xpon.p   vcm      pre_b    outn     tgp
-    xpcm.p   vbtail   pre_b    cmfb     tgp
+    xin1     foldn    inp      tail
+    xin2     foldp    inn      tail
+    xtailf   tail     vbn      fsrc
+    xtailg   fsrc     en       vss
+    xtailc   tail     cmfb     tsrc
+    xtails   tsrc     en       vss
+    xsrcn    psrcn    vbp      vdd
+    xsrcp    psrcp    vbp      vdd
+    xswpn    foldn    en_b     psrcn
+    xswpp    foldp    en_b     psrcp
+    xcasn    outn     vbcp     foldn
+    xcasp    outp     vbcp     foldp
+    xcnn     outn     vbcn     sinkn
+    xcnp     outp     vbcn     sinkp
+    xsnkn    sinkn    vbn      nsrcn
+    xsnkp    sinkp    vbn      nsrcp
+    xswnn    nsrcn    en       vss
+    xswnp    nsrcp    en       vss
+    xsopn    outp     crs      crlp
+    xsopp    outp     crs_b    crlp
+    xsonn    outn     crs      crln
+    xsonp    outn     crs_b    crln
+    xscp     cmfb     crs      crtp
+    xscn     cmfb     crs      crtn
+    xscdp    cmfb     crs_b    cmfb
+    xscdn    cmfb     crs_b    cmfb
+    xrvpn    vcm      crr      crlp
+    xrvpp    vcm      crr_b    crlp
+    xrvnn    vcm      crr      crln
+    xrvnp    vcm      crr_b    crln
+    xrbp     vbtail   crr      crtp
+    xrbn     vbtail   crr      crtn
+    xpop.n   vcm      pre      outp
+    xpop.p   vcm      pre_b    outp
+    xpon.n   vcm      pre      outn
+    xpon.p   vcm      pre_b    outn
+    xpcm     vbtail   pre      cmfb
+    xpcmd    cmfb     pre_b    cmfb
+    xdop     outp     pd       vss
+    xdon     outn     pd       vss
+    xdcm     cmfb     pd       vss
+    xdlp     crlp     pd       vss
+    xdln     crln     pd       vss
+    xdtp     crtp     pd       vss
+    xdtn     crtn     pd       vss
 }
 
 # MIM top plate first
@@ -131,11 +147,11 @@ set rows {
     sink     n     2  {- xsnkn xsnkp xsnkp xsnkn xsnkn xsnkp xsnkp xsnkn -}  {}
     ncas     n     2  {- xcnn xcnp xcnp xcnn xcnn xcnp xcnp xcnn -}  {}
     nsw      n     1  {- xdon xdln xdtn xswnn xswnn xtailg xtails xdcm xtails xtailg xswnp xswnp xdtp xdlp xdop -}  {}
-    tgn      n     1  {- xpon.n xrbn.n xrvn.n xscn.n xson.n xpcm.n xsop.n xscp.n xrvp.n xrbp.n xpop.n -}  {crs crs_b crr crr_b pre pre_b}
-    tgp      p     1  {- xpon.p xrbn.p xrvn.p xscn.p xson.p xpcm.p xsop.p xscp.p xrvp.p xrbp.p xpop.p -}  {crs_b crs crr_b crr pre_b pre}
+    swn      n     1  {- xpon.n xrbn xrvnn xsonn xscn xscdn xpcm xpcmd xpcm xscdp xscp xsopn xrvpn xrbp xpop.n -}  {crs crs_b crr crr_b pre pre_b}
+    swp      p     1  {- xpon.p xrvnp xsonp xsopp xrvpp xpop.p -}  {crs_b crs crr_b crr pre_b pre}
     psrc     p     4  {- xsrcn xsrcp xsrcp xsrcn xsrcn xsrcp xsrcp xsrcn -}  {}
     psw      p     1  {- xswpn xswpp xswpp xswpn xswpn xswpp xswpp xswpn -}  {}
-    pcas     p     4  {- xcasn xcasp xcasp xcasn xcasn xcasp xcasp xcasn -}  {}
+    pcas     p     2  {- xcasn xcasp xcasp xcasn xcasn xcasp xcasp xcasn -}  {}
 }
 
 # Track order of the capacitor channel, mirrored about cmfb
@@ -205,11 +221,11 @@ foreach {name model w l nf} $sizes {
     set size_l($name) $l
     set size_nf($name) $nf
 }
-foreach {name drain gate source size} $devices {
+foreach {name drain gate source} $devices {
     set dev_d($name) $drain
     set dev_g($name) $gate
     set dev_s($name) $source
-    set dev_size($name) $size
+    if {![info exists size_w($name)]} { error "device $name has no size" }
 }
 
 # units of each device over all rows
@@ -277,7 +293,7 @@ foreach {row well fingers pattern order} $rows {
         if {$token eq "-"} {
             set ref [lindex $pattern [expr {$i == 0 ? 1 : $i - 1}]]
         }
-        set size $dev_size($ref)
+        set size $ref
         set l $size_l($size)
         if {$l < 0.3 && $fingers != 1} {
             error "row $row: short gates need one finger a unit (staggered contacts)"
