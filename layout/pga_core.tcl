@@ -204,9 +204,9 @@ proc via3 {x y} {
 # ------------------------------------------------------------------------------
 # Pitches (internal units)
 # ------------------------------------------------------------------------------
-set track_pitch 120
+set track_pitch 100
 set track_half  32
-set spine_pitch 150
+set spine_pitch 140
 set spine_half  40
 set unit_gap    [u 0.7]
 set stripe      58
