@@ -5,9 +5,10 @@
 # ------------------------------------------------------------------------------
 # Device sizes, as in cells/ota.spice, cells/cmfb.spice and cells/tgate.spice
 # ------------------------------------------------------------------------------
-# W is the total width in um; each device is drawn as equal parallel units
-# (the rows below say how many), so a re-size is an edit of this table. The
-# precharge transmission gates xpop and xpon appear as their two devices.
+# W is the total width in um and nf the schematic's finger count. Each device
+# is drawn as equal parallel units, with the fingers that its row gives, so a
+# re-size is an edit of this table. The precharge transmission gates xpop and
+# xpon appear as their two devices.
 #   name     model            W      L      nf
 set sizes {
     xin1     nfet_01v8_lvt    30     0.5    6
@@ -219,7 +220,6 @@ foreach {name model w l nf} $sizes {
     set size_model($name) $model
     set size_w($name) $w
     set size_l($name) $l
-    set size_nf($name) $nf
 }
 foreach {name drain gate source} $devices {
     set dev_d($name) $drain
@@ -247,7 +247,7 @@ drc off
 snap internal
 load pga_core -silent
 
-# net -> list of {y x1 x2 layer} track records, filled while drawing rows
+# net -> list of {y, contact x list} track records, filled while drawing
 array set tracks {}
 set serial 0
 
@@ -293,21 +293,20 @@ foreach {row well fingers pattern order} $rows {
         if {$token eq "-"} {
             set ref [lindex $pattern [expr {$i == 0 ? 1 : $i - 1}]]
         }
-        set size $ref
-        set l $size_l($size)
+        set l $size_l($ref)
         if {$l < 0.3 && $fingers != 1} {
             error "row $row: short gates need one finger a unit (staggered contacts)"
         }
-        set total [u $size_w($size)]
+        set total [u $size_w($ref)]
         # fingers on the 10 nm grid, as the generator rounds them
         set finger [expr {2 * int(round(double($total) / (2 * $units($ref) * $fingers)))}]
         if {abs($finger * $units($ref) * $fingers - $total) > 0.005 * $total} {
-            error "row $row: $ref width $size_w($size) does not split on the grid"
+            error "row $row: $ref width $size_w($ref) does not split on the grid"
         }
         if {$finger < 84} { error "row $row: $ref finger under 0.42 um" }
         set nf [expr {$token eq "-" ? 1 : $fingers}]
         set width [expr {$nf * [u $l] + ($nf + 1) * $stripe}]
-        lappend unit_list [list $token $ref $size_model($size) $finger [u $l] $nf $width]
+        lappend unit_list [list $token $ref $size_model($ref) $finger [u $l] $nf $width]
     }
 
     # tracks: source and drain nets below, gate nets above
@@ -541,7 +540,7 @@ foreach net {vss vdd} {
         rect metal1 [expr {[tcl::mathfunc::min {*}$all] - 60}] [expr {$ty - 29}] \
             [expr {[tcl::mathfunc::max {*}$all] + 60}] [expr {$ty + 29}]
         foreach sx $spine_xs($net) {
-            # via1 sits beside via2, on the row side, because Magic stacks neither
+            # via1 beside via2, on the row side
             set xv [expr {$sx < 0 ? $sx + 70 : $sx - 70}]
             rect metal2 [expr {min($sx, $xv) - 40}] [expr {$ty - 32}] [expr {max($sx, $xv) + 40}] [expr {$ty + 32}]
             rect via1 [expr {$xv - 26}] [expr {$ty - 26}] [expr {$xv + 26}] [expr {$ty + 26}]
