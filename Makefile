@@ -9,7 +9,7 @@ YOSYS    = TMPDIR=/tmp yosys
 
 .PHONY: all rtl synth layout seq-bench flow flow-test test clean
 
-all: rtl synth
+all: rtl synth layout
 
 # ------------------------------------------------------------------------------
 # Sequencer RTL for ngspice co-simulation
