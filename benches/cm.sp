@@ -19,9 +19,9 @@ cm -- output common mode through full-scale reads and whole holds
 .param h1 = {t0 + 20*tc}
 .param tedge = 0.5n
 
-.param corner_light = {vddpix < 3.15 ? 1.13 : (vddpix > 3.45 ? 0.87 : 1.0)}
-.param ig1 = {78.0n * corner_light}
-.param ig4 = {39.8n * corner_light}
+* column differences of the two full-scale reads
+.param cg1 = 0.468
+.param cg4 = 0.241
 
 * ------------------------------------------------------------------------------
 * Pins
@@ -32,9 +32,9 @@ vrow row_src 0 pwl(0 0 20n 0 {20n+tedge} {vdd} {h1+10n} {vdd} {h1+10n+tedge} 0
 + {h1+41*tc+10n} 0 {h1+41*tc+10n+tedge} {vdd} {h1+52*tc+10n} {vdd} {h1+52*tc+10n+tedge} 0)
 
 * light for the gain-1 read during power-down, for the gain-4 read in idle
-iphsig diode_sig 0 pwl(0 0 50n 0 {50n+tedge} {ig1} 200n {ig1} {200n+tedge} 0
-+ {h1+34*tc} 0 {h1+34*tc+tedge} {ig4} {h1+37*tc} {ig4} {h1+37*tc+tedge} 0)
-iphref diode_ref 0 0
+vlight light 0 pwl(0 -0.1 50n -0.1 {50n+tedge} {cg1} 200n {cg1} {200n+tedge} -0.1
++ {h1+34*tc} -0.1 {h1+34*tc+tedge} {cg4} {h1+37*tc} {cg4} {h1+37*tc+tedge} -0.1)
+xlight diode_sig diode_ref light vrst vddpix bench_light
 
 * ------------------------------------------------------------------------------
 * Run

@@ -18,10 +18,9 @@ read_g1 -- dark and two lit reads at gain 1
 .param h3 = {h2 + 14*tc}
 .param tedge = 0.5n
 
-* column steps of about 0.1 V and 0.45 V at every corner
-.param corner_light = {vddpix < 3.15 ? 1.13 : (vddpix > 3.45 ? 0.87 : 1.0)}
-.param ilow  = {30.6n * corner_light}
-.param ihigh = {137n * corner_light}
+* column differences of the lit reads
+.param clow  = 0.10
+.param chigh = 0.44
 
 * ------------------------------------------------------------------------------
 * Pins
@@ -33,10 +32,10 @@ vrow row_src 0 pwl(0 0 20n 0 {20n+tedge} {vdd}
 + {h2+10n} {vdd} {h2+10n+tedge} 0 {h2+60n} 0 {h2+60n+tedge} {vdd}
 + {h3+10n} {vdd} {h3+10n+tedge} 0)
 
-iphsig diode_sig 0 pwl(0 0
-+ {h1+60n} 0 {h1+60n+tedge} {ilow}  {h1+140n} {ilow}  {h1+140n+tedge} 0
-+ {h2+60n} 0 {h2+60n+tedge} {ihigh} {h2+140n} {ihigh} {h2+140n+tedge} 0)
-iphref diode_ref 0 0
+vlight light 0 pwl(0 -0.1
++ {h1+60n} -0.1 {h1+60n+tedge} {clow}  {h1+140n} {clow}  {h1+140n+tedge} -0.1
++ {h2+60n} -0.1 {h2+60n+tedge} {chigh} {h2+140n} {chigh} {h2+140n+tedge} -0.1)
+xlight diode_sig diode_ref light vrst vddpix bench_light
 
 * ------------------------------------------------------------------------------
 * Run

@@ -23,12 +23,10 @@ read_g4 -- dark, low, settling and full-scale reads at gain 4
 .param h4 = {h3 + 14*tc}
 .param tedge = 0.5n
 
-* light: the pixel conversion gain moves with the corner, so the charge for a
-* 0.5 V settling step is set per corner (picked by the pixel supply)
-.param corner_light = {vddpix < 3.15 ? 1.13 : (vddpix > 3.45 ? 0.87 : 1.0)}
-.param ilow    = {18.3n * corner_light}
-.param isettle = {69.3n * corner_light}
-.param ifull   = {74.0n * corner_light}
+* column differences of the lit reads
+.param clow   = 0.06
+.param csettle = 0.229
+.param cfull  = 0.24
 
 * ------------------------------------------------------------------------------
 * Pins
@@ -41,13 +39,13 @@ vrow row_src 0 pwl(0 0 20n 0 {20n+tedge} {vdd}
 + {h3+10n} {vdd} {h3+10n+tedge} 0 {h3+60n} 0 {h3+60n+tedge} {vdd}
 + {h4+10n} {vdd} {h4+10n+tedge} 0)
 
-* photocurrent for 80 ns after the pixel reset release, so the column has
-* settled when auto-zero starts 200 ns after hold
-iphsig diode_sig 0 pwl(0 0
-+ {h1+60n} 0 {h1+60n+tedge} {ilow}    {h1+140n} {ilow}    {h1+140n+tedge} 0
-+ {h2+60n} 0 {h2+60n+tedge} {isettle} {h2+140n} {isettle} {h2+140n+tedge} 0
-+ {h3+60n} 0 {h3+60n+tedge} {ifull}   {h3+140n} {ifull}   {h3+140n+tedge} 0)
-iphref diode_ref 0 0
+* light for 80 ns after the pixel reset release, so the column has settled
+* when auto-zero starts 200 ns after hold
+vlight light 0 pwl(0 -0.1
++ {h1+60n} -0.1 {h1+60n+tedge} {clow}    {h1+140n} {clow}    {h1+140n+tedge} -0.1
++ {h2+60n} -0.1 {h2+60n+tedge} {csettle} {h2+140n} {csettle} {h2+140n+tedge} -0.1
++ {h3+60n} -0.1 {h3+60n+tedge} {cfull}   {h3+140n} {cfull}   {h3+140n+tedge} -0.1)
+xlight diode_sig diode_ref light vrst vddpix bench_light
 
 * ------------------------------------------------------------------------------
 * Run

@@ -19,8 +19,7 @@ wake -- PD release just after a ph2 edge to a settled read at gain 4
 .param h1 = {t0 + 20*tc}
 .param tedge = 0.5n
 
-.param corner_light = {vddpix < 3.15 ? 1.14 : (vddpix > 3.45 ? 0.85 : 1.0)}
-.param isettle = {38.0n * corner_light}
+.param csettle = 0.232
 
 * ------------------------------------------------------------------------------
 * Pins
@@ -29,8 +28,8 @@ vpd  pd_src  0 pwl(0 0 2n 0 {2n+tedge} {vdd} {trel} {vdd} {trel+tedge} 0)
 vg4  g4_src  0 pwl(0 0 20n 0 {20n+tedge} {vdd})
 vrow row_src 0 pwl(0 0 20n 0 {20n+tedge} {vdd} {h1+10n} {vdd} {h1+10n+tedge} 0)
 
-iphsig diode_sig 0 pwl(0 0 50n 0 {50n+tedge} {isettle} 200n {isettle} {200n+tedge} 0)
-iphref diode_ref 0 0
+vlight light 0 pwl(0 -0.1 50n -0.1 {50n+tedge} {csettle} 200n {csettle} {200n+tedge} -0.1)
+xlight diode_sig diode_ref light vrst vddpix bench_light
 
 * ------------------------------------------------------------------------------
 * Run

@@ -2,7 +2,8 @@
 * harness.spice -- channel bench supplies, clock, references, loads
 * ==============================================================================
 * The including deck defines the pins pd_src, row_src, g4_src and the
-* photocurrents (sources from diode_sig and diode_ref to ground). d_cosim
+* photodiode light, either as current sources from diode_sig and diode_ref to
+* ground or through the subcircuit bench_light below. d_cosim
 * passes only input changes to the RTL, so pd must rise after time zero and
 * row and g4 must each make an edge during power-down, or the RTL sees them
 * unknown and is never reset.
@@ -53,3 +54,23 @@ ccolsig col_sig 0 1p
 ccolref col_ref 0 1p
 
 .ic v(diode_sig)=2.5 v(diode_ref)=2.5
+
+* ------------------------------------------------------------------------------
+* Light, instantiated by the read decks
+* ------------------------------------------------------------------------------
+* The signal diode is lit until the column difference it makes reaches
+* v(light), the wanted difference while a window is open and negative outside
+* it, so every corner gets the same read whatever its diode capacitance and
+* follower gain. The difference is read from two replica pixels whose gates
+* copy the diodes and whose columns sink an ideal 10 uA. The channel's own
+* columns would not do: they lag the diode by tens of millivolts under the
+* light and do not follow it in power-down. Nothing here loads a channel node.
+.subckt bench_light diode_sig diode_ref light vrst vddpix
+erepsig repdsig 0 diode_sig 0 1
+erepref repdref 0 diode_ref 0 1
+xrepsig vddpix vddpix repcsig repdsig vrst vddpix 0 pixel
+xrepref vddpix vddpix repcref repdref vrst vddpix 0 pixel
+irepsig repcsig 0 10u
+irepref repcref 0 10u
+bphsig diode_sig 0 i = 300n * max(0, min(1, (v(light) - v(repcref) + v(repcsig)) / 2m))
+.ends bench_light
