@@ -148,6 +148,36 @@ proc read::check_step {step} {
     }
 }
 
+# Largest differential output between reads, from the end of each hold
+# (valid falling) to the start of the next amplify phase, where the OTA must
+# stay inside the full scale. The precharge clears the held sample within a
+# few nanoseconds of valid falling, so the window opens 10 ns later, or the
+# figure would be the held sample itself.
+proc read::between {time out reads validfall} {
+    if {[llength $reads] < 2} {
+        error "fewer than two reads, nothing lies between them"
+    }
+    set worst 0.0
+    foreach read [lrange $reads 0 end-1] next [lrange $reads 1 end] {
+        set from [expr {[read::after $validfall [dict get $read valid] "end of hold"] + 10e-9}]
+        set to [dict get $next start]
+        if {$from >= $to} {
+            error "the hold at [format %.1f [expr {[dict get $read hold] * 1e9}]] ns lasts into the next read"
+        }
+        lassign [wave::extremes $time $out $from $to] low high
+        set worst [expr {max($worst, abs($low), abs($high))}]
+    }
+    return $worst
+}
+
+# Output common mode less the reference at time t
+proc read::cm_error {data t} {
+    set time [wave::column $data time]
+    set outp [wave::at $time [wave::column $data v(outp)] $t]
+    set outn [wave::at $time [wave::column $data v(outn)] $t]
+    return [expr {($outp + $outn) / 2.0 - [wave::at $time [wave::column $data v(vcm)] $t]}]
+}
+
 proc read::slope {a b} {
     set dx [expr {[dict get $b input] - [dict get $a input]}]
     if {abs($dx) < 1e-3} {
@@ -189,6 +219,8 @@ proc read::read_g4 {data threshold} {
     read::say sample_v [dict get $settle sample]
     read::say held_error_mv [expr {([dict get $settle held] - [dict get $settle final]) * 1e3}]
     read::say hold_move_mv [expr {$move * 1e3}]
+    set validfall [wave::edges $time [wave::column $data v(valid)] $threshold fall]
+    read::say between_max_v [read::between $time $out $reads $validfall]
 }
 
 # read_g1: a dark read on waking, then two lit reads at gain 1
@@ -217,13 +249,16 @@ proc read::wake {data threshold} {
         error "the OTA is never enabled"
     }
     set cmfb [expr {[wave::at $time [wave::column $data v(xchan.cmfb)] $enable] - [wave::at $time [wave::column $data v(xchan.vbtail)] $enable]}]
-    set azend [dict get $read azend]
-    set cm [expr {([wave::at $time [wave::column $data v(outp)] $azend] + [wave::at $time [wave::column $data v(outn)] $azend]) / 2.0 - [wave::at $time [wave::column $data v(vcm)] $azend]}]
     read::say settle_ns [expr {$settle * 1e9}]
     read::say step_v [dict get $read step]
     read::say sample_v [dict get $read sample]
     read::say cmfb_vbtail_mv [expr {$cmfb * 1e3}]
-    read::say cm_error_az_mv [expr {$cm * 1e3}]
+
+    # output CM at the OTA enable, at the end of auto-zero and at the end of
+    # RST, where the CMFB stops being clocked
+    read::say cm_at_enable_mv [expr {[read::cm_error $data $enable] * 1e3}]
+    read::say cm_error_az_mv [expr {[read::cm_error $data [dict get $read azend]] * 1e3}]
+    read::say cm_at_rst_end_mv [expr {[read::cm_error $data [expr {[dict get $read start] - 1e-9}]] * 1e3}]
 }
 
 # cm: a full-scale read at gain 1, then at gain 4, each held until valid falls

@@ -80,6 +80,9 @@ close $channel
 # 3.98, and the dark read carries 2 mV of offset. In the frozen case the
 # settling read has tau 45 ns and is held at 300 ns, 0.16% short of its final
 # value: its true 0.1% settling time is 45 ns x ln(1000) = 310.8 ns.
+# After valid falls the held sample decays with tau 2 ns, and between reads
+# the output leaves zero twice for 10 ns, 50 ns after valid falls: +0.3 V after the first read and -0.35 V after the third in the known
+# case, -0.3 V and +0.35 V in the frozen case.
 set vdd 1.8
 set gain 3.98
 set inputs {0.0 0.06 0.2375 0.245}
@@ -87,7 +90,10 @@ set starts {}
 for {set k 0} {$k < 4} {incr k} {
     lappend starts [expr {1000e-9 + $k * 750e-9}]
 }
-foreach {name slow} {read_g4_known.dat 30e-9 read_g4_frozen.dat 45e-9} {
+foreach {name slow excursions} {
+    read_g4_known.dat  30e-9 {0.3 0.0 -0.35}
+    read_g4_frozen.dat 45e-9 {-0.3 0.0 0.35}
+} {
     set rows {}
     for {set i 0} {$i <= 2000} {incr i} {
         set t [expr {$i * 2e-9}]
@@ -122,6 +128,14 @@ foreach {name slow} {read_g4_known.dat 30e-9 read_g4_frozen.dat 45e-9} {
                 set te [expr {min($t, $h) - $s}]
                 set out [expr {$target * (1.0 - exp(-$te / $tau))}]
             }
+            # the precharge clears the held sample with tau 2 ns
+            if {$t >= $next - 200e-9 && $t < $next - 180e-9} {
+                set held [expr {$target * (1.0 - exp(-($h - $s) / $tau))}]
+                set out [expr {$held * exp(-($t - $next + 200e-9) / 2e-9)}]
+            }
+            if {$k < 3 && $t >= $next - 150e-9 && $t < $next - 140e-9} {
+                set out [lindex $excursions $k]
+            }
             incr k
         }
         set outp [expr {0.9 + $out / 2.0}]
@@ -130,4 +144,66 @@ foreach {name slow} {read_g4_known.dat 30e-9 read_g4_frozen.dat 45e-9} {
     }
     write_case [file join $cases $name] \
         {time v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.col)} $rows
+}
+
+# ------------------------------------------------------------------------------
+# A wake read: one gain-4 read from the PD release
+# ------------------------------------------------------------------------------
+# PD falls at 100 ns and the OTA is enabled at 300 ns. Auto-zero runs from
+# 500 to 600 ns (column gate to 598 ns), RST to 700 ns, amplify to the hold at
+# 1000 ns, and the pixel reset is released at 1050 ns. The output steps by
+# 0.5 V with tau 30 ns from 700 ns, so it settles to 0.1% 807.2 ns after the
+# release. The output CM lies 3 mV above vcm up to 400 ns, 9 mV above it to
+# 650 ns and 17 mV below it after; cmfb sits 0.8 mV below vbtail.
+set rows {}
+for {set i 0} {$i <= 600} {incr i} {
+    set t [expr {$i * 2e-9}]
+    set pd [expr {$t < 100e-9 ? $vdd : 0.0}]
+    set en [expr {$t >= 300e-9 ? $vdd : 0.0}]
+    set az [expr {$t >= 500e-9 && $t < 600e-9 ? $vdd : 0.0}]
+    set colgate [expr {($t >= 500e-9 && $t < 598e-9) || ($t >= 700e-9 && $t < 1000e-9) ? $vdd : 0.0}]
+    set col [expr {$t >= 700e-9 && $t < 1000e-9 ? $vdd : 0.0}]
+    set rst [expr {$t >= 600e-9 && $t < 1050e-9 ? $vdd : 0.0}]
+    set valid [expr {$t >= 1000e-9 ? $vdd : 0.0}]
+    set row [expr {$t < 1010e-9 ? $vdd : 0.0}]
+    set out 0.0
+    if {$t >= 700e-9} {
+        set out [expr {0.5 * (1.0 - exp(-(min($t, 1000e-9) - 700e-9) / 30e-9))}]
+    }
+    set cm [expr {$t < 400e-9 ? 0.003 : ($t < 650e-9 ? 0.009 : -0.017)}]
+    set outp [expr {0.9 + $cm + $out / 2.0}]
+    set outn [expr {0.9 + $cm - $out / 2.0}]
+    lappend rows [list $t $outp $outn 1.2 1.2 0.9 $valid $row $pd $az $col $rst $vdd $colgate $en 0.6192 0.62]
+}
+write_case [file join $cases wake_known.dat] \
+    {time v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.col) v(xchan.en) v(xchan.cmfb) v(xchan.vbtail)} $rows
+
+# ------------------------------------------------------------------------------
+# Mismatch values as signoff writes them
+# ------------------------------------------------------------------------------
+# cm_g1_mismatch at ss: samples 12, 18 and 15 mV (mean 15, sigma 3, worst 18
+# in sample 2); the nominal row and the ff sample must be left out. The
+# garbled copy loses a field, the other gives a sample as nan.
+set rows {
+    row,where,value,unit,netlist
+    cm_g1,ss,16.9,mV,schematic
+    {cm_g1_mismatch,ss sample 1,12.0,mV,schematic}
+    {cm_g1_mismatch,ss sample 2,18.0,mV,schematic}
+    {cm_g1_mismatch,ss sample 3,15.0,mV,schematic}
+    {cm_g4_mismatch,ss sample 1,30.0,mV,schematic}
+    {cm_g1_mismatch,ff sample 1,99.0,mV,schematic}
+}
+foreach {name edit} {
+    values_known.csv  {}
+    values_short.csv  {{cm_g1_mismatch,ss sample 2,18.0,mV} {cm_g1_mismatch,ss sample 2,18.0,mV,schematic}}
+    values_nan.csv    {{cm_g1_mismatch,ss sample 3,nan,mV,schematic} {cm_g1_mismatch,ss sample 3,15.0,mV,schematic}}
+} {
+    set channel [open [file join $cases $name] w]
+    foreach row $rows {
+        if {[llength $edit] && $row eq [lindex $edit 1]} {
+            set row [lindex $edit 0]
+        }
+        puts $channel $row
+    }
+    close $channel
 }

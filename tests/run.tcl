@@ -9,6 +9,7 @@ set root [file dirname $here]
 set cases [file join $here cases]
 source [file join $root scripts wave.tcl]
 source [file join $root scripts read_post.tcl]
+source [file join $root scripts mismatch.tcl]
 
 set tests {}
 proc test {name body} {
@@ -52,6 +53,34 @@ proc post {bench file {vdd 1.8}} {
     }
     return $figures
 }
+
+# A copy of a case with one column dropped or held at zero, in a file of its
+# own that is removed when the run ends.
+proc edit_case {name column action} {
+    global cases
+    set channel [open [file join $cases $name] r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set index [lsearch -exact $names $column]
+    if {$index < 0} {
+        error "case $name has no column $column"
+    }
+    set output [file tempfile path]
+    ::lappend ::temporary $path
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        if {$action eq "drop"} {
+            set fields [lreplace $fields $index $index]
+        } elseif {$line ne [lindex $lines 0]} {
+            lset fields $index 0.0
+        }
+        puts $output " [join $fields {  }]"
+    }
+    close $output
+    return $path
+}
+set temporary {}
 
 # ------------------------------------------------------------------------------
 # Waveform procedures
@@ -172,6 +201,156 @@ test read_g4_garbled_file {
     fails {post read_g4 [file join $::cases garbled_number.dat]} "*not a number*"
 }
 
+test read_g4_between_reads {
+    # +0.3 V then -0.35 V between reads, while holds reach 0.525 V
+    set figures [post read_g4 [file join $::cases read_g4_known.dat]]
+    near [dict get $figures between_max_v] 0.35 1e-6
+}
+
+test read_g4_between_reads_reversed {
+    # -0.3 V then +0.35 V
+    set figures [post read_g4 [file join $::cases read_g4_frozen.dat]]
+    near [dict get $figures between_max_v] 0.35 1e-6
+}
+
+test read_g4_between_one_read {
+    set data [wave::load [file join $::cases read_g4_known.dat]]
+    lassign [read::events $data 0.9] time out reads
+    fails {read::between $time $out [lrange $reads 0 0] {}} "*fewer than two reads*"
+}
+
+test read_g4_without_valid {
+    fails {post read_g4 [edit_case read_g4_known.dat v(valid) drop]} "*v(valid)*missing*"
+}
+
+# ------------------------------------------------------------------------------
+# Wake figures
+# ------------------------------------------------------------------------------
+test wake_known_answer {
+    set figures [post wake [file join $::cases wake_known.dat]]
+    near [dict get $figures settle_ns] 807.2 2.0
+    near [dict get $figures step_v] 0.5 1e-3
+    near [dict get $figures cmfb_vbtail_mv] -0.8 0.01
+    near [dict get $figures cm_at_enable_mv] 3.0 0.01
+    near [dict get $figures cm_error_az_mv] 9.0 0.01
+    near [dict get $figures cm_at_rst_end_mv] -17.0 0.01
+}
+
+test wake_without_enable {
+    fails {post wake [edit_case wake_known.dat v(xchan.en) drop]} "*v(xchan.en)*missing*"
+}
+
+test wake_never_enabled {
+    fails {post wake [edit_case wake_known.dat v(xchan.en) zero]} "*never enabled*"
+}
+
+test wake_garbled_file {
+    fails {post wake [file join $::cases garbled_number.dat]} "*not a number*"
+}
+
+# ------------------------------------------------------------------------------
+# Mismatch statistics
+# ------------------------------------------------------------------------------
+test mismatch_known_answer {
+    # sigma over n - 1: sqrt(500 / 3)
+    set stats [mismatch::stats {1 10.0 2 20.0 3 30.0 4 40.0}]
+    near [dict get $stats mean] 25.0 1e-9
+    near [dict get $stats sigma] 12.9099 1e-4
+    near [dict get $stats high] 63.7298 1e-4
+    near [dict get $stats worst] 40.0 1e-9
+    if {[dict get $stats sample] != 4} {error "worst sample [dict get $stats sample], expected 4"}
+}
+
+test mismatch_worst_first {
+    set stats [mismatch::stats {1 40.0 2 30.0 3 20.0 4 10.0}]
+    near [dict get $stats worst] 40.0 1e-9
+    if {[dict get $stats sample] != 1} {error "worst sample [dict get $stats sample], expected 1"}
+}
+
+test mismatch_one_sample {
+    fails {mismatch::stats {1 10.0}} "*too few*"
+}
+
+test mismatch_values_known {
+    set samples [mismatch::samples [file join $::cases values_known.csv] cm_g1_mismatch ss]
+    if {[dict keys $samples] ne {1 2 3}} {error "samples [dict keys $samples], expected 1 2 3"}
+    set stats [mismatch::stats $samples]
+    near [dict get $stats mean] 15.0 1e-9
+    near [dict get $stats sigma] 3.0 1e-9
+    near [dict get $stats high] 24.0 1e-9
+    if {[dict get $stats sample] != 2} {error "worst sample [dict get $stats sample], expected 2"}
+}
+
+test mismatch_values_missing {
+    fails {mismatch::samples [file join $::cases no_such_file.csv] cm_g1_mismatch ss} "*missing*"
+}
+
+test mismatch_values_short_line {
+    fails {mismatch::samples [file join $::cases values_short.csv] cm_g1_mismatch ss} "*4 fields*"
+}
+
+test mismatch_values_not_a_number {
+    fails {mismatch::samples [file join $::cases values_nan.csv] cm_g1_mismatch ss} "*not a number*"
+}
+
+test mismatch_values_wrong_file {
+    fails {mismatch::samples [file join $::cases step_tau30.dat] cm_g1_mismatch ss} "*header*"
+}
+
+test mismatch_verdict_at_limit {
+    set under [dict create count 30 mean 30.0 sigma 3.3 worst 38.0 sample 7 high 39.9]
+    set over [dict create count 30 mean 30.0 sigma 3.4 worst 38.0 sample 7 high 40.2]
+    lassign [mismatch::table [list {cm.error_g1_mv ss} $under] 40.0] table verdict
+    if {$verdict} {error "39.9 mV failed"}
+    lassign [mismatch::table [list {cm.error_g1_mv ss} $under {cm.error_g4_mv ff} $over] 40.0] table verdict
+    if {!$verdict || ![string match "*missed*" [lindex $table end]]} {error "40.2 mV passed"}
+    lassign [mismatch::table [list {cm.error_g1_mv ss} [dict create error "no run"]] 40.0] table verdict
+    if {!$verdict} {error "a figure without samples passed"}
+}
+
+# ------------------------------------------------------------------------------
+# Crossing runs
+# ------------------------------------------------------------------------------
+test crossings_parse_figures {
+    set text "switch ss_hot: ron_tg_kohm=2.5623, ron_max_kohm=5.1565\n"
+    append text "row switch_ron, missed on the schematic: 5.15645 kohm (at most 5) at ss_hot\n"
+    set run [crossings::parse $text switch ss_hot]
+    if {[dict get $run figures] ne {ron_tg_kohm 2.5623 ron_max_kohm 5.1565}} {
+        error "figures [dict get $run figures]"
+    }
+    if {[dict get $run error] ne {}} {error "error [dict get $run error]"}
+    if {[lindex [dict get $run rows switch_ron] 0] ne "missed on the schematic"} {
+        error "rows [dict get $run rows]"
+    }
+}
+
+test crossings_parse_failed_run {
+    set text "read_g4 ss_hot: the post of bench read_g4 exited with 1: read_post: settling step\n"
+    set run [crossings::parse $text read_g4 ss_hot]
+    if {[dict get $run figures] ne {} || ![string match "*exited with 1*" [dict get $run error]]} {
+        error "run $run"
+    }
+    set run [crossings::parse "garbled output\n" read_g4 ss_hot]
+    if {![string match "no result line*" [dict get $run error]]} {error "run $run"}
+    set run [crossings::parse "read_g4 ss_hot: gain=3.99, step_v=nan\n" read_g4 ss_hot]
+    if {[dict get $run error] eq {}} {error "a nan figure was read"}
+}
+
+test crossings_table_marks_misses {
+    set rows {switch_ron switch.ron_max_kohm}
+    set results [dict create]
+    dict set results a switch [crossings::parse "switch a: ron_max_kohm=4.5\nrow switch_ron, met on the schematic: 4.5 kohm (at most 5) at a\n" switch a]
+    dict set results b switch [crossings::parse "switch b: ron_max_kohm=5.2\nrow switch_ron, missed on the schematic: 5.2 kohm (at most 5) at b\n" switch b]
+    dict set results c switch [crossings::parse "switch c: the deck failed\n" switch c]
+    lassign [crossings::table $results {a b c} {switch} $rows] lines notes
+    if {[lindex $lines 2] ne "| `switch.ron_max_kohm` | at most 5 | 4.5 | **5.2** miss | no run |"} {
+        error "line '[lindex $lines 2]'"
+    }
+    if {[llength $notes] != 1 || ![string match "*at c gave no figures: the deck failed" [lindex $notes 0]]} {
+        error "notes $notes"
+    }
+}
+
 # ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
@@ -207,6 +386,9 @@ foreach {name body} $tests {
 }
 if {$missed > 0} {
     puts "$missed listed misses (tests/known_misses)"
+}
+foreach path $temporary {
+    file delete $path
 }
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
