@@ -7,7 +7,7 @@ PDK     ?= $(PDK_ROOT)/sky130A
 IVERILOG = iverilog -g2012
 YOSYS    = TMPDIR=/tmp yosys
 
-.PHONY: all rtl synth layout seq-bench flow flow-test test clean
+.PHONY: all rtl synth layout seq-bench flow flow-test test mismatch crossings clean
 
 all: rtl synth layout
 
@@ -55,12 +55,30 @@ flow:
 	tclsh scripts/flow.tcl
 
 # ------------------------------------------------------------------------------
-# Project tests: measurement scripts, then the flow figure reader, which needs
-# a finished flow run
+# Project tests: measurement scripts, then the flow figure reader on a finished
+# flow run, which is made first where the tree has none
 # ------------------------------------------------------------------------------
-test:
+FLOW_RUN := $(BUILD)/flow/results/sky130hd/sequencer/base/6_final.odb
+
+test: | $(FLOW_RUN)
 	tclsh tests/run.tcl
 	tclsh tests/flow_figures.tcl
+
+$(FLOW_RUN):
+	tclsh scripts/flow.tcl
+
+# ------------------------------------------------------------------------------
+# Sweeps outside sign-off: cm under mismatch at ss and ff, and the channel
+# benches at crossings of the corners (sweeps/crossings.toml)
+# ------------------------------------------------------------------------------
+MISMATCH_JOBS ?= 4
+CROSSING_JOBS ?= 3
+
+mismatch: rtl
+	tclsh scripts/mismatch.tcl -j $(MISMATCH_JOBS)
+
+crossings: rtl
+	tclsh scripts/crossings.tcl -j $(CROSSING_JOBS)
 
 $(BUILD):
 	mkdir -p $@
