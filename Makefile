@@ -74,10 +74,10 @@ $(FLOW_RUN):
 MISMATCH_JOBS ?= 4
 CROSSING_JOBS ?= 3
 
-mismatch: rtl
+mismatch: all
 	tclsh scripts/mismatch.tcl -j $(MISMATCH_JOBS)
 
-crossings: rtl
+crossings: all
 	tclsh scripts/crossings.tcl -j $(CROSSING_JOBS)
 
 $(BUILD):
