@@ -1,7 +1,8 @@
 # ==============================================================================
 # crossings.tcl -- channel benches at crossings of the corners
 # ==============================================================================
-# Usage: tclsh scripts/crossings.tcl [-j JOBS] [-out DIR]
+# Usage: tclsh scripts/crossings.tcl [-j JOBS] [-out DIR] [-report]
+# -report writes the table again from the logs of the last run.
 
 namespace eval crossings {
     variable root   [file normalize [file join [file dirname [info script]] ..]]
@@ -71,7 +72,10 @@ proc crossings::parse {text bench corner} {
             set pairs [split $rest ","]
             set figures {}
             foreach pair $pairs {
-                if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value] || ![regexp $number $value]} {
+                # a figure printed more than once shows as a range, low..high
+                if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value]
+                        || !([regexp $number $value] || ([regexp {^(\S+)\.\.(\S+)$} $value -> low high]
+                        && [regexp $number $low] && [regexp $number $high]))} {
                     set figures {}
                     break
                 }
@@ -201,10 +205,13 @@ proc crossings::main {argv} {
 
     set jobs 3
     set out build/crossings
-    foreach {option value} $argv {
+    set run 1
+    while {[llength $argv]} {
+        set argv [lassign $argv option]
         switch -- $option {
-            -j      { set jobs $value }
-            -out    { set out $value }
+            -j      { set argv [lassign $argv jobs] }
+            -out    { set argv [lassign $argv out] }
+            -report { set run 0 }
             default { error "unknown option $option" }
         }
     }
@@ -247,23 +254,40 @@ proc crossings::main {argv} {
     }
 
     # one run a bench and crossing, each in its own folder
-    file delete -force $out
-    file mkdir $out/runs
-    set start [clock seconds]
-    foreach corner $corners {
-        foreach bench $benches {
-            while {$running >= $jobs} {vwait crossings::running}
-            set folder $out/runs/$corner-$bench
-            crossings::start [list signoff sim $config $bench --corner $corner --samples 0 \
-                -j 1 --out $folder] $folder.log
+    if {$run} {
+        file delete -force $out
+        file mkdir $out/runs
+        set start [clock seconds]
+        foreach corner $corners {
+            foreach bench $benches {
+                while {$running >= $jobs} {vwait crossings::running}
+                set folder $out/runs/$corner-$bench
+                crossings::start [list signoff sim $config $bench --corner $corner --samples 0 \
+                    -j 1 --out $folder] $folder.log
+            }
         }
+        while {$running > 0} {vwait crossings::running}
+        set commit [exec git rev-parse --short HEAD]
+        if {[exec git status --porcelain --untracked-files=no] ne {}} {
+            append commit " with uncommitted changes"
+        }
+        set channel [open $out/runs/wall w]
+        puts $channel [list [expr {[clock seconds] - $start}] $jobs $commit]
+        close $channel
     }
-    while {$running > 0} {vwait crossings::running}
-    set wall [expr {[clock seconds] - $start}]
+    if {![file readable $out/runs/wall]} {
+        error "$out holds no finished run"
+    }
+    set channel [open $out/runs/wall r]
+    lassign [read $channel] wall jobs commit
+    close $channel
 
     set results {}
     foreach corner $corners {
         foreach bench $benches {
+            if {![file readable $out/runs/$corner-$bench.log]} {
+                error "the log of $bench at $corner is missing"
+            }
             set channel [open $out/runs/$corner-$bench.log r]
             set text [read $channel]
             close $channel
@@ -273,10 +297,6 @@ proc crossings::main {argv} {
     set rows [crossings::figures_of_rows {signoff/oricol.toml signoff/oricol.limits.toml}]
     lassign [crossings::table $results $corners $benches $rows] lines notes
 
-    set commit [exec git rev-parse --short HEAD]
-    if {[exec git status --porcelain --untracked-files=no] ne {}} {
-        append commit " with uncommitted changes"
-    }
     set text {}
     lappend text "# Crossings" ""
     lappend text "Each bench was run once at each crossing on commit $commit, in $wall s on $jobs jobs." ""

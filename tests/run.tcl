@@ -336,6 +336,14 @@ test crossings_parse_failed_run {
     if {[dict get $run error] eq {}} {error "a nan figure was read"}
 }
 
+test crossings_parse_range {
+    # a figure printed twice by one run
+    set run [crossings::parse "loop_dm ss_hot: dc_gain_db=65.01..65.02, pm_deg=81.5\n" loop_dm ss_hot]
+    if {[dict get $run figures] ne {dc_gain_db 65.01..65.02 pm_deg 81.5}} {
+        error "figures [dict get $run figures]"
+    }
+}
+
 test crossings_table_marks_misses {
     set rows {switch_ron switch.ron_max_kohm}
     set results [dict create]
