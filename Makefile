@@ -71,14 +71,16 @@ $(FLOW_RUN):
 # Sweeps outside sign-off: cm under mismatch at ss and ff, and the channel
 # benches at crossings of the corners (sweeps/crossings.toml)
 # ------------------------------------------------------------------------------
+# SWEEP_OPTIONS=-schematic simulates the schematics in place of the layout.
 MISMATCH_JOBS ?= 4
 CROSSING_JOBS ?= 3
+SWEEP_OPTIONS ?=
 
 mismatch: all
-	tclsh scripts/mismatch.tcl -j $(MISMATCH_JOBS)
+	tclsh scripts/mismatch.tcl -j $(MISMATCH_JOBS) $(SWEEP_OPTIONS)
 
 crossings: all
-	tclsh scripts/crossings.tcl -j $(CROSSING_JOBS)
+	tclsh scripts/crossings.tcl -j $(CROSSING_JOBS) $(SWEEP_OPTIONS)
 
 $(BUILD):
 	mkdir -p $@

@@ -1,7 +1,7 @@
 # ==============================================================================
 # crossings.tcl -- channel benches at crossings of the corners
 # ==============================================================================
-# Usage: tclsh scripts/crossings.tcl [-j JOBS] [-out DIR] [-report]
+# Usage: tclsh scripts/crossings.tcl [-j JOBS] [-out DIR] [-schematic] [-report]
 # -report writes the table again from the logs of the last run.
 
 namespace eval crossings {
@@ -206,13 +206,15 @@ proc crossings::main {argv} {
     set jobs 3
     set out build/crossings
     set run 1
+    set netlist {}
     while {[llength $argv]} {
         set argv [lassign $argv option]
         switch -- $option {
-            -j      { set argv [lassign $argv jobs] }
-            -out    { set argv [lassign $argv out] }
-            -report { set run 0 }
-            default { error "unknown option $option" }
+            -j          { set argv [lassign $argv jobs] }
+            -out        { set argv [lassign $argv out] }
+            -schematic  { set netlist --schematic }
+            -report     { set run 0 }
+            default     { error "unknown option $option" }
         }
     }
     if {![string is integer -strict $jobs] || $jobs < 1} {
@@ -263,7 +265,7 @@ proc crossings::main {argv} {
                 while {$running >= $jobs} {vwait crossings::running}
                 set folder $out/runs/$corner-$bench
                 crossings::start [list signoff sim $config $bench --corner $corner --samples 0 \
-                    -j 1 --out $folder] $folder.log
+                    -j 1 --out $folder {*}$netlist] $folder.log
             }
         }
         while {$running > 0} {vwait crossings::running}
@@ -271,15 +273,19 @@ proc crossings::main {argv} {
         if {[exec git status --porcelain --untracked-files=no] ne {}} {
             append commit " with uncommitted changes"
         }
+        set drawn "the extracted layout where there is one"
+        if {$netlist ne {}} {
+            set drawn "the schematics"
+        }
         set channel [open $out/runs/wall w]
-        puts $channel [list [expr {[clock seconds] - $start}] $jobs $commit]
+        puts $channel [list [expr {[clock seconds] - $start}] $jobs $commit $drawn]
         close $channel
     }
     if {![file readable $out/runs/wall]} {
         error "$out holds no finished run"
     }
     set channel [open $out/runs/wall r]
-    lassign [read $channel] wall jobs commit
+    lassign [read $channel] wall jobs commit drawn
     close $channel
 
     set results {}
@@ -299,7 +305,7 @@ proc crossings::main {argv} {
 
     set text {}
     lappend text "# Crossings" ""
-    lappend text "Each bench was run once at each crossing on commit $commit, in $wall s on $jobs jobs." ""
+    lappend text "Each bench was run once at each crossing on commit $commit, on $drawn, in $wall s on $jobs jobs." ""
     lappend text "The crossings are given in the table below." ""
     lappend text "| Crossing | Process | vdd (V) | Temperature (C) | Passives | vddpix (V) |" "|---|---|---|---|---|---|"
     lappend text {*}$described ""

@@ -1,7 +1,7 @@
 # ==============================================================================
 # mismatch.tcl -- output common mode spread over mismatch samples
 # ==============================================================================
-# Usage: tclsh scripts/mismatch.tcl [-j JOBS] [-samples N] [-out DIR]
+# Usage: tclsh scripts/mismatch.tcl [-j JOBS] [-samples N] [-out DIR] [-schematic]
 
 source [file join [file dirname [info script]] crossings.tcl]
 
@@ -129,12 +129,15 @@ proc mismatch::main {argv} {
     set jobs 4
     set count 30
     set out build/mismatch
-    foreach {option value} $argv {
+    set netlist {}
+    while {[llength $argv]} {
+        set argv [lassign $argv option]
         switch -- $option {
-            -j       { set jobs $value }
-            -samples { set count $value }
-            -out     { set out $value }
-            default  { error "unknown option $option" }
+            -j          { set argv [lassign $argv jobs] }
+            -samples    { set argv [lassign $argv count] }
+            -out        { set argv [lassign $argv out] }
+            -schematic  { set netlist --schematic }
+            default     { error "unknown option $option" }
         }
     }
     foreach {name value} [list -j $jobs -samples $count] {
@@ -151,7 +154,7 @@ proc mismatch::main {argv} {
     foreach corner $corners {
         set log $out/$corner.log
         set status [catch {exec signoff sim signoff/oricol.toml cm --corner $corner \
-            --samples $count -j $jobs --out $out/$corner >& $log}]
+            --samples $count -j $jobs --out $out/$corner {*}$netlist >& $log}]
         puts "mismatch: cm at $corner with $count samples, exit $status, log $log"
     }
     set wall [expr {[clock seconds] - $start}]
@@ -181,7 +184,11 @@ proc mismatch::main {argv} {
     }
     set text {}
     lappend text "# Output common mode under mismatch" ""
-    lappend text "The `cm` bench was run with $count mismatch samples at each corner on commit $commit, in $wall s on $jobs jobs a run."
+    set drawn "the extracted layout where there is one"
+    if {$netlist ne {}} {
+        set drawn "the schematics"
+    }
+    lappend text "The `cm` bench was run with $count mismatch samples at each corner on commit $commit, on $drawn, in $wall s on $jobs jobs a run."
     lappend text "The table gives the spread of each figure, and the verdict holds mean + 3 sigma under $limit mV." ""
     lappend text {*}$lines
     set channel [open $out/table.md w]
