@@ -136,6 +136,8 @@ set ports {inp inn outp outn cmfb en en_b vbn vbp vbcn vbcp vcm vbtail
 # ------------------------------------------------------------------------------
 # Rows bottom to top, each centred on the mirror axis (outn left, outp right).
 # The input pair comes first, so no spine of another net passes its inputs.
+# Paired rows read ABBA BAAB, which mirrors onto itself with the sides
+# swapped, so both sides' tracks have the same length.
 # A row gives its well, fingers per unit and unit pattern ("-" is a shorted
 # dummy), and may fix its gate track order. The switch rows carry each
 # control's complement on the next track, with no contact, so the pair runs
@@ -144,15 +146,15 @@ set ports {inp inn outp outn cmfb en en_b vbn vbp vbcn vbcp vcm vbtail
 set rows {
     inlow    n     2  {- xin1 xin2 xin2 xin1 -}  {vss inp vss inn vss}
     inhigh   n     2  {- xin2 xin1 xin1 xin2 -}  {vss inp vss inn vss}
-    tail     n     2  {- xtailf xtailc xtailc xtailf xtailf xtailc xtailc xtailf -}  {}
-    sink     n     2  {- xsnkn xsnkp xsnkp xsnkn xsnkn xsnkp xsnkp xsnkn -}  {}
-    ncas     n     2  {- xcnn xcnp xcnp xcnn xcnn xcnp xcnp xcnn -}  {}
+    tail     n     2  {- xtailf xtailc xtailc xtailf xtailc xtailf xtailf xtailc -}  {}
+    sink     n     2  {- xsnkn xsnkp xsnkp xsnkn xsnkp xsnkn xsnkn xsnkp -}  {}
+    ncas     n     2  {- xcnn xcnp xcnp xcnn xcnp xcnn xcnn xcnp -}  {}
     nsw      n     1  {- xdon xdln xdtn xswnn xswnn xtailg xtails xdcm xtails xtailg xswnp xswnp xdtp xdlp xdop -}  {}
     swn      n     1  {- xpon.n xrbn xrvnn xsonn xscn xscdn xpcm xpcmd xpcm xscdp xscp xsopn xrvpn xrbp xpop.n -}  {crs crs_b crr crr_b pre pre_b}
     swp      p     1  {- xpon.p xrvnp xsonp xsopp xrvpp xpop.p -}  {crs_b crs crr_b crr pre_b pre}
-    psrc     p     4  {- xsrcn xsrcp xsrcp xsrcn xsrcn xsrcp xsrcp xsrcn -}  {}
-    psw      p     1  {- xswpn xswpp xswpp xswpn xswpn xswpp xswpp xswpn -}  {}
-    pcas     p     2  {- xcasn xcasp xcasp xcasn xcasn xcasp xcasp xcasn -}  {}
+    psrc     p     4  {- xsrcn xsrcp xsrcp xsrcn xsrcp xsrcn xsrcn xsrcp -}  {}
+    psw      p     1  {- xswpn xswpp xswpp xswpn xswpp xswpn xswpn xswpp -}  {}
+    pcas     p     2  {- xcasn xcasp xcasp xcasn xcasp xcasn xcasn xcasp -}  {}
 }
 
 # Track order of the capacitor channel, mirrored about cmfb
@@ -161,14 +163,19 @@ set cap_tracks {outn crln crtn cmfb crtp crlp outp}
 # Nets that run between VSS tracks wherever they have a track
 set shielded {inp inn cmfb}
 
+# outn-side nets and their outp-side twins; a row's source and drain tracks
+# put the first below the shared nets and the twins above, in mirror order
+set twins {outn outp foldn foldp sinkn sinkp nsrcn nsrcp psrcn psrcp crln crlp crtn crtp}
+
 # Vertical met3 spines over the rows, from the axis outward, each running
 # only between its lowest and highest track. The inputs and cmfb sit between
-# VSS spines; the switch controls, each beside its complement, take mirrored
-# places on both sides; bias lines keep to the far left.
-set spines_left  {vss inp vss cmfb vss foldn psrcn sinkn nsrcn outn crln crtn
-    tail fsrc tsrc vcm pre pre_b crs crs_b crr crr_b vdd vss vbtail vbcp vbp vbcn vbn}
-set spines_right {vss inn vss cmfb vss foldp psrcp sinkp nsrcp outp crlp crtp
-    en en_b pd pd_b pre pre_b crs crs_b crr crr_b vdd}
+# VSS spines. Nets of one side come after the nets that serve only one side,
+# and the switch controls, each beside its complement, take mirrored places
+# on both sides. Bias lines enter at the far left.
+set spines_left  {vss inp vss cmfb vss tail fsrc tsrc vcm foldn psrcn sinkn nsrcn
+    outn crln crtn pre pre_b crs crs_b crr crr_b vdd vss vbtail vbcp vbp vbcn vbn}
+set spines_right {vss inn vss cmfb vss en en_b pd vcm foldp psrcp sinkp nsrcp
+    outp crlp crtp pre pre_b crs crs_b crr crr_b vdd vss pd_b}
 
 set out build/layout/pga_core.gds
 
@@ -265,6 +272,29 @@ proc shield {nets} {
     return $out
 }
 
+proc mirror_order {nets} {
+    global twins
+    set low {}
+    set shared {}
+    set high {}
+    foreach net $nets {
+        set i [lsearch $twins $net]
+        if {$i < 0} {
+            lappend shared $net
+        } elseif {$i % 2 == 0} {
+            lappend low $net
+            lappend high [lindex $twins [expr {$i + 1}]]
+        }
+    }
+    foreach net $nets {
+        set i [lsearch $twins $net]
+        if {$i >= 0 && $i % 2 == 1 && [lsearch $high $net] < 0} {
+            error "net $net has no outn-side twin in its row"
+        }
+    }
+    return [concat $low $shared [lreverse $high]]
+}
+
 proc place_mos {model name x_diff y_diff w l nf} {
     set pmos [string match pfet* $model]
     set x0 [expr {$x_diff - ($pmos ? 36 : 0)}]
@@ -321,7 +351,7 @@ foreach {row well fingers pattern order} $rows {
         if {[lsearch $gate_nets $dev_g($ref)] < 0} { lappend gate_nets $dev_g($ref) }
     }
 
-    set sd_nets [shield $sd_nets]
+    set sd_nets [shield [mirror_order $sd_nets]]
     set gate_nets [shield $gate_nets]
 
     set tap_y $y
@@ -480,7 +510,7 @@ foreach {name top bottom} $capnets {
     set x [expr {$x + $w + 372 + [u 2.0]}]
 }
 foreach net $cap_nets {
-    lappend tracks($net) [list $track_y(caps,$net) $track_x(caps,$net) via2]
+    lappend tracks($net) [list $track_y(caps,$net) $track_x(caps,$net)]
 }
 
 # ------------------------------------------------------------------------------
@@ -510,14 +540,13 @@ set x_right [expr {max([spine_slots $spines_right 1] + 200, $row_xmax + 60)}]
 set y_bottom 0
 
 foreach net [lsort [array names tracks]] {
-    set rows_of_net [llength $tracks($net)]
     if {![info exists spine_xs($net)]} {
-        if {$rows_of_net > 1 || [lsearch $ports $net] >= 0} {
+        if {[llength $tracks($net)] > 1 || [lsearch $ports $net] >= 0} {
             error "net $net needs a spine"
         }
     }
     foreach record $tracks($net) {
-        lassign $record ty xs kind
+        lassign $record ty xs
         set all $xs
         if {[info exists spine_xs($net)]} { set all [concat $all $spine_xs($net)] }
         set tx1 [expr {[tcl::mathfunc::min {*}$all] - 60}]
