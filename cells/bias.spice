@@ -75,50 +75,56 @@ xvnn   vnc    vbn    vns    vss  sky130_fd_pr__nfet_01v8
 xvns   vns    pdb    vss    vss  sky130_fd_pr__nfet_01v8
 + w=1    l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58
 
-* vbp, 5 uA
+* vbp, 20 uA
 * Cascoded and switched as the OTA sources, whose drain sits 1 V off the
-* diode level.
+* diode level. The OTA sources carry 100 uA against a 45 uA controlled tail,
+* so the Vth mismatch of xvpp and xvpn set most of the output CM spread at
+* 5 uA; four times the area halves it.
 xvpn   vpn    vbn    vpns   vss  sky130_fd_pr__nfet_01v8
-+ w=4    l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58
++ w=16   l=1     ad=4.64  as=4.64  pd=32.58  ps=32.58  nf=4
 xvpns  vpns   pdb    vss    vss  sky130_fd_pr__nfet_01v8
-+ w=1    l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58
++ w=4    l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58   nf=4
 xvpnc  vbp    vbcn   vpn    vss  sky130_fd_pr__nfet_01v8
-+ w=4    l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58
++ w=16   l=1     ad=4.64  as=4.64  pd=32.58  ps=32.58  nf=4
 xvpc   vbp    vbcp   vpc    vdd  sky130_fd_pr__pfet_01v8
-+ w=8    l=1     ad=2.32  as=2.32  pd=16.58  ps=16.58
++ w=64   l=1     ad=18.56 as=18.56 pd=128.58 ps=128.58 nf=8
 xvpp   vps    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8
-+ w=5    l=0.5   ad=1.45  as=1.45  pd=10.58  ps=10.58
++ w=20   l=0.5   ad=5.8   as=5.8   pd=40.58  ps=40.58  nf=4
 xvps   vpc    pd     vps    vdd  sky130_fd_pr__pfet_01v8
-+ w=2    l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58
++ w=8    l=0.15  ad=2.32  as=2.32  pd=16.58  ps=16.58  nf=4
 
 * vbcn, 2.5 uA
+* Long enough to give the OTA sinks 0.2 V or more at ss, which the low end
+* of the output swing (0.625 V) leaves room for.
 xcnp   vbcn   pg     vdd    vdd  sky130_fd_pr__pfet_01v8
 + w=5    l=1     ad=1.45  as=1.45  pd=10.58  ps=10.58
 xcnd   vbcn   vbcn   vss    vss  sky130_fd_pr__nfet_01v8
-+ w=1    l=5     ad=0.29  as=0.29  pd=2.58   ps=2.58
++ w=1    l=8     ad=0.29  as=0.29  pd=2.58   ps=2.58
 
 * vbcp, 10 uA
 * vbcp drives the OTA cascode gates, and vbp follows it through xvpc. At
-* 2.5 uA it slewed for 300 ns at ss and held the tail replica out of 1%;
-* four fingers of the old pair give the same level at four times the speed.
+* 2.5 uA it slewed for 300 ns at ss and held the tail replica out of 1%,
+* so xcpn is four fingers of the old device.
 xcpn   vbcp   vbn    vss    vss  sky130_fd_pr__nfet_01v8
 + w=8    l=1     ad=2.32  as=2.32  pd=16.58  ps=16.58  nf=4
+* Three fingers leave the OTA sources 0.2 V at ss, 1.62 V, -20 C, where
+* four left them 0.15 V and the gain at the swing ends 3 dB lower.
 xcpd   vbcp   vbcp   vdd    vdd  sky130_fd_pr__pfet_01v8
-+ w=4    l=2     ad=1.16  as=1.16  pd=8.58   ps=8.58   nf=4
++ w=3    l=2     ad=0.87  as=0.87  pd=6.58   ps=6.58   nf=3
 
 * ------------------------------------------------------------------------------
 * Tail replica and column reference
 * ------------------------------------------------------------------------------
 
 * vbtail, 25 uA
-* A full copy of the OTA controlled tail and its enable switch. At one fifth
-* the OTA enable in PRE pulled vbtail out of 1% for 150 ns through the
-* precharge switch; the full copy has a fifth of the impedance. vmeas reads
-* the replica drain current for the start-up testbench.
+* Five of the nine fingers of the OTA controlled tail and its enable switch.
+* At one fifth of the old 25 uA tail the OTA enable in PRE pulled vbtail out
+* of 1% for 150 ns through the precharge switch. vmeas reads the replica
+* drain current for the start-up testbench.
 xtp    vbtail pg     vdd    vdd  sky130_fd_pr__pfet_01v8
 + w=50   l=1     ad=14.5  as=14.5  pd=100.58 ps=100.58 nf=5
 vmeas  vbtail rd     0
-* xtn and xts are drawn as xtailc and xtails of the OTA, junctions included
+* xtn and xts are drawn as fingers of xtailc and xtails, junctions included
 xtn    rd     vbtail ts     vss  sky130_fd_pr__nfet_01v8
 + w=20   l=1     ad=5.8   as=5.8   pd=40.58  ps=40.58  nf=5
 xts    ts     pdb    vss    vss  sky130_fd_pr__nfet_01v8

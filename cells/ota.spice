@@ -15,26 +15,29 @@ xin1   foldn inp   tail  vss  sky130_fd_pr__nfet_01v8_lvt
 xin2   foldp inn   tail  vss  sky130_fd_pr__nfet_01v8_lvt
 + w=30   l=0.5   ad=8.7   as=8.7   pd=60.58  ps=60.58  nf=6
 
-* fixed tail, 25 uA
-* 5 x the bias vbn reference and its switch, as the sinks
+* fixed tail, 5 uA
+* one finger of the sinks, so the tail never starves while cmfb starts
 xtailf tail  vbn   fsrc  vss  sky130_fd_pr__nfet_01v8
-+ w=20   l=1     ad=5.8   as=5.8   pd=40.58  ps=40.58  nf=5
++ w=4    l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58   nf=1
 xtailg fsrc  en    vss   vss  sky130_fd_pr__nfet_01v8
-+ w=5    l=0.15  ad=1.45  as=1.45  pd=10.58  ps=10.58  nf=5
++ w=1    l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58   nf=1
 
-* controlled tail, 25 uA on cmfb
-* 5 x the vbtail replica in the bias block, switch included
+* controlled tail, 45 uA on cmfb
+* Nine tenths of the tail is controlled: every current error of the sources,
+* sinks and bias references reaches the output CM divided by this device's
+* gm, so a 25 uA share gave 14 mV sigma under mismatch. Same finger and
+* density as the vbtail replica.
 xtailc tail  cmfb  tsrc  vss  sky130_fd_pr__nfet_01v8
-+ w=20   l=1     ad=5.8   as=5.8   pd=40.58  ps=40.58  nf=5
++ w=36   l=1     ad=10.44 as=10.44 pd=72.58  ps=72.58  nf=9
 xtails tsrc  en    vss   vss  sky130_fd_pr__nfet_01v8
-+ w=5    l=0.15  ad=1.45  as=1.45  pd=10.58  ps=10.58  nf=5
++ w=9    l=0.15  ad=2.61  as=2.61  pd=18.58  ps=18.58  nf=9
 
 * ------------------------------------------------------------------------------
 * Folded cascode branches
 * ------------------------------------------------------------------------------
 
 * PMOS sources, 50 uA each
-* 10 x the bias vbp reference and its switch. Short L keeps the gate load
+* 2.5 x the bias vbp reference and its switch. Short L keeps the gate load
 * on vbp small for the bias start. The enable switch sits on the drain side:
 * a source switch let the source float low when off, and the source step
 * at enable kicked vbp by 0.17 V through Cgs, which rang for 150 ns.
