@@ -63,10 +63,13 @@ xrvnp     vcm    crr_b  crln   vdd  sky130_fd_pr__pfet_01v8_lvt
 + w=0.42  l=0.35  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * refresh, vbtail side
+* No dummies here: the charge these leave on the Cr top plates offsets what
+* the sense side leaves on cmfb. At the minimum width the output CM sat
+* about 4 mV low at every corner; at the sense switches' width it is centred.
 xrbp      vbtail crr    crtp   vss  sky130_fd_pr__nfet_01v8_lvt
-+ w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
++ w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xrbn      vbtail crr    crtn   vss  sky130_fd_pr__nfet_01v8_lvt
-+ w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
++ w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 
 * ------------------------------------------------------------------------------
 * Wake precharge
