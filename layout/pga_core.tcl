@@ -13,10 +13,10 @@
 set sizes {
     xin1     nfet_01v8_lvt    30     0.5    6
     xin2     nfet_01v8_lvt    30     0.5    6
-    xtailf   nfet_01v8        20     1      5
-    xtailg   nfet_01v8        5      0.15   5
-    xtailc   nfet_01v8        20     1      5
-    xtails   nfet_01v8        5      0.15   5
+    xtailf   nfet_01v8        4      1      1
+    xtailg   nfet_01v8        1      0.15   1
+    xtailc   nfet_01v8        36     1      9
+    xtails   nfet_01v8        9      0.15   9
     xsrcn    pfet_01v8        50     0.5    10
     xsrcp    pfet_01v8        50     0.5    10
     xswpn    pfet_01v8        20     0.15   10
@@ -41,8 +41,8 @@ set sizes {
     xrvpp    pfet_01v8_lvt    0.42   0.35   1
     xrvnn    nfet_01v8_lvt    0.42   0.15   1
     xrvnp    pfet_01v8_lvt    0.42   0.35   1
-    xrbp     nfet_01v8_lvt    0.42   0.15   1
-    xrbn     nfet_01v8_lvt    0.42   0.15   1
+    xrbp     nfet_01v8_lvt    0.84   0.15   1
+    xrbn     nfet_01v8_lvt    0.84   0.15   1
     xpop.n   nfet_01v8_lvt    2.5    0.15   1
     xpop.p   pfet_01v8_lvt    5.5    0.35   1
     xpon.n   nfet_01v8_lvt    2.5    0.15   1
@@ -146,7 +146,7 @@ set ports {inp inn outp outn cmfb en en_b vbn vbp vbcn vbcp vcm vbtail
 set rows {
     inlow    n     2  {- xin1 xin2 xin2 xin1 -}  {vss inp vss inn vss}
     inhigh   n     2  {- xin2 xin1 xin1 xin2 -}  {vss inp vss inn vss}
-    tail     n     2  {- xtailf xtailc xtailc xtailf xtailc xtailf xtailf xtailc -}  {}
+    tail     n     1  {- xtailc xtailc xtailf xtailc xtailc xtailc xtailc xtailc xtailf xtailc xtailc -}  {}
     sink     n     2  {- xsnkn xsnkp xsnkp xsnkn xsnkp xsnkn xsnkn xsnkp -}  {}
     ncas     n     2  {- xcnn xcnp xcnp xcnn xcnp xcnn xcnn xcnp -}  {}
     nsw      n     1  {- xdon xdln xdtn xswnn xswnn xtailg xtails xdcm xtails xtailg xswnp xswnp xdtp xdlp xdop -}  {}
