@@ -11,7 +11,7 @@ import pya
 GDS = "build/layout/pga_core.gds"
 PNG = "doc/pga_core.png"
 LYP = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-WIDTH = 700
+WIDTH = 560
 
 view = pya.LayoutView()
 view.load_layout(GDS, True)
