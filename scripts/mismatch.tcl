@@ -2,6 +2,8 @@
 # mismatch.tcl -- output common mode spread over mismatch samples
 # ==============================================================================
 # Usage: tclsh scripts/mismatch.tcl [-j JOBS] [-samples N] [-out DIR] [-schematic]
+#        [-corners "ss ff"] [-report]
+# -report writes the table again from the last runs.
 
 source [file join [file dirname [info script]] crossings.tcl]
 
@@ -130,13 +132,16 @@ proc mismatch::main {argv} {
     set count 30
     set out build/mismatch
     set netlist {}
+    set run $corners
     while {[llength $argv]} {
         set argv [lassign $argv option]
         switch -- $option {
             -j          { set argv [lassign $argv jobs] }
             -samples    { set argv [lassign $argv count] }
             -out        { set argv [lassign $argv out] }
+            -corners    { set argv [lassign $argv run] }
             -schematic  { set netlist --schematic }
+            -report     { set run {} }
             default     { error "unknown option $option" }
         }
     }
@@ -145,31 +150,57 @@ proc mismatch::main {argv} {
             error "$name needs a positive count, not '$value'"
         }
     }
+    foreach corner $run {
+        if {$corner ni $corners} {
+            error "corner $corner is not one of $corners"
+        }
+    }
     cd $root
-    file delete -force $out
     file mkdir $out
 
-    # one run a corner, each drawing every sample with its -j cores
-    set start [clock seconds]
-    foreach corner $corners {
+    # one run a corner, each drawing every sample with its -j cores; each
+    # leaves a note of how it ran, so -report can write the table again
+    set drawn "the extracted layout where there is one"
+    if {$netlist ne {}} {
+        set drawn "the schematics"
+    }
+    foreach corner $run {
+        file delete -force $out/$corner $out/$corner.run
         set log $out/$corner.log
+        set start [clock seconds]
         set status [catch {exec signoff sim signoff/oricol.toml cm --corner $corner \
             --samples $count -j $jobs --out $out/$corner {*}$netlist >& $log}]
         puts "mismatch: cm at $corner with $count samples, exit $status, log $log"
+        set commit [exec git rev-parse --short HEAD]
+        if {[exec git status --porcelain --untracked-files=no] ne {}} {
+            append commit " with uncommitted changes"
+        }
+        set channel [open $out/$corner.run w]
+        puts $channel [list [expr {[clock seconds] - $start}] $jobs $commit $drawn $count]
+        close $channel
     }
-    set wall [expr {[clock seconds] - $start}]
 
     set paths {signoff/oricol.toml signoff/oricol.limits.toml}
     set results {}
-    foreach figure $figures {
-        set rows [mismatch::sampled_rows $paths $figure]
-        foreach corner $corners {
+    set notes {}
+    foreach corner $corners {
+        if {[file readable $out/$corner.run]} {
+            set channel [open $out/$corner.run r]
+            lassign [read $channel] wall used commit drawn drawn_count
+            close $channel
+            lappend notes "At $corner the run drew $drawn_count samples on commit $commit, on $drawn, in $wall s on $used jobs."
+        } else {
+            set drawn_count $count
+            lappend notes "At $corner no run has finished."
+        }
+        foreach figure $figures {
+            set rows [mismatch::sampled_rows $paths $figure]
             if {[llength $rows] == 0} {
                 set stats [dict create error "no row draws samples of it"]
             } elseif {[catch {mismatch::samples $out/$corner/spec/values.csv $rows $corner} samples]} {
                 set stats [dict create error $samples]
-            } elseif {[dict size $samples] != $count} {
-                set stats [dict create error "[dict size $samples] of $count samples gave a value"]
+            } elseif {[dict size $samples] != $drawn_count} {
+                set stats [dict create error "[dict size $samples] of $drawn_count samples gave a value"]
             } else {
                 set stats [mismatch::stats $samples]
             }
@@ -178,17 +209,9 @@ proc mismatch::main {argv} {
     }
     lassign [mismatch::table $results $limit] lines failed
 
-    set commit [exec git rev-parse --short HEAD]
-    if {[exec git status --porcelain --untracked-files=no] ne {}} {
-        append commit " with uncommitted changes"
-    }
     set text {}
     lappend text "# Output common mode under mismatch" ""
-    set drawn "the extracted layout where there is one"
-    if {$netlist ne {}} {
-        set drawn "the schematics"
-    }
-    lappend text "The `cm` bench was run with $count mismatch samples at each corner on commit $commit, on $drawn, in $wall s on $jobs jobs a run."
+    lappend text "The `cm` bench was run with mismatch samples at each corner. [join $notes { }]"
     lappend text "The table gives the spread of each figure, and the verdict holds mean + 3 sigma under $limit mV." ""
     lappend text {*}$lines
     set channel [open $out/table.md w]
