@@ -5,10 +5,12 @@
 # ------------------------------------------------------------------------------
 # Device sizes, as in cells/ota.spice, cells/cmfb.spice and cells/tgate.spice
 # ------------------------------------------------------------------------------
-# W is the total width in um and nf the schematic's finger count. Each device
-# is drawn as equal parallel units, with the fingers that its row gives, so a
-# re-size is an edit of this table. The precharge transmission gates xpop and
-# xpon appear as their two devices.
+# W is the total width in um and nf the finger count, as in the schematic.
+# Every device is drawn with the schematic's finger width W/nf, because the
+# models' narrow-width terms make a mirror's current follow it, and its nf
+# fingers are split into units of the fingers that its row gives. A re-size
+# is an edit of this table. The precharge transmission gates xpop and xpon
+# appear as their two devices.
 #   name     model            W      L      nf
 set sizes {
     xin1     nfet_01v8_lvt    30     0.5    6
@@ -136,25 +138,26 @@ set ports {inp inn outp outn cmfb en en_b vbn vbp vbcn vbcp vcm vbtail
 # ------------------------------------------------------------------------------
 # Rows bottom to top, each centred on the mirror axis (outn left, outp right).
 # The input pair comes first, so no spine of another net passes its inputs.
-# Paired rows read ABBA BAAB, which mirrors onto itself with the sides
-# swapped, so both sides' tracks have the same length.
-# A row gives its well, fingers per unit and unit pattern ("-" is a shorted
-# dummy), and may fix its gate track order. The switch rows carry each
-# control's complement on the next track, with no contact, so the pair runs
-# side by side across both rows.
+# A row gives its well, fingers per unit, unit pattern and, optionally, its
+# gate track order. In a pattern, "-" is a shorted dummy, NAME stands for all
+# units of a device and NAME:lo or NAME:hi for the lower or upper half of
+# them, and A|B interleaves two devices as ABBA BAAB, which mirrors onto
+# itself with the sides swapped (A|B:lo and A|B:hi take halves). The switch
+# rows carry each control's complement on the next track, with no contact,
+# so the pair runs side by side across both rows.
 #   name     well  fingers  pattern                                  gate tracks
 set rows {
-    inlow    n     2  {- xin1 xin2 xin2 xin1 -}  {vss inp vss inn vss}
-    inhigh   n     2  {- xin2 xin1 xin1 xin2 -}  {vss inp vss inn vss}
-    tail     n     1  {- xtailc xtailc xtailf xtailc xtailc xtailc xtailc xtailc xtailf xtailc xtailc -}  {}
-    sink     n     2  {- xsnkn xsnkp xsnkp xsnkn xsnkp xsnkn xsnkn xsnkp -}  {}
-    ncas     n     2  {- xcnn xcnp xcnp xcnn xcnp xcnn xcnn xcnp -}  {}
-    nsw      n     1  {- xdon xdln xdtn xswnn xswnn xtailg xtails xdcm xtails xtailg xswnp xswnp xdtp xdlp xdop -}  {}
-    swn      n     1  {- xpon.n xrbn xrvnn xsonn xscn xscdn xpcm xpcmd xpcm xscdp xscp xsopn xrvpn xrbp xpop.n -}  {crs crs_b crr crr_b pre pre_b}
+    inlow    n     1  {- xin1|xin2:lo -}  {vss inp vss inn vss}
+    inhigh   n     1  {- xin2|xin1:hi -}  {vss inp vss inn vss}
+    tail     n     1  {- xtailc:lo xtailf xtailc:hi -}  {}
+    sink     n     1  {- xsnkn|xsnkp -}  {}
+    ncas     n     1  {- xcnn|xcnp -}  {}
+    nsw      n     1  {- xdon xdln xdtn xswnn xtails:lo xtailg xdcm xtails:hi xswnp xdtp xdlp xdop -}  {}
+    swn      n     1  {- xpon.n xrbn xrvnn xsonn xscn xscdn xpcm xpcmd xscdp xscp xsopn xrvpn xrbp xpop.n -}  {crs crs_b crr crr_b pre pre_b}
     swp      p     1  {- xpon.p xrvnp xsonp xsopp xrvpp xpop.p -}  {crs_b crs crr_b crr pre_b pre}
-    psrc     p     4  {- xsrcn xsrcp xsrcp xsrcn xsrcp xsrcn xsrcn xsrcp -}  {}
-    psw      p     1  {- xswpn xswpp xswpp xswpn xswpp xswpn xswpn xswpp -}  {}
-    pcas     p     2  {- xcasn xcasp xcasp xcasn xcasp xcasn xcasn xcasp -}  {}
+    psrc     p     2  {- xsrcn|xsrcp -}  {}
+    psw      p     1  {- xswpn|xswpp -}  {}
+    pcas     p     2  {- xcasn|xcasp -}  {}
 }
 
 # Track order of the capacitor channel, mirrored about cmfb
@@ -227,6 +230,7 @@ foreach {name model w l nf} $sizes {
     set size_model($name) $model
     set size_w($name) $w
     set size_l($name) $l
+    set size_nf($name) $nf
 }
 foreach {name drain gate source} $devices {
     set dev_d($name) $drain
@@ -235,16 +239,68 @@ foreach {name drain gate source} $devices {
     if {![info exists size_w($name)]} { error "device $name has no size" }
 }
 
-# units of each device over all rows
+# unit counts: a device's fingers over the fingers of a unit in its row
 foreach {row well fingers pattern order} $rows {
     foreach token $pattern {
-        if {$token eq "-"} continue
-        if {![info exists dev_d($token)]} { error "row $row: unknown device $token" }
-        incr units($token)
+        foreach name [split [lindex [split $token :] 0] |] {
+            if {$name eq "-"} continue
+            if {![info exists dev_d($name)]} { error "row $row: unknown device $name" }
+            if {$size_nf($name) % $fingers != 0} {
+                error "row $row: $name has $size_nf($name) fingers, not a multiple of $fingers"
+            }
+            set units($name) [expr {$size_nf($name) / $fingers}]
+        }
     }
 }
 foreach name [array names dev_d] {
     if {![info exists units($name)]} { error "device $name is not placed" }
+}
+
+proc part {name half} {
+    global units
+    set n $units($name)
+    switch -- $half {
+        lo      { return [expr {$n / 2}] }
+        hi      { return [expr {$n - $n / 2}] }
+        default { return $n }
+    }
+}
+
+# a row's pattern as one device name (or "-") per unit
+proc expand {pattern} {
+    set out {}
+    foreach token $pattern {
+        lassign [split $token :] names half
+        set names [split $names |]
+        if {[llength $names] == 1} {
+            set name [lindex $names 0]
+            set count [expr {$name eq "-" ? 1 : [part $name $half]}]
+            for {set i 0} {$i < $count} {incr i} { lappend out $name }
+            continue
+        }
+        # ABBA repeated over the first half, then the first half reversed
+        # with the two devices swapped
+        lassign $names a b
+        set n [part $a $half]
+        if {[part $b $half] != $n} { error "$a and $b differ in units" }
+        set first {}
+        for {set i 0} {$i < $n} {incr i} {
+            lappend first [expr {$i % 4 == 0 || $i % 4 == 3 ? $a : $b}]
+        }
+        set second {}
+        foreach name [lreverse $first] { lappend second [expr {$name eq $a ? $b : $a}] }
+        set out [concat $out $first $second]
+    }
+    return $out
+}
+
+foreach {row well fingers pattern order} $rows {
+    foreach name [expand $pattern] { if {$name ne "-"} { incr placed($name) } }
+}
+foreach name [array names dev_d] {
+    if {$placed($name) != $units($name)} {
+        error "device $name: $placed($name) units placed, $units($name) needed"
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -316,6 +372,7 @@ foreach {row well fingers pattern order} $rows {
 
     # unit geometry
     set unit_list {}
+    set pattern [expand $pattern]
     set n [llength $pattern]
     for {set i 0} {$i < $n} {incr i} {
         set token [lindex $pattern $i]
@@ -329,8 +386,8 @@ foreach {row well fingers pattern order} $rows {
         }
         set total [u $size_w($ref)]
         # fingers on the 10 nm grid, as the generator rounds them
-        set finger [expr {2 * int(round(double($total) / (2 * $units($ref) * $fingers)))}]
-        if {abs($finger * $units($ref) * $fingers - $total) > 0.005 * $total} {
+        set finger [expr {2 * int(round(double($total) / (2 * $size_nf($ref))))}]
+        if {abs($finger * $size_nf($ref) - $total) > 0.005 * $total} {
             error "row $row: $ref width $size_w($ref) does not split on the grid"
         }
         if {$finger < 84} { error "row $row: $ref finger under 0.42 um" }
