@@ -36,6 +36,7 @@ layout: $(BUILD)/layout/pga_core.gds
 
 $(BUILD)/layout/pga_core.gds: layout/pga_core.tcl | $(BUILD)
 	mkdir -p $(BUILD)/layout
+	rm -f $@
 	$(MAGIC) layout/pga_core.tcl > $(BUILD)/layout/magic.log 2>&1 < /dev/null
 	test -s $@
 
