@@ -6,8 +6,11 @@ oricol design review
 ===========
 
 The architecture was reviewed before design work by reading it against the
-specification, and each finding was fixed in the plan. The table gives each
-failing case, its severity, the fix and the test or run that covers it.
+specification, and each finding was fixed in the plan (R1 to R8). The first
+transistor-level channel was then reviewed from its netlists and waveforms
+(C1 to C4, D1 to D6), and the plan of the drawn core from its sections on
+matching and routing (L1, L2). The table gives each failing case, its
+severity, the fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +125,77 @@ failing case, its severity, the fix and the test or run that covers it.
        power-down.
      - ``wake`` holds ``row`` across the release; the read measurement fails
        if ``row`` falls before ``valid``.
+   * - D1
+     - The clocked CMFB's own equilibrium lay 15 to 20 mV from vcm, so the
+       four CMFB clocks of ``az`` and ``rst`` walked the output CM away from
+       the precharged state (17 mV at tt, 23 mV at ff).
+     - high
+     - Two causes, each fixed: about 1 fC of charge injection a period from
+       the wide lvt transmission gates, which only Cr removes again, and a
+       vbp reference whose cascode ran at twice the OTA cascodes' density.
+       The Cr switches are near-minimum lvt devices, NMOS only on the
+       ``cmfb`` side with half-width dummies, and the reference cascode
+       matches the OTA's density. The nominal CM error is 1 to 5 mV.
+     - ``wake`` prints the output CM at the OTA enable and at the end of
+       ``rst``; ``cm`` at every corner and crossing.
+   * - D3
+     - The OTA saturated in ``sel``: with the column switches closed, the
+       pedestal stepped and auto-zero open, the column's fall to the signal
+       level was amplified by 4, and the differential output reached -1.0 V
+       at ss. The next ``az`` started from saturation and kicked both
+       columns, so the sampled signal level moved.
+     - medium
+     - ``sel`` precharges as ``idle`` does: the outputs sit at vcm, the
+       summing nodes follow through the auto-zero switches, and Cs follows
+       the column. The pedestal returns at the start of ``sel``.
+     - ``read_g4.between_max_v`` (row ``between_reads``, at most 1 V) at
+       every corner; the sequencer bench expects precharge in ``sel``.
+   * - D4
+     - The bench light was picked from the pixel supply, so a crossing whose
+       supply does not pair with its process got the wrong light, and the
+       settle step left 0.475 to 0.525 V before any figure was measured.
+     - medium
+     - The light stops when the column difference of two bench replica
+       pixels, whose gates copy the two diodes, reaches the wanted level, so
+       every corner and crossing gets the same column step.
+     - ``make crossings`` prints every figure of ``read_g4``, ``wake`` and
+       ``cm`` at each crossing.
+   * - D5
+     - ``benches/seq_gl_check.sp`` was run by nothing.
+     - low
+     - It is the bench ``seq_gl``, which compares the synthesised sequencer
+       at transistor level with the RTL cycle by cycle.
+     - ``seq_gl.mismatches`` (row ``seq_gl_match``) at every corner.
+   * - D6
+     - The output CM spread under mismatch was 14 to 16 mV sigma at ff, and
+       3 or 4 of 16 samples of other seeds lay outside 40 mV.
+     - high
+     - A threshold-shift sensitivity run of the bias and OTA found the vbp
+       reference dominant (its diode 12.3 mV of sigma, its feed 6.5 mV), all
+       divided by the gm of a 25 uA controlled tail. The tail is now nine
+       tenths controlled (45 of 50 uA), and the vbp reference runs at 20 uA
+       with four times the area.
+     - ``make mismatch``: 30 samples of ``cm`` at ss and ff, mean + 3 sigma
+       under 40 mV at both gains; the CI rows at eight samples.
+   * - L1
+     - 0.09 fF of net coupling from ``sp`` to ``outn`` in the drawn core
+       would fail ``gain_g4``.
+     - high
+     - In ``pga_core`` the input pair rows lie at the bottom of the stack, so
+       no other net's vertical wire passes them, and the inputs and ``cmfb``
+       run between VSS tracks. The extraction shows no coupling from the
+       inputs to the outputs or to any switch control, and ``cmfb`` couples
+       5.17 fF to ``outn`` against 5.16 fF to ``outp``.
+     - ``gain_g4`` and ``gain_g1`` on the extracted core at every corner.
+   * - L2
+     - Unbalanced coupling from ``crr`` and ``crr_b`` onto the parked
+       ``cmfb`` stays on Cc after the last refresh edge (about 9 mV of
+       output CM per fF).
+     - high
+     - Each switch control runs on the track and spine beside its
+       complement. The extraction gives 0.13 fF (``crr``) against 0.31 fF
+       (``crr_b``), 0.24 against 0.34 fF (``crs``, ``crs_b``) and 0.23
+       against 0.21 fF (``pre``, ``pre_b``) onto ``cmfb``, about 2 mV of
+       output CM at most.
+     - ``cm`` with mismatch and ``read_g4`` on the extracted core at every
+       corner.
