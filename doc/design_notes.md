@@ -45,3 +45,33 @@ run of the schematic.
 | # | Failure | Cause | Fix |
 |---|---|---|---|
 | 19 | `loop_dm` phase margin -262 deg at ff, and a plausible but false 112 deg at tt, in the whole `signoff run` | ngspice's default SPARSE 1.3 solver returned a loop gain of noise above about 1 MHz at tt and ff with the 1 GH closure and the 1 F injection capacitors; the first 0 dB crossing of the noise was taken | Both loop benches solve with KLU (clean roll-off at every corner: `pm_dm` 82.8 deg tt, 81.4 deg ff, 81.6 deg ss), and fail when the loop gain crosses 0 dB more than once |
+
+## 5. Review repairs
+
+The figures are `signoff sim` runs of the schematic (`--schematic`) unless they say extracted.
+
+| # | Block | Failure | Cause | Fix |
+|---|---|---|---|---|
+| 20 | `cmfb` | Output CM 16.9 mV (g1) and 19.9 mV (g4) off vcm at tt, 23.4 mV at ff, though the precharge left it within 1 mV | About 1 fC a period of charge injection from the W = 2.5 and 5.5 um lvt gates, which only Cr removes again (8.2 mV of the 13.4 mV at tt in a CMFB-alone run), and a `vbp` reference cascode at twice the OTA cascodes' density, which left the sources 3.5% high | Cr switches near minimum, NMOS only on the `cmfb` side with half-width dummies on `cmfb`; reference cascode at the OTA's density: 2.8/3.7 mV tt, 1.1/3.2 mV ss, 4.1/5.2 mV ff |
+| 21 | `cmfb` | Output CM -9 mV (tt) and -12 mV (ff) after fix 20 | Dummies on the refresh switches too: a dummy acts on a 50 fF plate and overcompensated | Dummies on the `cmfb` node only |
+| 22 | `cmfb` | Output CM about 4 mV low at every corner (-8.5 mV at gain 1, ff) | Refresh switches at minimum width injected less than the sense switches | Refresh switches at the sense switches' width, 0.84 um |
+| 23 | `ota`, `bias` | Output CM sigma 14 to 16 mV at ff under mismatch (finding D6) | A 1 mV threshold shift of each device in a DC model of bias and OTA, weighted by the kit's mismatch, gave 14.5 mV: the `vbp` diode (W 5, L 0.5) 12.3 mV and its feed 6.5 mV, every error divided by the gm of a 25 uA controlled tail balancing 100 uA | Tail 5 uA fixed and 45 uA controlled; `vbp` reference at 20 uA with four times the area: sigma of the signed CM 6.6 to 7.3 mV |
+| 24 | `bias` | OTA gain 71.7 dB at the upper swing end at ss with a 2-finger `vbcp` diode | The PMOS cascodes ran out of headroom | 3 fingers: 72.9 dB at ss (`ota_gain.min_db`) |
+| 25 | `sequencer` | Differential output -1.0 V in `sel` at ss, and the next `az` kicked both columns (finding D3) | Column switches closed, pedestal stepped and auto-zero open, so the column's fall was amplified by 4 | `sel` precharges as `idle` does and the pedestal returns at its start: largest output between reads 14 mV at ss. A first try closed auto-zero in `sel` on ph1 only, as in `az`, and still left the OTA without feedback in each ph2 half while the column fell |
+| 26 | benches | Settle step 0.468 V at ss after fix 25, and outside 0.475 to 0.525 V at six of seven crossings (finding D4) | The light was picked from the pixel supply, not from what sets the conversion gain | The light stops when the column difference of two replica pixels, whose gates copy the diodes, reaches the wanted level |
+
+## 6. Drawn core
+
+`pga_core` is drawn by `layout/pga_core.tcl` from the kit's device generators, 51.7 x 132.4 um.
+Each failure below was found by `signoff extract` or a channel run on the extracted core.
+
+| # | Failure | Cause | Fix |
+|---|---|---|---|
+| 27 | Hold CM error 26.9 mV (g1) and 31.2 mV (g4) at tt on the extracted core, against 2.8 and 3.7 mV on the schematic | Devices split into other finger widths than the schematic's (sources 3.13 um for 5 um, sinks 2.5 for 4, input pair 3.75 for 5), which moved the mirror ratios | Every device drawn at the schematic's W/nf, units and interleaving worked out from nf: 4.9 and 2.2 mV |
+| 28 | Gate contacts alternating top and bottom on L = 0.15 um devices | The generator staggers contacts for short gates with several fingers, even with `botc 0` | Short-gate devices drawn one finger a unit, checked by the script |
+| 29 | 16 KLayout m1.2 and 48 Magic met1.2 errors | 3.125 um fingers rounded to 3.13 um left notches beside the gate contacts | Fingers on the 10 nm grid, gate bar over the contacts |
+| 30 | LVS refused the schematic | Estimated wire capacitors in `cmfb.spice` are ideal elements with nothing drawn | Moved to the schematic benches that instantiate `cmfb` alone; the channel takes the extraction |
+| 31 | `inp` coupled 0.137 fF to `outn` (finding L1) | Input pair rows in the middle of the stack, crossed by other nets' vertical wires | Input pair rows at the bottom: no coupling from the inputs to the outputs |
+| 32 | `outn` 89 fF against `outp` 78 fF of wiring | Track order put `outn` beside `foldp` | Mirror-ordered tracks, ABBA BAAB rows and a flipped capacitor array: 60 against 56 fF |
+| 33 | CM 22.8/28.7 mV at ff and wake CM 51 mV at the first `az`, while the schematic and the drawing differed | The drawn tail kept the old split while the `vbtail` replica followed the new one | The layout's size table follows the cells; channel runs while they differ use `--schematic` |
+| 34 | `make layout` failed in the shell that sets `PDK=sky130A` | `PDK ?=` kept the kit's name, not its path, for Magic's rc file | The rc file is taken from `PDK_ROOT` |
