@@ -36,11 +36,11 @@ xlight diode_sig diode_ref light vrst vddpix bench_light
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.col) v(xchan.en) v(xchan.cmfb) v(xchan.vbtail)
+save v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.az) v(xchan.en) v(xchan.cmfb) v(xchan.vbtail)
 tran 0.5n 1.2u
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata wake.dat v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.col) v(xchan.en) v(xchan.cmfb) v(xchan.vbtail)
+wrdata wake.dat v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.az) v(xchan.en) v(xchan.cmfb) v(xchan.vbtail)
 .endc
 .end

@@ -52,7 +52,7 @@ proc read::events {data threshold} {
     }
     set hold [wave::edges $time $col $threshold fall]
     set azend [wave::edges $time [wave::column $data v(xchan.s_az)] $threshold fall]
-    set sampled [wave::edges $time [wave::column $data v(xchan.col)] $threshold fall]
+    set sampled [wave::edges $time [wave::column $data v(xchan.az)] $threshold fall]
     set release [wave::edges $time $rst $threshold fall]
     set valid [wave::edges $time [wave::column $data v(valid)] $threshold rise]
     set validfall [wave::edges $time [wave::column $data v(valid)] $threshold fall]
@@ -65,7 +65,7 @@ proc read::events {data threshold} {
     foreach start $amp {
         set read [dict create start $start]
         dict set read azend [read::before $azend $start "auto-zero end"]
-        dict set read sampled [read::before $sampled [dict get $read azend] "column sample"]
+        dict set read sampled [read::before $sampled [dict get $read azend] "auto-zero switch opening"]
         dict set read hold [read::after $hold $start "hold start"]
         dict set read valid [read::after $valid $start "valid"]
         dict set read release [read::after $release [dict get $read hold] "pixel reset release"]
@@ -85,9 +85,11 @@ proc read::events {data threshold} {
             }
         }
 
-        # column steps, reset level minus the signal level where the column
-        # switch opened last in auto-zero
-        set az [dict get $read sampled]
+        # Column steps, reset level minus the signal level 0.5 ns before the
+        # auto-zero switches open, where bottom-plate sampling freezes the
+        # summing-node charge. At the column switch's own edge the column
+        # carries that switch's turn-off kick, which never reaches the sample.
+        set az [expr {[dict get $read sampled] - 0.5e-9}]
         set reset [expr {[dict get $read hold] - 0.5e-9}]
         set stepsig [expr {[wave::at $time $colsig $reset] - [wave::at $time $colsig $az]}]
         set stepref [expr {[wave::at $time $colref $reset] - [wave::at $time $colref $az]}]

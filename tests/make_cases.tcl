@@ -73,8 +73,10 @@ close $channel
 # A gain-4 read bench: four reads with known column steps and outputs
 # ------------------------------------------------------------------------------
 # Each read: SEL closes the column switches from a - 200 ns, auto-zero ends
-# at a, amplify from s to h (300 ns), reset released at h + 50 ns, valid from h
-# until the next auto-zero. Signal column steps
+# at a (its switch gate falls at a - 6 ns), amplify from s to h (300 ns), reset
+# released at h + 50 ns, valid from h until the next auto-zero. From a - 2 ns
+# the signal column carries a kick of a tenth of its step, as a column
+# switch's turn-off would give after the sample, which must not be read. Signal column steps
 # (reset minus signal level) are 0, 0.06, 0.2375 and 0.245 V; the dark column
 # steps 0. The output settles with tau 30 ns to gain * input - 0.45 V, gain
 # 3.98, and the dark read carries 2 mV of offset. In the frozen case the
@@ -97,7 +99,7 @@ foreach {name slow excursions} {
     set rows {}
     for {set i 0} {$i <= 2000} {incr i} {
         set t [expr {$i * 2e-9}]
-        set az 0.0; set col 0.0; set rst 0.0; set valid 0.0; set colgate 0.0
+        set az 0.0; set col 0.0; set rst 0.0; set valid 0.0; set azgate 0.0
         set colsig 1.2; set colref 1.2
         set out 0.0
         set pd [expr {$t < 100e-9 ? $vdd : 0.0}]
@@ -109,16 +111,20 @@ foreach {name slow excursions} {
             set r [expr {$h + 50e-9}]
             set next [expr {$s + 750e-9}]
             if {$t >= $a - 100e-9 && $t < $a} {set az $vdd}
-            if {$t >= $a - 100e-9 && $t < $a - 2e-9} {set colgate $vdd}
-            if {$t >= $s && $t < $h} {set col $vdd; set colgate $vdd}
+            if {$t >= $a - 100e-9 && $t < $a - 6e-9} {set azgate $vdd}
+            if {$t >= $s && $t < $h} {set col $vdd}
             # SEL: column switches closed ahead of auto-zero, pixel reset off
-            if {$t >= $a - 200e-9 && $t < $a - 100e-9} {set col $vdd; set colgate $vdd}
+            if {$t >= $a - 200e-9 && $t < $a - 100e-9} {set col $vdd}
             if {$t >= $a && $t < $r} {set rst $vdd}
             if {$t >= $h && $t < $next - 200e-9} {set valid $vdd}
             if {$t >= $a - 300e-9 && $t < $h + 20e-9} {set row $vdd}
             # signal column: signal level until the reset, reset level after
             if {$t >= $a - 200e-9 && $t < $next - 400e-9} {
                 set colsig [expr {$t < $a + 10e-9 ? 1.2 - $input : 1.2}]
+            }
+            # the column switch's turn-off kick, after the sample is taken
+            if {$t >= $a - 2e-9 && $t < $a + 10e-9} {
+                set colsig [expr {$colsig + 0.1 * $input}]
             }
             # the settling read (third) takes the case's time constant and
             # freezes at hold, as a held sample does
@@ -140,17 +146,17 @@ foreach {name slow excursions} {
         }
         set outp [expr {0.9 + $out / 2.0}]
         set outn [expr {0.9 - $out / 2.0}]
-        lappend rows [list $t $outp $outn $colsig $colref 0.9 $valid $row $pd $az $col $rst 0.0 $colgate]
+        lappend rows [list $t $outp $outn $colsig $colref 0.9 $valid $row $pd $az $col $rst 0.0 $azgate]
     }
     write_case [file join $cases $name] \
-        {time v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.col)} $rows
+        {time v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.az)} $rows
 }
 
 # ------------------------------------------------------------------------------
 # A wake read: one gain-4 read from the PD release
 # ------------------------------------------------------------------------------
 # PD falls at 100 ns and the OTA is enabled at 300 ns. Auto-zero runs from
-# 500 to 600 ns (column gate to 598 ns), RST to 700 ns, amplify to the hold at
+# 500 to 600 ns (its switch gate to 596 ns), RST to 700 ns, amplify to the hold at
 # 1000 ns, and the pixel reset is released at 1050 ns. The output steps by
 # 0.5 V with tau 30 ns from 700 ns, so it settles to 0.1% 807.2 ns after the
 # release. The output CM lies 3 mV above vcm up to 400 ns, 9 mV above it to
@@ -161,7 +167,7 @@ for {set i 0} {$i <= 600} {incr i} {
     set pd [expr {$t < 100e-9 ? $vdd : 0.0}]
     set en [expr {$t >= 300e-9 ? $vdd : 0.0}]
     set az [expr {$t >= 500e-9 && $t < 600e-9 ? $vdd : 0.0}]
-    set colgate [expr {($t >= 500e-9 && $t < 598e-9) || ($t >= 700e-9 && $t < 1000e-9) ? $vdd : 0.0}]
+    set azgate [expr {$t >= 500e-9 && $t < 596e-9 ? $vdd : 0.0}]
     set col [expr {$t >= 700e-9 && $t < 1000e-9 ? $vdd : 0.0}]
     set rst [expr {$t >= 600e-9 && $t < 1050e-9 ? $vdd : 0.0}]
     set valid [expr {$t >= 1000e-9 ? $vdd : 0.0}]
@@ -173,10 +179,10 @@ for {set i 0} {$i <= 600} {incr i} {
     set cm [expr {$t < 400e-9 ? 0.003 : ($t < 650e-9 ? 0.009 : -0.017)}]
     set outp [expr {0.9 + $cm + $out / 2.0}]
     set outn [expr {0.9 + $cm - $out / 2.0}]
-    lappend rows [list $t $outp $outn 1.2 1.2 0.9 $valid $row $pd $az $col $rst $vdd $colgate $en 0.6192 0.62]
+    lappend rows [list $t $outp $outn 1.2 1.2 0.9 $valid $row $pd $az $col $rst $vdd $azgate $en 0.6192 0.62]
 }
 write_case [file join $cases wake_known.dat] \
-    {time v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.col) v(xchan.en) v(xchan.cmfb) v(xchan.vbtail)} $rows
+    {time v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.az) v(xchan.en) v(xchan.cmfb) v(xchan.vbtail)} $rows
 
 # ------------------------------------------------------------------------------
 # Mismatch values as signoff writes them
