@@ -85,21 +85,22 @@ xpcmd     cmfb   pre_b  cmfb   vss  sky130_fd_pr__nfet_01v8_lvt
 * ------------------------------------------------------------------------------
 * Power-down discharge
 * ------------------------------------------------------------------------------
-* Standard devices leak about 15 pA each at ff and 85 C, where lvt would leak
-* about 60 pA. The cmfb node floats on 0.2 pF through a hold.
+* Standard devices leak about 15 pA per um at ff and 85 C, where lvt would
+* leak about 60 pA. The cmfb node floats on 0.2 pF through a hold. W = 1.3 um
+* keeps 5 kohm at ss, 1.62 V and 85 C, where 1 um gave 5.2 kohm.
 xdop      outp   pd     vss    vss  sky130_fd_pr__nfet_01v8
-+ w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
++ w=1.3   l=0.15  ad=0.377  as=0.377  pd=3.18   ps=3.18
 xdon      outn   pd     vss    vss  sky130_fd_pr__nfet_01v8
-+ w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
++ w=1.3   l=0.15  ad=0.377  as=0.377  pd=3.18   ps=3.18
 xdcm      cmfb   pd     vss    vss  sky130_fd_pr__nfet_01v8
-+ w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
++ w=1.3   l=0.15  ad=0.377  as=0.377  pd=3.18   ps=3.18
 xdlp      crlp   pd     vss    vss  sky130_fd_pr__nfet_01v8
-+ w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
++ w=1.3   l=0.15  ad=0.377  as=0.377  pd=3.18   ps=3.18
 xdln      crln   pd     vss    vss  sky130_fd_pr__nfet_01v8
-+ w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
++ w=1.3   l=0.15  ad=0.377  as=0.377  pd=3.18   ps=3.18
 xdtp      crtp   pd     vss    vss  sky130_fd_pr__nfet_01v8
-+ w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
++ w=1.3   l=0.15  ad=0.377  as=0.377  pd=3.18   ps=3.18
 xdtn      crtn   pd     vss    vss  sky130_fd_pr__nfet_01v8
-+ w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
++ w=1.3   l=0.15  ad=0.377  as=0.377  pd=3.18   ps=3.18
 
 .ends cmfb

@@ -51,13 +51,13 @@ set sizes {
     xpon.p   pfet_01v8_lvt    5.5    0.35   1
     xpcm     nfet_01v8_lvt    0.84   0.15   1
     xpcmd    nfet_01v8_lvt    0.42   0.15   1
-    xdop     nfet_01v8        1      0.15   1
-    xdon     nfet_01v8        1      0.15   1
-    xdcm     nfet_01v8        1      0.15   1
-    xdlp     nfet_01v8        1      0.15   1
-    xdln     nfet_01v8        1      0.15   1
-    xdtp     nfet_01v8        1      0.15   1
-    xdtn     nfet_01v8        1      0.15   1
+    xdop     nfet_01v8        1.3    0.15   1
+    xdon     nfet_01v8        1.3    0.15   1
+    xdcm     nfet_01v8        1.3    0.15   1
+    xdlp     nfet_01v8        1.3    0.15   1
+    xdln     nfet_01v8        1.3    0.15   1
+    xdtp     nfet_01v8        1.3    0.15   1
+    xdtn     nfet_01v8        1.3    0.15   1
 }
 
 # MIM capacitors, plate w and l in um
