@@ -75,3 +75,28 @@ Each failure below was found by `signoff extract` or a channel run on the extrac
 | 32 | `outn` 89 fF against `outp` 78 fF of wiring | Track order put `outn` beside `foldp` | Mirror-ordered tracks, ABBA BAAB rows and a flipped capacitor array: 60 against 56 fF |
 | 33 | CM 22.8/28.7 mV at ff and wake CM 51 mV at the first `az`, while the schematic and the drawing differed | The drawn tail kept the old split while the `vbtail` replica followed the new one | The layout's size table follows the cells; channel runs while they differ use `--schematic` |
 | 34 | `make layout` failed in the shell that sets `PDK=sky130A` | `PDK ?=` kept the kit's name, not its path, for Magic's rc file | The rc file is taken from `PDK_ROOT` |
+
+## 7. Gain at the slow corner
+
+`gain_g4` read 3.9693 and `gain_g1` 0.99087 at ss on the schematic, against the aim of 0.5% gain
+error (finding D2). The OTA was not the cause: with an ideal OTA (gain 5e5) the figures were
+3.9749 and 0.9914, and the OTA's gain at the ends of the read's swing is 72.9 dB or more at every
+corner (`ota_gain.min_db`). Probing the summing nodes, the bottom plates and the columns around
+the end of auto-zero at ss showed the auto-zero switches fully off 0.3 ns after their gate edge,
+and the column switch's turn-off kicking the column wire by 0.4 mV at 0.98 V and 2.8 mV at 1.22 V.
+That kick never reaches the sample, because the summing-node charge is frozen once auto-zero
+opens, but the read measurement took the signal level at the column gate's edge, where part of
+it was on the wire. The three attempts below were made on the circuit before the measurement was
+mended, each a `read_g4` run at ss.
+
+| # | Attempt | gain_g4 at ss | Outcome |
+|---|---|---|---|
+| 35 | Half-size dummy switches on the column side of each column switch | 3.9612 | Worse: the extra gate load moved the edges, so more kick fell before the reading |
+| 36 | Six delay stages instead of four (auto-zero to column gap 1.16 to 1.56 ns) | 3.9689 | No change: the gap was never the cause |
+| 37 | A 6 um pull-up on `col_b` | 3.9859 | Rejected: it only delays the kick past the reading by about 30 ps; read 1 ns after the edge the gain is 3.9611 as before |
+
+The fix is in the measurement: the signal level is read 0.5 ns before the last auto-zero gate
+falls, where bottom-plate sampling freezes the charge. On the same waveforms this gives
+3.9954, 3.9936 and 3.9947 at gain 4 and 0.99942, 0.99911 and 0.99941 at gain 1 (tt, ss, ff),
+inside the 0.5% aim. The measurement's known-answer test carries a kick of a tenth of the step
+on the column after the sample, which a reading at the column edge turns into a gain of 4.42.
