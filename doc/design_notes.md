@@ -100,3 +100,21 @@ falls, where bottom-plate sampling freezes the charge. On the same waveforms thi
 3.9954, 3.9936 and 3.9947 at gain 4 and 0.99942, 0.99911 and 0.99941 at gain 1 (tt, ss, ff),
 inside the 0.5% aim. The measurement's known-answer test carries a kick of a tenth of the step
 on the column after the sample, which a reading at the column edge turns into a gain of 4.42.
+
+## 8. Output common mode under mismatch
+
+`make mismatch` runs `cm` with 30 mismatch samples at ss and at ff on the extracted core. The run
+on commit 17b07ec (ss 1633 s and ff 1558 s on 3 jobs) gave the figures below; commits after it
+changed no device of the core but the CMFB discharge switches (1 to 1.3 um, off in every read).
+
+| Figure | Corner | Mean (mV) | Sigma (mV) | Worst (mV) | Mean + 3 sigma (mV) |
+|---|---|---|---|---|---|
+| `cm.error_g1_mv` | ss | 7.00 | 4.69 | 17.38 | 21.06 |
+| `cm.error_g4_mv` | ss | 7.56 | 4.88 | 19.57 | 22.19 |
+| `cm.error_g1_mv` | ff | 10.06 | 5.63 | 23.77 | 26.93 |
+| `cm.error_g4_mv` | ff | 8.25 | 4.58 | 18.14 | 21.99 |
+
+Before the repairs of section 5, a 16-sample run of other seeds at ff had given 14 to 16 mV of
+sigma and a worst of 50.7 mV. A run on a mixed state (cells resized and the core redrawn during
+it, commits 6e860bb to add38da) gave mean + 3 sigma of 46.6 to 53.7 mV, most of it the drawing's
+finger widths of note 27.
