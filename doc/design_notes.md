@@ -118,3 +118,64 @@ Before the repairs of section 5, a 16-sample run of other seeds at ff had given 
 sigma and a worst of 50.7 mV. A run on a mixed state (cells resized and the core redrawn during
 it, commits 6e860bb to add38da) gave mean + 3 sigma of 46.6 to 53.7 mV, most of it the drawing's
 finger widths of note 27.
+
+## 9. Crossings
+
+`make crossings` runs each block's shortest bench and `read_g4`, `wake` and `cm` once at each
+crossing of the specification's ranges, on the extracted core. The crossings are given below.
+
+| Crossing | Process | vdd (V) | Temperature (C) | Resistors and capacitors | vddpix (V) |
+|---|---|---|---|---|---|
+| ss_hot | ss | 1.62 | 85 | high | 3.6 |
+| ff_low_hot | ff | 1.62 | 85 | low | 3.0 |
+| ff_low_cold | ff | 1.62 | -20 | low | 3.3 |
+| sf_low_cold | sf | 1.62 | -20 | nominal | 3.0 |
+| fs_low_cold | fs | 1.62 | -20 | nominal | 3.6 |
+| ss_rc_low | ss | 1.62 | -20 | low | 3.3 |
+| ff_rc_high | ff | 1.98 | 85 | high | 3.0 |
+
+The run on commit 6b381ec (1331 s on 4 jobs) gave the figures below. A miss is marked in bold.
+
+| Figure | Limit | ss_hot | ff_low_hot | ff_low_cold | sf_low_cold | fs_low_cold | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|---|---|---|
+| `switch.ron_max_kohm` | at most 5 | 3.81 | 2.82 | 2.49 | 3.06 | 3.11 | 4.38 | 1.98 |
+| `phase_driver.early_late_ns` | 0.3 to 2 | 1.31 | 0.92 | 0.92 | 1.22 | 1.02 | 1.37 | 0.64 |
+| `phase_driver.crs_crr_gap_ns` | at least 0.1 | 2.21 | 2.31 | 2.28 | 2.15 | 2.28 | 2.14 | 2.32 |
+| `bias_start.settle_ns` | at most 300 | 187.0 | 177.0 | 181.4 | 190.7 | 182.9 | 182.3 | 179.6 |
+| `loop_dm.pm_deg` | at least 60 | 83.1 | 81.8 | 81.2 | 81.7 | 81.9 | 78.7 | 84.5 |
+| `loop_cm.pm_deg` | at least 50 | 75.0 | 73.4 | 71.6 | 72.1 | 72.4 | 72.4 | 73.8 |
+| `ota_gain.min_db` | at least 66 | **60.3** | **53.1** | 71.9 | 72.7 | 72.3 | 71.1 | 75.0 |
+| `read_g4.gain` | 3.96 to 4.04 | 3.9955 | 3.9940 | 3.9995 | 3.9980 | 4.0002 | 4.0029 | 3.9988 |
+| `read_g4.fs_error_pct` | at most 1 | 0.17 | 0.25 | 0.12 | 0.13 | 0.06 | 0.00 | 0.10 |
+| `read_g4.settle_ns` | at most 300 | 222.2 | 172.5 | 148.8 | 196.1 | 157.9 | 146.7 | 227.4 |
+| `read_g4.col_max_v` | at most 1.62 | 1.289 | 1.364 | 1.376 | 1.414 | 1.203 | 1.214 | 1.406 |
+| `read_g4.step_v` | 0.475 to 0.525 | 0.495 | 0.492 | 0.508 | 0.516 | 0.499 | 0.498 | 0.508 |
+| `read_g4.hold_move_mv` | at most 0.5 | 0.0007 | 0.0157 | 0.0002 | 0.0005 | 0.0000 | 0.0001 | 0.0002 |
+| `read_g4.between_max_v` | at most 1 | 0.014 | 0.017 | 0.017 | 0.016 | 0.016 | 0.023 | 0.015 |
+| `wake.settle_ns` | at most 1000 | 721.5 | 671.8 | 648.1 | 695.3 | 657.4 | 646.3 | 726.4 |
+| `wake.step_v` | 0.475 to 0.525 | 0.499 | 0.502 | 0.513 | 0.520 | 0.504 | 0.505 | 0.505 |
+| `wake.cm_at_enable_mv` | | 0.77 | -0.11 | -0.05 | -0.21 | 0.24 | 0.12 | -1.14 |
+| `wake.cm_at_rst_end_mv` | | 5.31 | -2.25 | -1.46 | -14.51 | 18.47 | 7.35 | -1.62 |
+| `cm.error_g1_mv` | at most 40 | 1.47 | 10.27 | 9.82 | 21.64 | 13.64 | 1.46 | 6.58 |
+| `cm.error_g4_mv` | at most 40 | 4.90 | 5.65 | 4.59 | 17.06 | 17.54 | 4.40 | 2.71 |
+
+Two cases were found and kept as project rows of `signoff/oricol.toml`:
+
+- The CMFB discharge switches reached 5.16 kohm at ss_hot in the first crossing run (commit
+  02bd3db), so they were widened (note 38) and the case is the row `switch_ron_hot`.
+- The OTA's gain at the upper end of the read's swing (`outp` at 1.18 V) falls to 60.3 dB at
+  ss_hot and 53.1 dB at ff_low_hot, against the plan's 66 dB. At ss_hot the PMOS source keeps
+  0.28 V and the cascode only 0.15 V, against 0.19 V and 0.24 V at ss and -20 C: the `vbcp`
+  diode's overdrive over the cascode's grows with temperature. The read's gain at those
+  crossings stays within 0.2%, but the case is the row `ota_gain_swing_hot` and stands open in
+  `signoff/pending`. A `vbcp` made from a cascode-density diode stacked on a replica of the
+  source device would track the source's saturation voltage instead; it was not tried.
+
+The skewed processes move the output CM most: 21.6 mV at sf and 17.5 mV at fs, against 10 mV or
+less at the three corners, because the lvt NMOS and PMOS of the CMFB switches no longer inject
+equal charge. With three times the largest sigma of section 8 added, the worst is
+21.6 + 3 x 5.6 = 38.5 mV, inside 40 mV but with little margin.
+
+| # | Block | Failure | Cause | Fix |
+|---|---|---|---|---|
+| 38 | `cmfb` | Discharge switch 5.16 kohm at ss, 1.62 V, 85 C | W = 1 um standard NMOS with its drain swept to 1.5 V | W = 1.3 um: 3.81 kohm there, row `switch_ron_hot` |
