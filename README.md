@@ -24,56 +24,74 @@ driver complete the channel.
    +--------[sequencer] <- row, g4, pd (synchronised)
 ```
 
-The blocks, their ports and the sequencer states are given in `doc/blocks.md`. The plan's review
+The OTA and the CMFB are drawn together as the leaf `pga_core`, which the channel simulates from
+its extraction. The blocks, their ports and the sequencer states are given in `doc/blocks.md`. The plan's review
 findings and the tests that cover them are in `doc/design_review.rst`, and the design failures met
 are in `doc/design_notes.md`.
 
 ## 2. Results
 
-All figures below come from one whole run of `signoff run signoff/oricol.toml` in CI (`bash .ci/run`
-on a clean clone of commit 05fc23f, 984 s on 8 cores), and were typed in from its report. The
-analog rows are **schematic** figures: hand-written transistor netlists with estimated wire
-capacitance, no layout drawn or extracted yet. The logic rows come from the RTL in Icarus, and the
-flow rows from the OpenROAD flow of the synthesised sequencer. Corners are tt (1.8 V, 27 C), ss
-(1.62 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, resistors and capacitors
-low); "worst" is the corner that sign-off judged.
+The extracted figures come from one whole CI run (`bash .ci/run` on a clean clone of commit
+df0258f, 1079 s on 8 cores), typed in from its reports: `signoff run signoff/oricol.toml`, whose
+channel benches simulate the **extracted** `pga_core` (capacitance only) in a schematic channel,
+and `signoff run signoff/oricol_core.toml`. The schematic figures of the channel benches come from
+`signoff sim signoff/oricol.toml read_g4 read_g1 wake cm power bias_start --schematic --corner
+tt,ss,ff` on commit 646b748, whose circuits are those of df0258f. The loop, noise, switch, phase
+driver and OTA benches instantiate the blocks by themselves and are schematic only. Corners are tt
+(1.8 V, 27 C), ss (1.62 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, resistors
+and capacitors low); "worst" is the corner that sign-off judged.
 
-| Row | Limit | tt | Worst (corner) | Source |
-|---|---|---|---|---|
-| `read_tt` full-scale read error | at most 1 % | 0.251 % | (tt only) | schematic, `read_g4` |
-| `read` full-scale read error | at most 1 % | 0.251 % | 0.729 % (ss) | schematic, `read_g4` |
-| `column_range` highest column voltage | at most 1.62 V | 1.334 V | 1.418 V (ff) | schematic, `read_g4` |
-| `settle_g4` 0.5 V step to 0.1 % | at most 300 ns | 174.1 ns | 202.1 ns (ss) | schematic, `read_g4` |
-| `gain_g1` | 0.99 to 1.01 | 0.9979 | 0.9908 (ss) | schematic, `read_g1` |
-| `gain_g4` | 3.96 to 4.04 | 3.9875 | 3.9628 (ss) | schematic, `read_g4` |
-| `wake` PD release to a settled sample | at most 1000 ns | 673.5 ns | 701.6 ns (ss) | schematic, `wake` |
-| `bias_start` tail current within 1 % | at most 300 ns | 197.0 ns | 229.6 ns (ss) | schematic, `bias_start` |
-| `cm_g1` output CM error in hold | at most 40 mV | 16.9 mV | 19.4 mV (ff) | schematic, `cm` |
-| `cm_g4` output CM error in hold | at most 40 mV | 19.9 mV | 23.3 mV (ff) | schematic, `cm` |
-| `cm_g1_mismatch`, 8 samples a corner | at most 40 mV | | 29.3 mV (ff, sample 8) | schematic, `cm` |
-| `cm_g4_mismatch`, 8 samples a corner | at most 40 mV | | 33.1 mV (ff, sample 8) | schematic, `cm` |
-| `pm_dm` differential phase margin | at least 60 deg | 82.7 deg | 81.4 deg (ff) | schematic, `loop_dm` |
-| `pm_cm` CM phase margin | at least 50 deg | 77.1 deg | 75.0 deg (ss) | schematic, `loop_cm` |
-| `i_active` readout and pixel supplies | at most 260 uA (tt) | 190.7 uA | | schematic with the synthesised sequencer as kit cells, `power` |
-| `i_pd` power-down, with vcm and vrst | at most 1 uA (ff) | | 0.077 uA (ff) | schematic with the synthesised sequencer as kit cells, `power` |
-| `noise` input-referred | at most 250 uV (tt) | 215.4 uV | | schematic, `noise` |
-| `switch_ron` over 0.4 to 1.5 V | at most 5 kohm | 3.26 kohm | 4.44 kohm (ss) | schematic, `switch` |
-| `early_late` auto-zero to column gate | 0.3 to 2 ns | 0.85 ns | 0.64 ns (ff), 1.37 ns (ss) | schematic, `phase_driver` |
-| `cr_overlap` Cr sense to refresh gap | at least 0.1 ns | 2.26 ns | 2.14 ns (ss) | schematic, `phase_driver` |
-| `settle_step` output step of the read | 0.475 to 0.525 V | 0.4994 V | 0.5182 V (ff) | schematic, `read_g4` |
-| `wake_step` output step of the wake read | 0.475 to 0.525 V | 0.5008 V | 0.4982 V (ss) | schematic, `wake` |
-| `hold_move` at pixel reset release | at most 0.5 mV | 0.0004 mV | 0.0004 mV (ss) | schematic, `read_g4` |
-| `hold_g1_length`, `hold_g4_length` | 1.95 to 2.05 us | 2 us | 2 us | schematic, `cm` |
-| `seq_bench` failures, `seq_reset` unknown outputs | 0 | 0, 0 | | RTL, `seq` |
-| `flow_violations` | 0 | 0 | | routed sequencer, `flow` |
-| `flow_setup`, `flow_hold` slack | at least 0 ns | | 36.64 ns (slow), 0.134 ns (fast) | routed sequencer, `flow` |
-| `model_agree` model against transistors | at most 3 mV | not built | | open in `signoff/pending` |
+| Row | Limit | Schematic tt | Schematic worst | Extracted tt | Extracted worst | Bench |
+|---|---|---|---|---|---|---|
+| `read_tt`, `read` full-scale read error | at most 1 % | 0.116 % | 0.160 % (ss) | 0.079 % | 0.121 % (ss) | `read_g4` |
+| `column_range` highest column voltage | at most 1.62 V | 1.318 V | 1.406 V (ff) | 1.318 V | 1.406 V (ff) | `read_g4` |
+| `settle_g4` 0.5 V step to 0.1 % | at most 300 ns | 175.2 ns | 202.7 ns (ss) | 179.0 ns | 206.8 ns (ss) | `read_g4` |
+| `gain_g1` | 0.99 to 1.01 | 0.99942 | 0.99911 (ss) | 1.00013 | 0.99974 (ss) | `read_g1` |
+| `gain_g4` | 3.96 to 4.04 | 3.9954 | 3.9936 (ss) | 3.9999 | 3.9973 (ss) | `read_g4` |
+| `wake` PD release to a settled sample | at most 1000 ns | 674.6 ns | 702.2 ns (ss) | 678.3 ns | 706.3 ns (ss) | `wake` |
+| `bias_start` tail current within 1 % | at most 300 ns | 180.1 ns | 191.8 ns (ss) | 180.2 ns | 194.3 ns (ss) | `bias_start` |
+| `cm_g1` output CM error in hold | at most 40 mV | 2.9 mV | 4.2 mV (ff) | 4.9 mV | 8.1 mV (ff) | `cm` |
+| `cm_g4` output CM error in hold | at most 40 mV | 3.6 mV | 5.1 mV (ff) | 2.2 mV | 4.1 mV (ss) | `cm` |
+| `cm_g1_mismatch`, 8 samples a corner | at most 40 mV | | | | 19.8 mV (ff, sample 6) | `cm` |
+| `cm_g4_mismatch`, 8 samples a corner | at most 40 mV | | | | 14.1 mV (ff, sample 6) | `cm` |
+| `i_active` readout and pixel supplies | at most 260 uA (tt) | 202.4 uA | | 204.2 uA | | `power` |
+| `i_pd` power-down, with vcm and vrst | at most 1 uA (ff) | | 0.076 uA (ff) | | 0.077 uA (ff) | `power` |
+| `settle_step`, `wake_step` output steps | 0.475 to 0.525 V | 0.505, 0.504 V | 0.507 V (ff), 0.506 V (ss) | 0.506, 0.506 V | 0.507 V (ff), 0.508 V (ss) | `read_g4`, `wake` |
+| `hold_move` at pixel reset release | at most 0.5 mV | 0.00004 mV | 0.0001 mV (ff) | 0.0001 mV | 0.0002 mV (ff) | `read_g4` |
+| `between_reads` output between reads | at most 1 V | 0.017 V | 0.020 V (ff) | 0.017 V | 0.020 V (ff) | `read_g4` |
+| `hold_g1_length`, `hold_g4_length` | 1.95 to 2.05 us | 2 us | 2 us | 2 us | 2 us | `cm` |
+| `pm_dm` differential phase margin | at least 60 deg | 83.0 deg | 81.6 deg (ss) | | | `loop_dm` |
+| `pm_cm` CM phase margin | at least 50 deg | 72.8 deg | 72.8 deg (ff) | | | `loop_cm` |
+| `noise` input-referred, estimate | at most 250 uV (tt) | 218.5 uV | | | | `noise` |
+| `switch_ron` over 0.4 to 1.5 V | at most 5 kohm | 2.46 kohm | 4.38 kohm (ss) | | | `switch` |
+| `switch_ron_hot` at ss, 85 C | at most 5 kohm | | 3.81 kohm | | | `switch` |
+| `early_late` auto-zero to column gate | 0.3 to 2 ns | 0.85 ns | 0.64 ns (ff), 1.37 ns (ss) | | | `phase_driver` |
+| `cr_overlap` Cr sense to refresh gap | at least 0.1 ns | 2.26 ns | 2.14 ns (ss) | | | `phase_driver` |
+| `ota_gain_swing` at the swing ends | at least 66 dB | 75.1 dB | 72.9 dB (ss) | | | `ota_gain` |
+| `ota_gain_swing_hot` at 1.62 V, 85 C | at least 66 dB | | **53.1 dB** (ff), 60.3 dB (ss) | | | `ota_gain`, open |
+| `seq_gl_match` gate level against RTL | 0 | 0 | 0 | | | `seq_gl` |
+| `seq_bench` failures, `seq_reset` unknown outputs | 0 | 0, 0 | | | | `seq` (RTL) |
+| `flow_violations` | 0 | 0 | | | | `flow` (routed sequencer) |
+| `flow_setup`, `flow_hold` slack | at least 0 ns | | 35.84 ns (slow), 0.138 ns (fast) | | | `flow` (routed sequencer) |
+| `model_agree` model against transistors | at most 3 mV | not built | | | | open |
 
-The planted faults of `signoff/oricol.toml` are caught in the same run: `g4_not_latched` (the gain
-pin sampled every clock) by `seq_bench` with 117 failures, and `tgate_standard_vt` (standard-Vt
-switches) by `switch_ron` at 1911.5 kohm (ss). The run ends SIGNOFF OPEN: all that is open
-(`model_agree`, the model, the drawn core and its configuration, two planted faults) is listed in
+The drawn core `pga_core` (51.7 x 132.4 um, 6670 um2, `doc/pga_core.png`) has zero DRC errors in
+the kit's KLayout deck and in Magic's full rules and matches its schematic in LVS, and
+`oricol_core`'s `settle_g4` on its extraction reads 179.0 ns (tt), 206.8 ns (ss) and 156.7 ns (ff).
+That run ends SIGNOFF PASS.
+
+The planted faults are caught in the same runs: `g4_not_latched` (the gain pin sampled every
+clock) by `seq_bench` with 117 failures, `tgate_standard_vt` (standard-Vt switches) by
+`switch_ron` at 1911.5 kohm (ss), and the layout fault `cc_both_outp` (the outn sense capacitor
+drawn onto outp) by LVS. `signoff/oricol.toml` ends SIGNOFF OPEN: the model, its row
+`model_agree` and its planted circuit fault are not built yet, and `ota_gain_swing_hot` is missed
+at the low-supply hot crossings (section 9 of `doc/design_notes.md`). Each stands in
 `signoff/pending`.
+
+The output common mode under mismatch and the crossings of the corners are recorded in sections 8
+and 9 of `doc/design_notes.md`: 30 samples of `cm` at ss and ff give mean + 3 sigma of 21.1 to
+26.9 mV against 40 mV. Every locked row that the crossing benches print holds at all seven
+crossings, and only the project row `ota_gain_swing_hot` is missed there.
 
 ## 3. Use
 
@@ -85,14 +103,24 @@ make all
 signoff sim signoff/oricol.toml read_g4 --corner tt
 ```
 
-The project's own tests (measurement scripts and the flow figure reader):
+The drawn core is built by `make layout` (part of `make all`) into `build/layout/pga_core.gds`.
+The sweeps that take too long for CI are make targets that write their tables under `build/`:
+
+```
+make mismatch      # cm with 30 mismatch samples at ss and ff
+make crossings     # block benches, read_g4, wake and cm at seven crossings
+```
+
+The project's own tests (measurement scripts, sweep statistics and the flow figure reader, which
+makes a flow run first when there is none):
 
 ```
 make test
 ```
 
 CI runs `bash .ci/run`, which builds everything with `make all`, runs
-`signoff run signoff/oricol.toml` whole, prints `signoff/pending` and runs `make test`.
+`signoff run signoff/oricol_core.toml` and `signoff run signoff/oricol.toml` whole, prints
+`signoff/pending` and runs `make test`.
 
 ## 4. Tools
 
@@ -101,7 +129,8 @@ limits of the specification. Only a run that ends with SIGNOFF PASS is signed of
 ends with SIGNOFF OPEN has every failing item listed in `signoff/pending`, with its reason.
 
 The other tools are those of the machine image: ngspice 45 with d_cosim, Icarus Verilog, Yosys
-with read_slang, OpenROAD-flow-scripts on sky130hd, the sky130A PDK under `$PDK_ROOT`, and tclsh.
+with read_slang, OpenROAD-flow-scripts on sky130hd, Magic, Netgen, KLayout, the sky130A PDK under
+`$PDK_ROOT`, and tclsh.
 
 ## 5. Files
 
@@ -110,9 +139,11 @@ The source files are arranged as the table shows.
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `pga_caps.spice` is generated by `pga_caps.tcl` |
+| `layout/` | Magic script of the drawn core `pga_core`, and the KLayout script of its PNG |
 | `rtl/sequencer.sv` | row sequencer |
 | `benches/` | ngspice decks, one a bench, and the shared channel harness |
-| `scripts/` | read measurement, synthesis and flow scripts |
+| `scripts/` | read measurement, mismatch and crossing sweeps, synthesis and flow scripts |
 | `flow/` | OpenROAD flow configuration for the sequencer |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configurations of the channel and the drawn core, the locked limits and the pending list |
+| `sweeps/` | configuration of the crossings, outside `signoff/` |
 | `tests/` | tests of the measurement scripts, the sequencer testbench and their cases |

@@ -29,6 +29,7 @@ pixel takes `vddpix vss` last.
 | `ota` | `inp inn outp outn cmfb en en_b vbn vbp vbcn vbcp vdd vss` |
 | `cmfb` | `outp outn cmfb vcm vbtail pre pre_b crs crs_b crr crr_b pd pd_b vdd vss` |
 | `pga_caps` | `col_sig col_ref sp sn outp outn vcm az az_b col col_b g1 g1_b ped ped_b pd pd_b vdd vss` |
+| `pga_core` | `inp inn outp outn cmfb en en_b vbn vbp vbcn vbcp vcm vbtail pre pre_b crs crs_b crr crr_b pd pd_b vdd vss` |
 | `phase_driver` | `ph1 ph2 pd s_pre s_ota s_az s_col s_ped s_crclk s_g4 clk pre pre_b en en_b az az_b col col_b g1 g1_b ped ped_b crs crs_b crr crr_b pdsw pdsw_b vdd vss` |
 | `sequencer` | `clk pd row g4 s_pre s_sel s_ota s_az s_rst s_col s_ped s_crclk s_g4 valid vdd vss` |
 | `channel` | `ph1 ph2 pd row g4 vcm vrst outp outn valid diode_sig diode_ref col_sig col_ref vddpix vdd vss` |
@@ -51,7 +52,7 @@ The meaning of each internal control is given below.
 | `pdsw` | phase driver | power-down discharge switches closed (buffered raw `pd`) |
 | `sel_pix`, `rst_b_pix` | row driver | row select (high, `vddpix`), pixel reset (active low, `vddpix`), both gated off by raw `pd` |
 
-The OTA tail is split: a fixed part on `vbn` and a controlled part whose gate is `cmfb`. A higher
+The OTA tail is split: a fixed 5 uA on `vbn` and a controlled 45 uA whose gate is `cmfb`. A higher
 `cmfb` lowers the output common mode. The bias block makes `vbtail` on a diode-connected replica of
 the controlled part at its current density, so `cmfb = vbtail` is the converged state.
 
@@ -68,7 +69,7 @@ seen low). `g4` is latched at acceptance. The host holds `row` high until `valid
 | reset | sync | PRE | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | PRE | 5 | AZ if accepted, else IDLE | 1 | 1 | last 3 | 0 | 0 | 0 | 0 | 0 | 0 |
 | IDLE | until row | AZ | 1 | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
-| SEL | 2 | AZ | 0 | 1 | 1 | 0 | 0 | 1 | 1 | 0 | 0 |
+| SEL | 2 | AZ | 1 | 1 | 1 | 0 | 0 | 1 | 0 | 0 | 0 |
 | AZ | 2 | RST | 0 | 1 | 1 | 1 | 0 | 0 | 0 | 1 | 0 |
 | RST | 2 | AMP | 0 | 1 | 1 | 0 | 1 | 0 | 0 | 1 | 0 |
 | AMP | 6 | HOLD | 0 | 1 | 1 | 0 | 1 | 1 | 1 | 0 | 0 |
@@ -76,6 +77,8 @@ seen low). `g4` is latched at acceptance. The host holds `row` high until `valid
 
 `s_g4` is the latched gain. `HOLD` ends after 40 cycles (2 us) without a new request: `valid`
 falls and the channel returns to precharge, so the common mode never drifts in an unlimited hold.
+`SEL` precharges as `IDLE` does while Cs follows the column down to the signal level, so the OTA
+never leaves its linear range between reads.
 
 ## 4. Bench clock
 
