@@ -60,6 +60,13 @@ The figures are `signoff sim` runs of the schematic (`--schematic`) unless they 
 | 25 | `sequencer` | Differential output -1.0 V in `sel` at ss, and the next `az` kicked both columns (finding D3) | Column switches closed, pedestal stepped and auto-zero open, so the column's fall was amplified by 4 | `sel` precharges as `idle` does and the pedestal returns at its start: largest output between reads 14 mV at ss. A first try closed auto-zero in `sel` on ph1 only, as in `az`, and still left the OTA without feedback in each ph2 half while the column fell |
 | 26 | benches | Settle step 0.468 V at ss after fix 25, and outside 0.475 to 0.525 V at six of seven crossings (finding D4) | The light was picked from the pixel supply, not from what sets the conversion gain | The light stops when the column difference of two replica pixels, whose gates copy the diodes, reaches the wanted level |
 
+The Cr switches of fix 20 are sized for their own 50 fF, not for the 5 kohm of the PGA's 0.5 pF
+nodes, and the `switch` bench does not sweep them. A one-off `signoff sim` deck of the two kinds
+(not committed) gave, as the worst over the range each sees: the output-side pair
+(0.42/0.15 um and 0.42/0.35 um) 20 kohm at tt, 68 kohm at ss and 41 kohm at ss, 85 C over 0.5 to
+1.3 V, a time constant of 3.4 ns on Cr at ss, 6.5 of them in a 22 ns phase; the `cmfb`-side NMOS
+(0.84/0.15 um) 2.8 kohm at tt, 26 kohm at ss and 35 kohm at fs, -20 C over 0.5 to 0.8 V.
+
 ## 6. Drawn core
 
 `pga_core` is drawn by `layout/pga_core.tcl` from the kit's device generators, 51.7 x 132.4 um.
