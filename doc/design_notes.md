@@ -175,8 +175,18 @@ Two cases were found and kept as project rows of `signoff/oricol.toml`:
   0.28 V and the cascode only 0.15 V, against 0.19 V and 0.24 V at ss and -20 C: the `vbcp`
   diode's overdrive over the cascode's grows with temperature. The read's gain at those
   crossings stays within 0.2%, but the case is the row `ota_gain_swing_hot` and stands open in
-  `signoff/pending`. A `vbcp` made from a cascode-density diode stacked on a replica of the
-  source device would track the source's saturation voltage instead; it was not tried.
+  `signoff/pending`. Two resizings of the `vbcp` diode were tried with `ota_gain` alone (not
+  kept, each from `signoff sim` of a private copy of `bias.spice`):
+
+  | # | `vbcp` diode | ss_hot | ff_low_hot | ss (-20 C) | Outcome |
+  |---|---|---|---|---|---|
+  | 39 | W = 4 um, L = 2 um, 4 fingers | 66.3 dB | 62.4 dB | 70.8 dB | ff_low_hot still short, and the cold corner loses 2 dB |
+  | 40 | W = 3 um, L = 1.5 um, 3 fingers | 66.6 dB | 63.3 dB | 70.4 dB | as 39 |
+
+  The diode's offset over the cascode grows with absolute temperature, as a density ratio in
+  weak inversion does, so a resizing only trades the hot end against the cold one. A `vbcp` made
+  from a cascode-density diode stacked on a replica of the source device would track the
+  source's saturation voltage instead; it was not tried.
 
 The skewed processes move the output CM most: 21.6 mV at sf and 17.5 mV at fs, against 10 mV or
 less at the three corners, because the lvt NMOS and PMOS of the CMFB switches no longer inject
