@@ -29,14 +29,7 @@ xcaps col_sig col_ref sp sn outp outn vcm lo hi hi lo lo hi hi lo lo hi vdd 0
 +     pga_caps
 xcmfb outp outn cmfbs vcm vbtail lo hi lo hi hi lo lo hi vdd 0 cmfb
 
-* CMFB wire and bottom-plate loads, carried by the drawn core's extraction
-cwcmfb   cmfbs       0  5f
-cwcmoutp outp        0  3f
-cwcmoutn outn        0  3f
-cwcrlp   xcmfb.crlp  0  2f
-cwcrln   xcmfb.crln  0  2f
-cwcrtp   xcmfb.crtp  0  1f
-cwcrtn   xcmfb.crtn  0  1f
+.include benches/include/cmfb_wires.spice
 
 * bias line wiring
 cwvbn    vbn    0  20f
