@@ -138,6 +138,20 @@ severity, the fix and the test or run that covers it.
        matches the OTA's density. The nominal CM error is 1 to 5 mV.
      - ``wake`` prints the output CM at the OTA enable and at the end of
        ``rst``; ``cm`` at every corner and crossing.
+   * - D2
+     - ``read_g4.gain`` read 3.9749 at ss, within 0.07% of the 3.96 limit.
+     - high
+     - An ideal OTA gave the same gain, so the OTA was not the cause. The
+       read measurement took the signal column at the column gate's falling
+       edge, under that switch's turn-off kick, which never reaches the
+       sample. It now reads the column 0.5 ns before the auto-zero gate
+       falls, where bottom-plate sampling freezes the charge. The gain is
+       3.997 at ss on the extracted core.
+     - ``read_g4.gain`` at every corner and crossing; the test
+       ``read_g4_known_answer`` of the measurement scripts, whose column
+       carries a kick that a reading at the column edge turns into a gain
+       of 4.42; ``ota_gain`` prints the OTA's gain at the ends of the
+       read's swing.
    * - D3
      - The OTA saturated in ``sel``: with the column switches closed, the
        pedestal stepped and auto-zero open, the column's fall to the signal
