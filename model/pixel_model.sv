@@ -1,0 +1,72 @@
+// =============================================================================
+// pixel_model.sv -- photodiode charge and source-follower column level
+// =============================================================================
+
+`timescale 1ns/1ps
+
+module pixel_model (
+    input  logic step,
+    input  logic reset,
+    input  real  i_photo,
+    output real  diode,
+    output real  level
+);
+
+    `include "model_params.svh"
+
+    // -------------------------------------------------------------------------
+    // Diode charge
+    // -------------------------------------------------------------------------
+    // The state is the charge taken from the diode since it stood at VD_RESET,
+    // Q = -(CD_RESET dv + CD_SLOPE dv^2 / 2), which holds exactly for the
+    // linear capacitance C = CD_RESET + CD_SLOPE dv.
+    function automatic real charge_of(real dv);
+        return -(CD_RESET * dv + 0.5 * CD_SLOPE * dv * dv);
+    endfunction
+
+    function automatic real swing_of(real charge);
+        real root;
+        root = CD_RESET * CD_RESET - 2.0 * CD_SLOPE * charge;
+        if (root < 0.0)
+            root = 0.0;
+        return -2.0 * charge / (CD_RESET + $sqrt(root));
+    endfunction
+
+    localparam real KICK = VRST - VD_RESET;
+    localparam real CHARGE_AT_VRST = -(CD_RESET * KICK + 0.5 * CD_SLOPE * KICK * KICK);
+
+    real charge  = CHARGE_AT_VRST;
+    real current = 0.0;
+    real since   = 0.0;
+    logic held   = 1'b0;
+    real dv      = KICK;
+
+    // Light is integrated over the exact times at which it changes, not per
+    // step, so a light window needs no alignment to the model's steps.
+    always @(i_photo or posedge step) begin
+        charge  = charge + current * ($realtime - since) * 1.0e-9;
+        since   = $realtime;
+        current = i_photo;
+
+        // the reset transistor holds vrst; its release kicks the diode to VD_RESET
+        if (reset === 1'b1) begin
+            charge = CHARGE_AT_VRST;
+            held   = 1'b1;
+        end else if (held) begin
+            charge = 0.0;
+            held   = 1'b0;
+        end
+
+        // a lit diode stops at ground, where it is forward biased
+        dv = swing_of(charge);
+        if (dv < -VD_RESET) begin
+            dv     = -VD_RESET;
+            charge = charge_of(dv);
+        end
+
+        // follower
+        diode <= VD_RESET + dv;
+        level <= COL_RESET + COL_GAIN * dv + COL_CURV * dv * dv;
+    end
+
+endmodule
