@@ -41,13 +41,17 @@ $(BUILD)/layout/pga_core.gds: layout/pga_core.tcl | $(BUILD)
 	test -s $@
 
 # ------------------------------------------------------------------------------
-# Self-checking sequencer testbench
+# Self-checking sequencer testbench around the channel model
 # ------------------------------------------------------------------------------
+MODEL = model/channel_model.sv model/phase_model.sv model/bias_model.sv \
+        model/pixel_model.sv model/column_model.sv model/pga_model.sv \
+        model/cmfb_model.sv
+
 seq-bench: $(BUILD)/sequencer_tb.vvp
 	vvp -n $<
 
-$(BUILD)/sequencer_tb.vvp: rtl/sequencer.sv tests/sequencer_tb.sv | $(BUILD)
-	$(IVERILOG) -o $@ tests/sequencer_tb.sv rtl/sequencer.sv
+$(BUILD)/sequencer_tb.vvp: rtl/sequencer.sv tests/sequencer_tb.sv $(MODEL) model/model_params.svh | $(BUILD)
+	$(IVERILOG) -I model -o $@ tests/sequencer_tb.sv rtl/sequencer.sv $(MODEL)
 
 # ------------------------------------------------------------------------------
 # Sequencer place and route, sky130hd

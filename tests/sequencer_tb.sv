@@ -1,20 +1,56 @@
 // =============================================================================
-// sequencer_tb.sv -- self-checking testbench for the row sequencer
+// sequencer_tb.sv -- self-checking testbench of the sequencer and channel model
 // =============================================================================
 
 `timescale 1ns/1ps
 
 module sequencer_tb;
 
-    logic clk = 1'b0, pd, row = 1'b0, g4 = 1'b0;
+    `include "model_params.svh"
+
+    // -------------------------------------------------------------------------
+    // Clock, pins and the channel model
+    // -------------------------------------------------------------------------
+    // ph2 rises at 25.5 ns + n x 50 ns. The phase driver gates it with raw pd
+    // into the sequencer clock, so a release while ph2 is high gives the
+    // synchroniser an edge at the release itself.
+    logic ph2 = 1'b0, clk, pd, row = 1'b0, g4 = 1'b0;
     logic s_pre, s_sel, s_ota, s_az, s_rst, s_col, s_ped, s_crclk, s_g4, valid;
+    real  i_sig = 0.0, i_ref = 0.0;
+    real  outp, outn, col_sig, col_ref, diode_sig, diode_ref;
 
     int failures = 0;
     int unknown_outputs = 0;
+    int sample_checks = 0;
+    int state_checks = 0;
+
+    initial begin
+        #25.5;
+        forever begin
+            ph2 = 1'b1;
+            #22.5 ph2 = 1'b0;
+            #27.5;
+        end
+    end
+
+    assign clk = ph2 && pd === 1'b0;
 
     sequencer dut (.*);
 
-    always #25 clk = !clk;
+    channel_model model (.*);
+
+    // -------------------------------------------------------------------------
+    // Output limits
+    // -------------------------------------------------------------------------
+    // The column's lag behind its diode when auto-zero ends keeps a settled
+    // sample within 0.2 mV of the computed value at a TAU_COL of 22 ns and
+    // 1 mV at 30 ns. Cr clocked in amplify leaves 6 to 8 mV on a 0.5 V
+    // sample as hold starts, and a column switch missing in amplify leaves
+    // the pedestal alone.
+    localparam real TOLERANCE = 2.0e-3;
+
+    // A case whose event never comes fails at this time.
+    localparam real TIME_LIMIT = 40000.0;
 
     // -------------------------------------------------------------------------
     // Reference model, one step per rising edge of clk
@@ -23,7 +59,7 @@ module sequencer_tb;
 
     mode_t mode;
     int    cycles, released;
-    bit    seen_low, gain, take;
+    bit    seen_low, gain, take, resetting;
 
     function automatic bit [9:0] expected();
         bit [9:0] out;
@@ -42,7 +78,63 @@ module sequencer_tb;
         return out;
     endfunction
 
+    // -------------------------------------------------------------------------
+    // Light and the samples it should give
+    // -------------------------------------------------------------------------
+    // Each diode's charge is counted from VD_RESET, where the pixel reset
+    // release leaves it: Q = -(CD_RESET dv + CD_SLOPE dv^2 / 2). Both diodes
+    // start at vrst, as in the transistor benches.
+    localparam real KICK = VRST - VD_RESET;
+    localparam real CHARGE_AT_VRST = -(CD_RESET * KICK + 0.5 * CD_SLOPE * KICK * KICK);
+
+    real charge_sig = CHARGE_AT_VRST, charge_ref = CHARGE_AT_VRST;
+    real sampled_sig, sampled_ref, sample_expected;
+
+    function automatic real diode_swing(real charge);
+        return -2.0 * charge / (CD_RESET + $sqrt(CD_RESET * CD_RESET - 2.0 * CD_SLOPE * charge));
+    endfunction
+
+    function automatic real column_level(real dv);
+        return COL_RESET + COL_GAIN * dv + COL_CURV * dv * dv;
+    endfunction
+
+    // Both columns step from the level their diode had when auto-zero ended
+    // to the reset level, with the diode held at vrst.
+    function automatic real sample_value(bit gain4, real charge_at_az_sig, real charge_at_az_ref);
+        real reset_level, step_sig, step_ref;
+        real cf_sig, cf_ref, total_sig, total_ref, beta;
+        reset_level = column_level(KICK);
+        step_sig    = reset_level - column_level(diode_swing(charge_at_az_sig));
+        step_ref    = reset_level - column_level(diode_swing(charge_at_az_ref));
+        cf_sig      = gain4 ? CF_P : CF_P + CG_P;
+        cf_ref      = gain4 ? CF_N : CF_N + CG_N;
+        total_sig   = CS_P + cf_sig + CPED_P + CX_P;
+        total_ref   = CS_N + cf_ref + CPED_N + CX_N;
+        beta        = 0.5 * (cf_sig / total_sig + cf_ref / total_ref);
+        return (CS_P * step_sig / total_sig - CS_N * step_ref / total_ref
+                - VCM * (CPED_P / total_sig + CPED_N / total_ref)) / (beta + 1.0 / A0);
+    endfunction
+
+    task automatic light(real signal, real reference, real duration);
+        i_sig = signal;
+        i_ref = reference;
+        #(duration);
+        i_sig = 0.0;
+        i_ref = 0.0;
+        charge_sig += signal * duration * 1.0e-9;
+        charge_ref += reference * duration * 1.0e-9;
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Reference step
+    // -------------------------------------------------------------------------
+    // The row driver releases the pixel reset when s_rst falls or pd rises.
+    function automatic bit pixel_reset();
+        return mode == M_RST || mode == M_AMP || (mode == M_HOLD && cycles == 0);
+    endfunction
+
     always @(posedge clk or posedge pd) begin
+        resetting = pixel_reset() && released == 2;
         if (pd) begin
             released = 0;
             mode     = M_PRE;
@@ -65,12 +157,25 @@ module sequencer_tb;
                 M_PRE:  if (cycles == 5) begin mode = take ? M_AZ : M_IDLE; cycles = 0; end
                 M_IDLE: begin if (take) mode = M_AZ; cycles = 0; end
                 M_SEL:  if (cycles == 2) begin mode = M_AZ;  cycles = 0; end
-                M_AZ:   if (cycles == 2) begin mode = M_RST; cycles = 0; end
+                M_AZ:   if (cycles == 2) begin
+                            mode        = M_RST;
+                            cycles      = 0;
+                            sampled_sig = charge_sig;
+                            sampled_ref = charge_ref;
+                        end
                 M_RST:  if (cycles == 2) begin mode = M_AMP; cycles = 0; end
-                M_AMP:  if (cycles == 6) begin mode = M_HOLD; cycles = 0; end
+                M_AMP:  if (cycles == 6) begin
+                            mode            = M_HOLD;
+                            cycles          = 0;
+                            sample_expected = sample_value(gain, sampled_sig, sampled_ref);
+                        end
                 M_HOLD: if (take) begin mode = M_SEL; cycles = 0; end
                         else if (cycles == 40) begin mode = M_IDLE; cycles = 0; end
             endcase
+        end
+        if (resetting && !(pixel_reset() && released == 2)) begin
+            charge_sig = 0.0;
+            charge_ref = 0.0;
         end
     end
 
@@ -79,6 +184,10 @@ module sequencer_tb;
     // -------------------------------------------------------------------------
     function automatic logic [9:0] outputs();
         return {s_pre, s_sel, s_ota, s_az, s_rst, s_col, s_ped, s_crclk, s_g4, valid};
+    endfunction
+
+    function automatic bit outside(real value, real wanted);
+        return value != value || value > wanted + TOLERANCE || value < wanted - TOLERANCE;
     endfunction
 
     task automatic compare(string where);
@@ -94,50 +203,142 @@ module sequencer_tb;
         end
     endtask
 
+    // Outputs discharged in power-down, precharged to vcm outside a read, and
+    // at the auto-zero level through RST
+    task automatic check_state();
+        state_checks++;
+        if (pd === 1'b1) begin
+            if (outside(outp, 0.0) || outside(outn, 0.0)) begin
+                failures++;
+                $display("outputs %.4f, %.4f V in power-down at %0t", outp, outn, $time);
+            end
+        end else if (mode == M_PRE || mode == M_IDLE || mode == M_SEL) begin
+            if (outside(outp, VCM) || outside(outn, VCM)) begin
+                failures++;
+                $display("outputs %.4f, %.4f V in precharge at %0t", outp, outn, $time);
+            end
+        end else if (mode == M_RST) begin
+            if (outside(outp - outn, 0.0)) begin
+                failures++;
+                $display("output %.4f V in RST at %0t, not at the auto-zero level",
+                         outp - outn, $time);
+            end
+        end
+    endtask
+
     // every output shortly after each edge, and just before the next one
     always @(posedge clk) begin
         #2  compare("after edge");
         #22 compare("mid cycle");
+        check_state();
     end
 
-    // Latency from a release just after an edge to valid, in edges
-    task automatic wake_read(real offset, int edges_expected);
-        int edges = 0;
+    always @(posedge pd) begin
+        #2 check_state();
+    end
+
+    // Every sample while valid, against the value from the row schedule. Only
+    // the first miss of a read is printed.
+    real held_expected;
+    bit  read_failed;
+
+    always @(posedge valid) begin
+        held_expected = sample_expected;
+        read_failed   = 1'b0;
+        #2;
+        while (valid === 1'b1) begin
+            sample_checks++;
+            if (outside(outp - outn, held_expected) || outside(0.5 * (outp + outn), VCM)) begin
+                failures++;
+                if (!read_failed)
+                    $display("sample %.5f V at %0t, expected %.5f V (common mode %.5f V)",
+                             outp - outn, $time, held_expected, 0.5 * (outp + outn));
+                read_failed = 1'b1;
+            end
+            #10;
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Cases
+    // -------------------------------------------------------------------------
+    task automatic edges(int count);
+        repeat (count) @(posedge ph2);
+    endtask
+
+    // PD release at an offset from a ph2 rising edge, row held, lit in
+    // power-down; valid must rise after the given number of ph2 edges.
+    task automatic wake_read(real offset, int edges_expected, real signal);
+        int seen = 0;
         pd  = 1'b1;
         row = 1'b1;
-        repeat (3) @(posedge clk);
+        g4  = 1'b1;
+        edges(3);
         #1 compare("in power-down");
-        @(posedge clk);
+        light(signal, 0.0, 40.0);
+        @(posedge ph2);
         #(offset) pd = 1'b0;
-        while (!valid && edges < 40) begin
-            @(posedge clk);
-            edges++;
+        while (valid !== 1'b1 && seen < 40) begin
+            @(posedge ph2);
+            seen++;
             #1;
         end
-        if (edges != edges_expected) begin
+        if (seen != edges_expected) begin
             failures++;
             $display("release %0.1f ns from an edge: valid after %0d edges, expected %0d",
-                     offset, edges, edges_expected);
+                     offset, seen, edges_expected);
         end
         row = 1'b0;
     endtask
+
+    // From HOLD: the pixel reset is released on the next edge, the diode is
+    // lit at once, so its column settles before auto-zero ends 200 ns later,
+    // and the next read is requested for the edge after.
+    task automatic next_read(bit gain4, real signal, real reference);
+        #10 row = 1'b0;
+        @(posedge ph2);
+        #2 light(signal, reference, 20.0);
+        g4  = gain4;
+        row = 1'b1;
+        wait (valid === 1'b0);
+        wait (valid === 1'b1);
+    endtask
+
+    string case_name = "reset";
+
+    task automatic report();
+        $display("sample checks: %0d, state checks: %0d", sample_checks, state_checks);
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown_outputs);
+    endtask
+
+    initial begin
+        #(TIME_LIMIT);
+        failures++;
+        $display("timed out in the case: %s", case_name);
+        report();
+        $finish;
+    end
 
     initial begin
         // asynchronous reset, clock running
         #0.5 pd = 1'b1;
         #0.5 compare("reset");
 
-        // release 0.1 ns after an edge and 0.1 ns before one, row held across
-        wake_read(0.1, 17);
-        repeat (3) @(posedge clk);
-        wake_read(49.9, 17);
-        repeat (3) @(posedge clk);
+        // wake: release 0.1 ns after an edge, while ph2 is high, and 0.1 ns
+        // before one
+        case_name = "wake";
+        wake_read(0.1, 16, 120.0e-9);
+        edges(3);
+        wake_read(49.9, 17, 60.0e-9);
+        edges(3);
 
         // row raised during PRE, gain latched at acceptance only
+        case_name = "gain latched at acceptance";
         pd = 1'b1;
-        @(posedge clk);
+        @(posedge ph2);
         #10 pd = 1'b0;
-        repeat (4) @(posedge clk);
+        edges(4);
         #10 begin row = 1'b1; g4 = 1'b1; end
         wait (s_az);
         #10 g4 = 1'b0;
@@ -147,41 +348,90 @@ module sequencer_tb;
             $display("gain not latched at acceptance");
         end
 
-        // row held high through HOLD: no second read, back to IDLE
-        repeat (45) @(posedge clk);
+        // row held high through HOLD: no second read, back to IDLE at the
+        // hold limit
+        case_name = "hold limit";
+        edges(45);
         if (valid !== 1'b0 || s_pre !== 1'b1) begin
             failures++;
             $display("HOLD did not end in IDLE after 40 cycles");
         end
 
-        // row low then high from IDLE
+        // row low then high from IDLE, lit well before auto-zero
+        case_name = "read from IDLE";
         #10 row = 1'b0;
-        @(posedge clk);
+        light(80.0e-9, 0.0, 40.0);
+        edges(3);
         #10 row = 1'b1;
         wait (valid);
-        #10 row = 1'b0;
 
-        // new request during HOLD goes through SEL
-        repeat (3) @(posedge clk);
+        // reads back to back, each through SEL: gain 4, gain 1, the dark
+        // reference lit (a negative sample), and dark
+        case_name = "reads back to back";
+        next_read(1'b1, 220.0e-9, 0.0);
+        next_read(1'b0, 300.0e-9, 0.0);
+        next_read(1'b1, 0.0, 30.0e-9);
+        next_read(1'b1, 0.0, 0.0);
+
+        // a request in HOLD enters SEL
+        case_name = "request in HOLD";
+        #10 row = 1'b0;
+        edges(3);
         #10 begin row = 1'b1; g4 = 1'b1; end
-        @(posedge clk);
+        @(posedge ph2);
         #2 if (!(s_pre && s_ota && s_col && !s_az && !valid)) begin
             failures++;
             $display("request in HOLD did not enter SEL");
         end
         wait (valid);
-        #10 row = 1'b0;
 
-        // power-down in the middle of a read
-        repeat (2) @(posedge clk);
+        // g4 changed during a read: the sample keeps the gain of acceptance
+        case_name = "g4 changed during a read";
+        #10 row = 1'b0;
+        edges(45);
+        light(100.0e-9, 0.0, 40.0);
+        edges(3);
+        #10 begin row = 1'b1; g4 = 1'b0; end
+        wait (s_col && s_rst);
+        #10 g4 = 1'b1;
+        wait (valid);
+        if (s_g4 !== 1'b0) begin
+            failures++;
+            $display("gain changed during a read");
+        end
+
+        // row dropped before valid: the read ends normally, then IDLE
+        case_name = "row dropped before valid";
+        #10 row = 1'b0;
+        edges(45);
+        light(60.0e-9, 0.0, 40.0);
+        edges(3);
         #10 row = 1'b1;
-        repeat (8) @(posedge clk);
+        wait (s_az);
+        #10 row = 1'b0;
+        wait (valid);
+        edges(45);
+        if (valid !== 1'b0 || s_pre !== 1'b1) begin
+            failures++;
+            $display("read with row dropped early did not end in IDLE");
+        end
+
+        // power-down in the middle of a read, then a wake read with row held
+        case_name = "power-down mid read";
+        #10 row = 1'b1;
+        wait (s_col && s_rst);
+        edges(2);
         #5 pd = 1'b1;
         #1 compare("power-down mid read");
-        repeat (3) @(posedge clk);
+        edges(3);
+        light(90.0e-9, 0.0, 40.0);
+        @(posedge ph2);
+        #30 pd = 1'b0;
+        wait (valid);
+        #10 row = 1'b0;
+        edges(3);
 
-        $display("failures = %0d", failures);
-        $display("unknown_outputs = %0d", unknown_outputs);
+        report();
         $finish;
     end
 
