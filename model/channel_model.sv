@@ -29,12 +29,12 @@ module channel_model (
     // -------------------------------------------------------------------------
     // Drivers and bias
     // -------------------------------------------------------------------------
-    logic pre, en, az, col, g1, ped, crs, crr, pdsw, ready;
+    logic pre, en, az, col, g1, ped, crs, pdsw, ready;
     logic select, reset;
 
     phase_model phase (
         .step, .pd, .s_pre, .s_ota, .s_az, .s_col, .s_ped, .s_crclk, .s_g4,
-        .pre, .en, .az, .col, .g1, .ped, .crs, .crr, .pdsw
+        .pre, .en, .az, .col, .g1, .ped, .crs, .pdsw
     );
 
     bias_model bias (.step, .pd, .ready);

@@ -8,7 +8,7 @@ module phase_model (
     input  logic step,
     input  logic pd,
     input  logic s_pre, s_ota, s_az, s_col, s_ped, s_crclk, s_g4,
-    output logic pre, en, az, col, g1, ped, crs, crr, pdsw
+    output logic pre, en, az, col, g1, ped, crs, pdsw
 );
 
     // -------------------------------------------------------------------------
@@ -47,7 +47,6 @@ module phase_model (
         g1   <= !s_g4;
         ped  <= s_ped;
         crs  <= s_crclk && ph1;
-        crr  <= (!s_crclk || !ph1) && pd === 1'b0;
     end
 
 endmodule

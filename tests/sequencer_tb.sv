@@ -43,10 +43,10 @@ module sequencer_tb;
     // Output limits
     // -------------------------------------------------------------------------
     // The column's lag behind its diode when auto-zero ends keeps a settled
-    // sample within 0.2 mV of the computed value at a TAU_COL of 22 ns and
-    // 1 mV at 30 ns. Cr clocked in amplify leaves 6 to 8 mV on a 0.5 V
-    // sample as hold starts, and a column switch missing in amplify leaves
-    // the pedestal alone.
+    // sample within 0.1 mV of the computed value at a TAU_COL of 22 ns and
+    // 0.9 mV at 30 ns; past about 33 ns the read lit just before SEL misses.
+    // Cr clocked in amplify leaves 6 to 8 mV on a 0.5 V sample as hold
+    // starts, and a column switch missing in amplify leaves the pedestal alone.
     localparam real TOLERANCE = 2.0e-3;
 
     // A case whose event never comes fails at this time.
