@@ -94,7 +94,8 @@ module pga_model (
             out = out * C_LOAD / (C_LOAD + CR);
         sensing = crs;
 
-        // OTA: slewing at I_SLEW into each output, then the loop time constant
+        // OTA: slewing at I_SLEW into each output, then the loop time
+        // constant. C_LOAD already holds the feedback network's series share.
         if (pdsw || pre) begin
             out = 0.0;
         end else if (en && ready) begin

@@ -89,3 +89,53 @@ falling and the other rising. In ngspice terms, each through 100 ohm:
 vph1 ph1_src 0 pulse(0 {vdd} 0.5n  0.5n 0.5n 22n 50n)
 vph2 ph2_src 0 pulse(0 {vdd} 25.5n 0.5n 0.5n 22n 50n)
 ```
+
+## 5. Model
+
+The real-number SystemVerilog model in `model/` follows the channel's equations. It is driven by
+raw `pd` and the sequencer's state outputs, as the phase driver and the row driver are, and takes
+the two photocurrents as real inputs. Its ports are given in the table.
+
+| Port | Dir | Type | Description |
+|---|---|---|---|
+| `pd` | in | logic | raw power-down pin |
+| `s_pre` to `s_g4` | in | logic | sequencer state outputs, as in section 3 |
+| `i_sig`, `i_ref` | in | real | photocurrent out of the signal and the dark reference diode, A |
+| `outp`, `outn` | out | real | PGA outputs, V, at 0 V in power-down |
+| `col_sig`, `col_ref` | out | real | column lines, V |
+| `diode_sig`, `diode_ref` | out | real | diode nodes, V |
+
+Every block updates on a common step of 0.5 ns. The clock phases are not inputs: the state
+outputs change only on ph2 rising edges, so the model takes the clock's phase from their last
+change and places ph1 from 25 to 47.5 ns after each such edge. Each column carries the bench's
+1 pF of wire. The parameters are `localparam real` lines of `model_params.svh`, found on the
+include path, and `model/model_params.svh` is the committed default. The modules are given in
+the table.
+
+| Module | Contents | Parameters |
+|---|---|---|
+| `channel_model` | top, row driver gating by raw `pd` | |
+| `phase_model` | precharge, OTA enable, auto-zero on ph1 or precharge, column switches one step after auto-zero or on `s_col`, Cr sense on ph1, gain and pedestal | |
+| `bias_model` | bias running `T_BIAS_START` after the release of `pd` | `T_BIAS_START` |
+| `pixel_model` | diode charge against C = `CD_RESET` + `CD_SLOPE` (vd - `VD_RESET`), held at `VRST` in reset and left at `VD_RESET` on release, follower level | `VD_RESET`, `CD_RESET`, `CD_SLOPE`, `COL_RESET`, `COL_GAIN`, `COL_CURV`, `VRST` |
+| `column_model` | column line and Cs bottom plate, charge shared as the column switch closes, settling with `TAU_COL`, pulled down only with the bias running | `TAU_COL` |
+| `pga_model` | summing-node charges frozen when auto-zero opens, closed-loop gain, pedestal, slewing and settling, Cr sensing against the differential output | `A0`, `GM`, `I_SLEW`, `C_LOAD`, `CS_*`, `CF_*`, `CG_*`, `CPED_*`, `CX_*`, `CR`, `VCM` |
+| `cmfb_model` | output common mode set by the precharge, each Cr sense removing CR/(CC + CR) of its error | `CC`, `CR`, `VCM` |
+
+With the column steps dVsig and dVref from the end of auto-zero to the reset level, the settled
+sample is
+
+```
+outp - outn = (CS_P dVsig / Ctot_P - CS_N dVref / Ctot_N - VCM (CPED_P / Ctot_P + CPED_N / Ctot_N))
+              / (beta + 1 / A0)
+```
+
+where Ctot = Cs + Cf (+ Cg at gain 1) + Cped + Cx for each half and beta is the mean of Cf/Ctot
+over the halves. For matched halves this is G (dVsig - dVref) - pedestal with
+G = (Cs/Cf) / (1 + 1/(A0 beta)). The OTA settles towards it at most at 2 `I_SLEW`/`C_LOAD` and
+otherwise with the time constant `C_LOAD`/(`GM` beta).
+
+The sequencer testbench runs the sequencer RTL around the model. Besides its cycle-by-cycle compare
+of the state outputs, it checks every held sample against this formula for the light it gave and
+the gain latched at acceptance, and checks the outputs at 0 V in power-down and at vcm in
+precharge.
