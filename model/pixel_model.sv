@@ -32,14 +32,14 @@ module pixel_model (
         return -2.0 * charge / (CD_RESET + $sqrt(root));
     endfunction
 
-    localparam real KICK = VRST - VD_RESET;
-    localparam real CHARGE_AT_VRST = -(CD_RESET * KICK + 0.5 * CD_SLOPE * KICK * KICK);
+    localparam real DV_AT_VRST = VRST - VD_RESET;
+    localparam real CHARGE_AT_VRST = -(CD_RESET * DV_AT_VRST + 0.5 * CD_SLOPE * DV_AT_VRST * DV_AT_VRST);
 
     real charge  = CHARGE_AT_VRST;
     real current = 0.0;
     real since   = 0.0;
     logic held   = 1'b0;
-    real dv      = KICK;
+    real dv      = DV_AT_VRST;
 
     // Light is integrated over the exact times at which it changes, not per
     // step, so a light window needs no alignment to the model's steps.
@@ -48,7 +48,7 @@ module pixel_model (
         since   = $realtime;
         current = i_photo;
 
-        // the reset transistor holds vrst; its release kicks the diode to VD_RESET
+        // reset holds the diode at vrst, and its release leaves it at VD_RESET
         if (reset === 1'b1) begin
             charge = CHARGE_AT_VRST;
             held   = 1'b1;

@@ -84,8 +84,8 @@ module sequencer_tb;
     // Each diode's charge is counted from VD_RESET, where the pixel reset
     // release leaves it: Q = -(CD_RESET dv + CD_SLOPE dv^2 / 2). Both diodes
     // start at vrst, as in the transistor benches.
-    localparam real KICK = VRST - VD_RESET;
-    localparam real CHARGE_AT_VRST = -(CD_RESET * KICK + 0.5 * CD_SLOPE * KICK * KICK);
+    localparam real DV_AT_VRST = VRST - VD_RESET;
+    localparam real CHARGE_AT_VRST = -(CD_RESET * DV_AT_VRST + 0.5 * CD_SLOPE * DV_AT_VRST * DV_AT_VRST);
 
     real charge_sig = CHARGE_AT_VRST, charge_ref = CHARGE_AT_VRST;
     real sampled_sig, sampled_ref, sample_expected;
@@ -103,7 +103,7 @@ module sequencer_tb;
     function automatic real sample_value(bit gain4, real charge_at_az_sig, real charge_at_az_ref);
         real reset_level, step_sig, step_ref;
         real cf_sig, cf_ref, total_sig, total_ref, beta;
-        reset_level = column_level(KICK);
+        reset_level = column_level(DV_AT_VRST);
         step_sig    = reset_level - column_level(diode_swing(charge_at_az_sig));
         step_ref    = reset_level - column_level(diode_swing(charge_at_az_ref));
         cf_sig      = gain4 ? CF_P : CF_P + CG_P;
