@@ -33,7 +33,8 @@ module pixel_model (
     endfunction
 
     localparam real DV_AT_VRST = VRST - VD_RESET;
-    localparam real CHARGE_AT_VRST = -(CD_RESET * DV_AT_VRST + 0.5 * CD_SLOPE * DV_AT_VRST * DV_AT_VRST);
+    localparam real CHARGE_AT_VRST = -(CD_RESET * DV_AT_VRST
+                                       + 0.5 * CD_SLOPE * DV_AT_VRST * DV_AT_VRST);
 
     real charge  = CHARGE_AT_VRST;
     real current = 0.0;

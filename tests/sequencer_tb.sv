@@ -85,7 +85,8 @@ module sequencer_tb;
     // release leaves it: Q = -(CD_RESET dv + CD_SLOPE dv^2 / 2). Both diodes
     // start at vrst, as in the transistor benches.
     localparam real DV_AT_VRST = VRST - VD_RESET;
-    localparam real CHARGE_AT_VRST = -(CD_RESET * DV_AT_VRST + 0.5 * CD_SLOPE * DV_AT_VRST * DV_AT_VRST);
+    localparam real CHARGE_AT_VRST = -(CD_RESET * DV_AT_VRST
+                                       + 0.5 * CD_SLOPE * DV_AT_VRST * DV_AT_VRST);
 
     real charge_sig = CHARGE_AT_VRST, charge_ref = CHARGE_AT_VRST;
     real sampled_sig, sampled_ref, sample_expected;
