@@ -235,12 +235,13 @@ proc read::read_g1 {data threshold} {
     read::say sample_v [dict get $high sample]
 }
 
-# wake: one lit read from PD release, timed from the release itself
-proc read::wake {data threshold} {
+# wake: one lit read from PD release, timed from the release itself. Returns
+# the figures in print order; the step is checked by read::wake, so that the
+# wake comparison can time a circuit whose step is off.
+proc read::wake_figures {data threshold} {
     lassign [read::events $data $threshold] time out reads
     read::expect $reads 1
     set read [lindex $reads 0]
-    read::check_step [dict get $read step]
     set release [lindex [wave::edges $time [wave::column $data v(pd)] $threshold fall] 0]
     if {$release eq {}} {
         error "pd is never released"
@@ -251,16 +252,46 @@ proc read::wake {data threshold} {
         error "the OTA is never enabled"
     }
     set cmfb [expr {[wave::at $time [wave::column $data v(xchan.cmfb)] $enable] - [wave::at $time [wave::column $data v(xchan.vbtail)] $enable]}]
-    read::say settle_ns [expr {$settle * 1e9}]
-    read::say step_v [dict get $read step]
-    read::say sample_v [dict get $read sample]
-    read::say cmfb_vbtail_mv [expr {$cmfb * 1e3}]
+
+    # Output CM against its value at the held sample. The column switches
+    # kick it by about 2 mV as the hold starts. It must stay within 1 mV of
+    # that value to the end of the run, or it has not settled in the run.
+    set outp [wave::column $data v(outp)]
+    set outn [wave::column $data v(outn)]
+    set vcm [wave::column $data v(vcm)]
+    set cm {}
+    foreach p $outp n $outn r $vcm {
+        lappend cm [expr {($p + $n) / 2.0 - $r}]
+    }
+    set sampled [expr {[dict get $read release] + 40e-9}]
+    set final [wave::at $time $cm $sampled]
+    set end [lindex $time end]
+    if {[catch {wave::settle $time $cm $release $end $final 1e-3} cmsettle]} {
+        error "the output CM leaves 1 mV of its held value after the sample, it has not settled in the run ($cmsettle)"
+    }
+
+    set figures [dict create]
+    dict set figures settle_ns [expr {$settle * 1e9}]
+    dict set figures step_v [dict get $read step]
+    dict set figures sample_v [dict get $read sample]
+    dict set figures cmfb_vbtail_mv [expr {$cmfb * 1e3}]
+    dict set figures cm_settle_ns [expr {$cmsettle * 1e9}]
+    dict set figures cm_final_mv [expr {$final * 1e3}]
 
     # output CM at the OTA enable, at the end of auto-zero and at the end of
     # RST, where the CMFB stops being clocked
-    read::say cm_at_enable_mv [expr {[read::cm_error $data $enable] * 1e3}]
-    read::say cm_error_az_mv [expr {[read::cm_error $data [dict get $read azend]] * 1e3}]
-    read::say cm_at_rst_end_mv [expr {[read::cm_error $data [expr {[dict get $read start] - 1e-9}]] * 1e3}]
+    dict set figures cm_at_enable_mv [expr {[read::cm_error $data $enable] * 1e3}]
+    dict set figures cm_error_az_mv [expr {[read::cm_error $data [dict get $read azend]] * 1e3}]
+    dict set figures cm_at_rst_end_mv [expr {[read::cm_error $data [expr {[dict get $read start] - 1e-9}]] * 1e3}]
+    return $figures
+}
+
+proc read::wake {data threshold} {
+    set figures [read::wake_figures $data $threshold]
+    read::check_step [dict get $figures step_v]
+    dict for {name value} $figures {
+        read::say $name $value
+    }
 }
 
 # cm: a full-scale read at gain 1, then at gain 4, each held until valid falls

@@ -171,8 +171,9 @@ proc wave::settle {time values t0 t1 final band} {
             set last $t
             set inside 0
         } elseif {!$inside} {
-            # entry into the band, interpolated on the crossing edge
-            set edge [expr {$v > $final ? $final + $band : $final - $band}]
+            # entry into the band, interpolated on the edge of the side it
+            # came from
+            set edge [expr {$previous > $final ? $final + $band : $final - $band}]
             if {$v != $previous} {
                 set last [expr {$tprevious + ($edge - $previous) * ($t - $tprevious) / ($v - $previous)}]
             }

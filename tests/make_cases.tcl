@@ -153,36 +153,71 @@ foreach {name slow excursions} {
 }
 
 # ------------------------------------------------------------------------------
-# A wake read: one gain-4 read from the PD release
+# Wake reads: one gain-4 read from the PD release
 # ------------------------------------------------------------------------------
-# PD falls at 100 ns and the OTA is enabled at 300 ns. Auto-zero runs from
-# 500 to 600 ns (its switch gate to 596 ns), RST to 700 ns, amplify to the hold at
-# 1000 ns, and the pixel reset is released at 1050 ns. The output steps by
-# 0.5 V with tau 30 ns from 700 ns, so it settles to 0.1% 807.2 ns after the
-# release. The output CM lies 3 mV above vcm up to 400 ns, 9 mV above it to
-# 650 ns and 17 mV below it after; cmfb sits 0.8 mV below vbtail.
-set rows {}
-for {set i 0} {$i <= 600} {incr i} {
-    set t [expr {$i * 2e-9}]
-    set pd [expr {$t < 100e-9 ? $vdd : 0.0}]
-    set en [expr {$t >= 300e-9 ? $vdd : 0.0}]
-    set az [expr {$t >= 500e-9 && $t < 600e-9 ? $vdd : 0.0}]
-    set azgate [expr {$t >= 500e-9 && $t < 596e-9 ? $vdd : 0.0}]
-    set col [expr {$t >= 700e-9 && $t < 1000e-9 ? $vdd : 0.0}]
-    set rst [expr {$t >= 600e-9 && $t < 1050e-9 ? $vdd : 0.0}]
-    set valid [expr {$t >= 1000e-9 ? $vdd : 0.0}]
-    set row [expr {$t < 1010e-9 ? $vdd : 0.0}]
-    set out 0.0
-    if {$t >= 700e-9} {
-        set out [expr {0.5 * (1.0 - exp(-(min($t, 1000e-9) - 700e-9) / 30e-9))}]
+# PD falls at 100 ns (read at 99 ns, between the 2 ns points) and the OTA is
+# enabled at 300 ns. Auto-zero runs from 500 to 600 ns (its switch gate to
+# 596 ns), RST to 700 ns, amplify to the hold at 1000 ns, and the pixel reset
+# is released at 1050 ns, so the sample is read at 1090 ns. The output steps
+# by 0.5 V with tau 30 ns from 700 ns, so it settles to 0.1% 807.2 ns after
+# the release; cmfb sits 0.8 mV below vbtail.
+# Output CM less vcm, in mV, from each listed time on:
+#   known     3 from 0, 9 from 400 ns, -17 from 650 ns. Within 1 mV of the
+#             -17 mV held value from 649.92 ns, 550.92 ns after the release.
+#   kicked    -30 from 0, 6.5 from 300 ns (already inside the band), 8.5 from
+#             1000 ns, 6 from 1010 ns. PD also rises at 20 ns, an edge that
+#             must not be taken for the release. Within 1 mV of the 6 mV held
+#             value from 1009.2 ns, 910.2 ns after the release.
+#   drifting  as known up to 1050 ns, then falling 20 mV/us, so it leaves
+#             1 mV of its held value at 1140 ns, before the run ends.
+proc wake_cm {name t} {
+    switch -- $name {
+        known {
+            return [expr {$t < 400e-9 ? 0.003 : ($t < 650e-9 ? 0.009 : -0.017)}]
+        }
+        kicked {
+            if {$t < 300e-9} {return -0.030}
+            if {$t < 1000e-9} {return 0.0065}
+            if {$t < 1010e-9} {return 0.0085}
+            return 0.006
+        }
+        drifting {
+            set cm [wake_cm known $t]
+            if {$t > 1050e-9} {
+                set cm [expr {$cm - 2e4 * ($t - 1050e-9)}]
+            }
+            return $cm
+        }
     }
-    set cm [expr {$t < 400e-9 ? 0.003 : ($t < 650e-9 ? 0.009 : -0.017)}]
-    set outp [expr {0.9 + $cm + $out / 2.0}]
-    set outn [expr {0.9 + $cm - $out / 2.0}]
-    lappend rows [list $t $outp $outn 1.2 1.2 0.9 $valid $row $pd $az $col $rst $vdd $azgate $en 0.6192 0.62]
 }
-write_case [file join $cases wake_known.dat] \
-    {time v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.az) v(xchan.en) v(xchan.cmfb) v(xchan.vbtail)} $rows
+
+foreach name {known kicked drifting} {
+    set rows {}
+    for {set i 0} {$i <= 600} {incr i} {
+        set t [expr {$i * 2e-9}]
+        set pd [expr {$t < 100e-9 ? $vdd : 0.0}]
+        if {$name eq "kicked" && $t < 20e-9} {
+            set pd 0.0
+        }
+        set en [expr {$t >= 300e-9 ? $vdd : 0.0}]
+        set az [expr {$t >= 500e-9 && $t < 600e-9 ? $vdd : 0.0}]
+        set azgate [expr {$t >= 500e-9 && $t < 596e-9 ? $vdd : 0.0}]
+        set col [expr {$t >= 700e-9 && $t < 1000e-9 ? $vdd : 0.0}]
+        set rst [expr {$t >= 600e-9 && $t < 1050e-9 ? $vdd : 0.0}]
+        set valid [expr {$t >= 1000e-9 ? $vdd : 0.0}]
+        set row [expr {$t < 1010e-9 ? $vdd : 0.0}]
+        set out 0.0
+        if {$t >= 700e-9} {
+            set out [expr {0.5 * (1.0 - exp(-(min($t, 1000e-9) - 700e-9) / 30e-9))}]
+        }
+        set cm [wake_cm $name $t]
+        set outp [expr {0.9 + $cm + $out / 2.0}]
+        set outn [expr {0.9 + $cm - $out / 2.0}]
+        lappend rows [list $t $outp $outn 1.2 1.2 0.9 $valid $row $pd $az $col $rst $vdd $azgate $en 0.6192 0.62]
+    }
+    write_case [file join $cases wake_$name.dat] \
+        {time v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.az) v(xchan.en) v(xchan.cmfb) v(xchan.vbtail)} $rows
+}
 
 # ------------------------------------------------------------------------------
 # Mismatch values as signoff writes them

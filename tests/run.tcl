@@ -234,6 +234,24 @@ test wake_known_answer {
     near [dict get $figures cm_at_enable_mv] 3.0 0.01
     near [dict get $figures cm_error_az_mv] 9.0 0.01
     near [dict get $figures cm_at_rst_end_mv] -17.0 0.01
+    near [dict get $figures cm_settle_ns] 550.92 0.5
+    near [dict get $figures cm_final_mv] -17.0 0.01
+}
+
+test wake_cm_last_entry {
+    # inside the band early, kicked out in hold; PD also rises at 20 ns
+    set figures [post wake [file join $::cases wake_kicked.dat]]
+    near [dict get $figures settle_ns] 807.2 2.0
+    near [dict get $figures cm_settle_ns] 910.2 0.5
+    near [dict get $figures cm_final_mv] 6.0 0.01
+}
+
+test wake_cm_drifting {
+    fails {post wake [file join $::cases wake_drifting.dat]} "*not settled in the run*"
+}
+
+test wake_without_vcm {
+    fails {post wake [edit_case wake_known.dat v(vcm) drop]} "*v(vcm)*missing*"
 }
 
 test wake_without_enable {
