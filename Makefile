@@ -7,7 +7,7 @@ PDK     ?= $(PDK_ROOT)/sky130A
 IVERILOG = iverilog -g2012
 YOSYS    = TMPDIR=/tmp yosys
 
-.PHONY: all rtl synth layout seq-bench flow flow-test test mismatch crossings clean
+.PHONY: all rtl synth layout seq-bench flow flow-test test mismatch crossings wake-compare plots clean
 
 all: rtl synth layout
 
@@ -82,6 +82,12 @@ mismatch: all
 
 crossings: all
 	tclsh scripts/crossings.tcl -j $(CROSSING_JOBS) $(SWEEP_OPTIONS)
+
+# ------------------------------------------------------------------------------
+# Wake with and without the CMFB precharge, and the datasheet's plots
+# ------------------------------------------------------------------------------
+wake-compare: all
+	tclsh scripts/wake_compare.tcl
 
 $(BUILD):
 	mkdir -p $@

@@ -236,8 +236,9 @@ proc read::read_g1 {data threshold} {
 }
 
 # wake: one lit read from PD release, timed from the release itself. Returns
-# the figures in print order; the step is checked by read::wake, so that the
-# wake comparison can time a circuit whose step is off.
+# the figures in print order, and under "errors" the reason for each time
+# that could not be found. read::wake fails on any of them and on the step;
+# the wake comparison reports them.
 proc read::wake_figures {data threshold} {
     lassign [read::events $data $threshold] time out reads
     read::expect $reads 1
@@ -246,12 +247,22 @@ proc read::wake_figures {data threshold} {
     if {$release eq {}} {
         error "pd is never released"
     }
-    set settle [wave::settle $time $out $release [dict get $read hold] [dict get $read final] [dict get $read band]]
     set enable [lindex [wave::edges $time [wave::column $data v(xchan.en)] $threshold rise] 0]
     if {$enable eq {}} {
         error "the OTA is never enabled"
     }
     set cmfb [expr {[wave::at $time [wave::column $data v(xchan.cmfb)] $enable] - [wave::at $time [wave::column $data v(xchan.vbtail)] $enable]}]
+    set errors [dict create]
+    set figures [dict create release_ns [expr {$release * 1e9}] end_ns [expr {[lindex $time end] * 1e9}]]
+
+    if {[catch {wave::settle $time $out $release [dict get $read hold] [dict get $read final] [dict get $read band]} settle]} {
+        dict set errors settle_ns $settle
+    } else {
+        dict set figures settle_ns [expr {$settle * 1e9}]
+    }
+    dict set figures step_v [dict get $read step]
+    dict set figures sample_v [dict get $read sample]
+    dict set figures cmfb_vbtail_mv [expr {$cmfb * 1e3}]
 
     # Output CM against its value at the held sample. The column switches
     # kick it by about 2 mV as the hold starts. It must stay within 1 mV of
@@ -263,19 +274,12 @@ proc read::wake_figures {data threshold} {
     foreach p $outp n $outn r $vcm {
         lappend cm [expr {($p + $n) / 2.0 - $r}]
     }
-    set sampled [expr {[dict get $read release] + 40e-9}]
-    set final [wave::at $time $cm $sampled]
-    set end [lindex $time end]
-    if {[catch {wave::settle $time $cm $release $end $final 1e-3} cmsettle]} {
-        error "the output CM leaves 1 mV of its held value after the sample, it has not settled in the run ($cmsettle)"
+    set final [wave::at $time $cm [expr {[dict get $read release] + 40e-9}]]
+    if {[catch {wave::settle $time $cm $release [lindex $time end] $final 1e-3} cmsettle]} {
+        dict set errors cm_settle_ns "the output CM leaves 1 mV of its held value after the sample, it has not settled in the run ($cmsettle)"
+    } else {
+        dict set figures cm_settle_ns [expr {$cmsettle * 1e9}]
     }
-
-    set figures [dict create]
-    dict set figures settle_ns [expr {$settle * 1e9}]
-    dict set figures step_v [dict get $read step]
-    dict set figures sample_v [dict get $read sample]
-    dict set figures cmfb_vbtail_mv [expr {$cmfb * 1e3}]
-    dict set figures cm_settle_ns [expr {$cmsettle * 1e9}]
     dict set figures cm_final_mv [expr {$final * 1e3}]
 
     # output CM at the OTA enable, at the end of auto-zero and at the end of
@@ -283,14 +287,18 @@ proc read::wake_figures {data threshold} {
     dict set figures cm_at_enable_mv [expr {[read::cm_error $data $enable] * 1e3}]
     dict set figures cm_error_az_mv [expr {[read::cm_error $data [dict get $read azend]] * 1e3}]
     dict set figures cm_at_rst_end_mv [expr {[read::cm_error $data [expr {[dict get $read start] - 1e-9}]] * 1e3}]
+    dict set figures errors $errors
     return $figures
 }
 
 proc read::wake {data threshold} {
     set figures [read::wake_figures $data $threshold]
+    dict for {name message} [dict get $figures errors] {
+        error $message
+    }
     read::check_step [dict get $figures step_v]
-    dict for {name value} $figures {
-        read::say $name $value
+    foreach name {settle_ns step_v sample_v cmfb_vbtail_mv cm_settle_ns cm_final_mv cm_at_enable_mv cm_error_az_mv cm_at_rst_end_mv} {
+        read::say $name [dict get $figures $name]
     }
 }
 

@@ -10,6 +10,7 @@ set cases [file join $here cases]
 source [file join $root scripts wave.tcl]
 source [file join $root scripts read_post.tcl]
 source [file join $root scripts mismatch.tcl]
+source [file join $root scripts wake_compare.tcl]
 
 set tests {}
 proc test {name body} {
@@ -378,6 +379,95 @@ test crossings_table_marks_misses {
 }
 
 # ------------------------------------------------------------------------------
+# Wake comparison
+# ------------------------------------------------------------------------------
+# A run folder as signoff sim leaves it, with its log, in a temporary folder.
+proc compare_run {case log} {
+    set folder [file join [file dirname [file tempfile path]] wake_compare_test_[pid]_[incr ::compare_runs]]
+    file delete $path
+    ::lappend ::temporary $folder
+    file mkdir [file join $folder spec wake tt]
+    if {$case ne {}} {
+        file copy [file join $::cases $case] [file join $folder spec wake tt wake.dat]
+    }
+    set channel [open $folder.log w]
+    puts -nonewline $channel $log
+    close $channel
+    ::lappend ::temporary $folder.log
+    return $folder
+}
+set compare_runs 0
+
+proc compare_result {settle cm status {errors {}}} {
+    set figures [dict create release_ns 99.0 end_ns 1200.0 cm_final_mv 1.0 errors $errors]
+    if {$settle ne {}} {dict set figures settle_ns $settle}
+    if {$cm ne {}} {dict set figures cm_settle_ns $cm}
+    return [dict create status $status rows {{wake met}} figures $figures errors $errors failed {}]
+}
+
+test compare_spice_time {
+    near [compare::seconds 1.2u] 1.2e-6 1e-15
+    near [compare::seconds 500n] 5e-7 1e-15
+    near [compare::seconds 2e-6] 2e-6 1e-15
+    fails {compare::seconds 1.2x} "*no SPICE time*"
+}
+
+test compare_reads_run {
+    set folder [compare_run wake_known.dat "row wake, met on the schematic: 808 ns\nexit 0\n"]
+    set run [compare::read_run $folder $folder.log tt 1.8 1.2e-6]
+    if {[dict get $run failed] ne {}} {error "failed: [dict get $run failed]"}
+    near [dict get $run figures settle_ns] 808.25 0.5
+    near [dict get $run figures cm_settle_ns] 550.92 0.5
+    if {[dict get $run status] ne "0" || [dict get $run rows] ne {{wake met}}} {error "run $run"}
+}
+
+test compare_short_run {
+    set folder [compare_run wake_known.dat "exit 0\n"]
+    set run [compare::read_run $folder $folder.log tt 1.8 2e-6]
+    if {![string match "*short of*" [dict get $run failed]]} {error "run $run"}
+}
+
+test compare_missing_data {
+    set folder [compare_run {} "exit 1\n"]
+    set run [compare::read_run $folder $folder.log tt 1.8 1.2e-6]
+    if {![string match "*missing*" [dict get $run failed]]} {error "run $run"}
+    set run [compare::read_run $folder $folder.missing tt 1.8 1.2e-6]
+    if {![string match "no log*" [dict get $run failed]]} {error "run $run"}
+}
+
+test compare_ratio_both_orders {
+    # conventional slower in one time and faster in the other
+    set results [dict create]
+    dict set results precharged tt [compare_result 600.0 800.0 0]
+    dict set results conventional tt [compare_result 900.0 400.0 0]
+    lassign [compare::table $results tt] lines notes broken
+    if {[lindex $lines end] ne "| tt | ratio conventional / precharged | 1.500 | 0.500 | | |"} {
+        error "line '[lindex $lines end]'"
+    }
+    if {$broken || [llength $notes]} {error "broken $broken, notes $notes"}
+}
+
+test compare_conventional_not_settled {
+    # missed rows and an unsettled CM are reported, not failed, for the
+    # conventional circuit only
+    set results [dict create]
+    dict set results precharged tt [compare_result 600.0 800.0 0]
+    dict set results conventional tt [compare_result 650.0 {} 1 {cm_settle_ns "not settled by 1200.0 ns"}]
+    lassign [compare::table $results tt] lines notes broken
+    if {$broken} {error "the conventional circuit failed the table"}
+    if {[lindex $lines 3] ne "| tt | conventional | 650.0 | not settled | 1.00 | wake met |"} {error "line '[lindex $lines 3]'"}
+    if {![string match "*none*" [lindex $lines end]]} {error "line '[lindex $lines end]'"}
+    if {![string match "*99.0 to 1200.0 ns*" [join $notes]]} {error "notes $notes"}
+    dict set results precharged tt [compare_result 600.0 {} 0 {cm_settle_ns "not settled by 1200.0 ns"}]
+    dict set results conventional tt [compare_result 650.0 700.0 0]
+    lassign [compare::table $results tt] lines notes broken
+    if {!$broken} {error "an unsettled precharged circuit passed"}
+    dict set results precharged tt [compare_result 600.0 800.0 1]
+    lassign [compare::table $results tt] lines notes broken
+    if {!$broken} {error "a precharged run that exited 1 passed"}
+}
+
+# ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
 set misses {}
@@ -414,7 +504,7 @@ if {$missed > 0} {
     puts "$missed listed misses (tests/known_misses)"
 }
 foreach path $temporary {
-    file delete $path
+    file delete -force $path
 }
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
