@@ -196,3 +196,35 @@ equal charge. With three times the largest sigma of section 8 added, the worst i
 | # | Block | Failure | Cause | Fix |
 |---|---|---|---|---|
 | 38 | `cmfb` | Discharge switch 5.16 kohm at ss, 1.62 V, 85 C | W = 1 um standard NMOS with its drain swept to 1.5 V | W = 1.3 um: 3.81 kohm there, row `switch_ron_hot` |
+
+## 10. Wake without the precharge
+
+`make wake-compare` runs `wake` on the extracted core at tt, ss and ff, once on the channel and
+once on a copy with `tests/compare/conventional_cmfb.patch` applied. The patch holds the CMFB's
+precharge switches open, so Cc, `cmfb` and the outputs start from the power-down discharge as in
+the conventional switched-capacitor CMFB, and it changes nothing else. Times run from the PD
+release. `wake.settle_ns` is the time to the sample settled to 0.1% of its step, and
+`wake.cm_settle_ns` the time after which the output CM stays within 1 mV of its value at the held
+sample, up to the end of the run. The run on commit 1ac8fe7 (106 s on 2 jobs) gave the figures
+below.
+
+| Corner | Circuit | Settled sample (ns) | CM within 1 mV (ns) | CM less vcm at the sample (mV) | Held sample (V) |
+|---|---|---|---|---|---|
+| tt | precharged | 678.3 | 808.8 | -4.40 | 0.4891 |
+| tt | conventional | 677.5 | 808.7 | 72.40 | 0.4858 |
+| ss | precharged | 706.3 | 804.7 | 0.01 | 0.4945 |
+| ss | conventional | 705.6 | 804.5 | 64.82 | 0.5032 |
+| ff | precharged | 656.0 | 811.8 | -7.98 | 0.4872 |
+| ff | conventional | 655.1 | 811.6 | 90.00 | 0.4831 |
+
+The ratio conventional / precharged is 0.999 for the settled sample and 1.000 for the CM at every
+corner, so the precharge shortens neither time. The read is auto-zeroed whatever the common mode,
+and the last millivolt of the CM is set in both circuits by the column switches opening at the
+start of the hold, a kick of about 2 mV that decays within 40 ns. The precharge sets where the CM
+lands. Without it the OTA is enabled with `cmfb` about 0.47 V below `vbtail` and the output CM
+0.53 to 0.56 V below vcm. Cr is clocked only in AZ and RST, and its four periods leave 75 to
+101 mV at the end of RST, which Cc then holds through amplify and the hold. The first sample after
+wake-up therefore carries 65 to 90 mV of CM error, against the 40 mV that the `cm_g1` and `cm_g4`
+rows allow in a hold, and its value moves by 3.3 to 8.7 mV. `wake` has no CM row, so both circuits
+meet its own rows. Later reads, which would take the conventional CM closer with four more periods
+each, were not simulated.
