@@ -221,7 +221,7 @@ The ratio conventional / precharged is 0.999 for the settled sample and 1.000 fo
 corner, so the precharge shortens neither time. The read is auto-zeroed whatever the common mode,
 and the last millivolt of the CM is set in both circuits by the column switches opening at the
 start of the hold, a kick of about 2 mV that decays within 40 ns. The precharge sets where the CM
-lands. Without it the OTA is enabled with `cmfb` about 0.47 V below `vbtail` and the output CM
+lands. Without it the OTA is enabled with `cmfb` 0.46 to 0.50 V below `vbtail` and the output CM
 0.53 to 0.56 V below vcm. Cr is clocked only in AZ and RST, and its four periods leave 75 to
 101 mV at the end of RST, which Cc then holds through amplify and the hold. The first sample after
 wake-up therefore carries 65 to 90 mV of CM error, against the 40 mV that the `cm_g1` and `cm_g4`
