@@ -91,6 +91,9 @@ ac dec 50 1e4 10g
 let loop = -v(cmfbs) / v(cmfb)
 let loop_db = db(loop)
 let loop_ph = 180/pi * cph(loop)
+set wr_singlescale
+set wr_vecnames
+wrdata loop_cm.dat loop_db loop_ph
 
 let fc = -1e99
 let ph_c = -1e99

@@ -95,6 +95,9 @@ ac dec 50 100 10g
 let loop = -(v(sp) - v(sn)) / (v(inp) - v(inn))
 let loop_db = db(loop)
 let loop_ph = 180/pi * cph(loop)
+set wr_singlescale
+set wr_vecnames
+wrdata loop_dm.dat loop_db loop_ph
 
 let dc_gain_db = -1e99
 let fc = -1e99
