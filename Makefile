@@ -89,6 +89,13 @@ crossings: all
 wake-compare: all
 	tclsh scripts/wake_compare.tcl
 
+# gnuplot comes from the distribution where the machine has none
+SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
+
+plots: all
+	command -v gnuplot > /dev/null || { $(SUDO) apt-get update -qq && $(SUDO) env DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
+	tclsh scripts/plots.tcl
+
 $(BUILD):
 	mkdir -p $@
 
