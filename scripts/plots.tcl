@@ -227,7 +227,7 @@ proc plots::main {argv} {
                 compare::copy $folder
             }
             while {$compare::running >= 2} {vwait compare::running}
-            compare::start $folder [list signoff sim signoff/oricol.toml {*}$benches --corner $corner \
+            compare::start $folder [list signoff sim signoff/oricol.toml {*}$benches --corner $corner --samples 0 \
                 -j 1 --out $out/runs/$name] $out/runs/$name.log
             plots::note $out $name $commit
         }

@@ -6,7 +6,7 @@
 set terminal pngcairo size 640,400 font "sans,9" noenhanced
 set output output
 
-set title "Output CM less vcm through a full-scale hold at tt, extracted core"
+set title "Output CM less vcm through the full-scale holds at tt, extracted core"
 set label 1 "doc/plots/cm_hold.gp, ".run at screen 0.01, screen 0.025 font "sans,7"
 set bmargin 5
 set xlabel "time from valid rising (us)"

@@ -9,6 +9,7 @@ set output output
 set title "Gain-4 settling read: outp - outn in amplify, extracted core"
 set label 1 "doc/plots/read_g4_settle.gp, ".run at screen 0.01, screen 0.025 font "sans,7"
 set bmargin 5
+set xrange [-10:*]
 set xlabel "time from amplify start (ns)"
 set ylabel "outp - outn (V)"
 set grid

@@ -93,6 +93,21 @@ and 9 of `doc/design_notes.md`: 30 samples of `cm` at ss and ff give mean + 3 si
 26.9 mV against 40 mV. Every locked row that the crossing benches print holds at all seven
 crossings, and only the project row `ota_gain_swing_hot` is missed there.
 
+Without the wake precharge (`make wake-compare`, section 10 of `doc/design_notes.md`) the wake
+read settles as fast, but its output common mode lands 65 to 90 mV above vcm at tt, ss and ff on
+the extracted core, against -8.0 to 0.0 mV with it.
+
+The plots below are drawn by `make plots` from `signoff sim` runs that the target makes itself,
+and each names its gnuplot script and its run in its lower left corner. The reads, the wake and
+the hold simulate the extracted core; the loop benches are schematic only.
+
+| Plot | Contents |
+|---|---|
+| `doc/read_g4_settle.png` | `outp - outn` of `read_g4`'s settling read in amplify at tt, ss and ff |
+| `doc/wake.png` | `outp - outn` and the output CM from PD release at tt, with and without the precharge |
+| `doc/cm_hold.png` | output CM less vcm through the two full-scale holds of `cm` at tt |
+| `doc/loop_gain.png` | magnitude and phase of the differential and common-mode loop gains at tt |
+
 ## 3. Use
 
 A typical-corner pixel read at gain 4, which prints the settled sample (`sample_v`) with the
@@ -109,6 +124,8 @@ The sweeps that take too long for CI are make targets that write their tables un
 ```
 make mismatch      # cm with 30 mismatch samples at ss and ff
 make crossings     # block benches, read_g4, wake and cm at seven crossings
+make wake-compare  # wake with and without the CMFB precharge at tt, ss and ff
+make plots         # the datasheet's plots in doc/, installing gnuplot where missing
 ```
 
 The project's own tests (measurement scripts, sweep statistics and the flow figure reader, which
@@ -130,7 +147,8 @@ ends with SIGNOFF OPEN has every failing item listed in `signoff/pending`, with 
 
 The other tools are those of the machine image: ngspice 45 with d_cosim, Icarus Verilog, Yosys
 with read_slang, OpenROAD-flow-scripts on sky130hd, Magic, Netgen, KLayout, the sky130A PDK under
-`$PDK_ROOT`, and tclsh.
+`$PDK_ROOT`, and tclsh. `make plots` installs gnuplot from the distribution's `gnuplot-nox`
+package where the machine has none.
 
 ## 5. Files
 
@@ -142,8 +160,9 @@ The source files are arranged as the table shows.
 | `layout/` | Magic script of the drawn core `pga_core`, and the KLayout script of its PNG |
 | `rtl/sequencer.sv` | row sequencer |
 | `benches/` | ngspice decks, one a bench, and the shared channel harness |
-| `scripts/` | read measurement, mismatch and crossing sweeps, synthesis and flow scripts |
+| `scripts/` | read measurement, mismatch and crossing sweeps, wake comparison, plots, synthesis and flow scripts |
+| `doc/plots/` | gnuplot scripts of the datasheet's plots |
 | `flow/` | OpenROAD flow configuration for the sequencer |
 | `signoff/` | sign-off configurations of the channel and the drawn core, the locked limits and the pending list |
 | `sweeps/` | configuration of the crossings, outside `signoff/` |
-| `tests/` | tests of the measurement scripts, the sequencer testbench and their cases |
+| `tests/` | tests of the measurement scripts, the sequencer testbench and their cases, planted faults, and the conventional CMFB of the wake comparison (`tests/compare/`) |
