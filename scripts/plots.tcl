@@ -108,7 +108,8 @@ proc plots::write {path header rows} {
 }
 
 proc plots::supply {corner} {
-    foreach entry [crossings::entries signoff/oricol.limits.toml corner] {
+    variable root
+    foreach entry [crossings::entries [file join $root signoff oricol.limits.toml] corner] {
         if {[dict get $entry name] eq $corner} {
             return [dict get $entry vdd]
         }

@@ -10,7 +10,7 @@ set cases [file join $here cases]
 source [file join $root scripts wave.tcl]
 source [file join $root scripts read_post.tcl]
 source [file join $root scripts mismatch.tcl]
-source [file join $root scripts wake_compare.tcl]
+source [file join $root scripts plots.tcl]
 
 set tests {}
 proc test {name body} {
@@ -465,6 +465,45 @@ test compare_conventional_not_settled {
     dict set results precharged tt [compare_result 600.0 800.0 1]
     lassign [compare::table $results tt] lines notes broken
     if {!$broken} {error "a precharged run that exited 1 passed"}
+}
+
+# ------------------------------------------------------------------------------
+# Plot data
+# ------------------------------------------------------------------------------
+proc read_rows {path} {
+    set channel [open $path r]
+    set lines [lrange [split [string trim [read $channel]] "\n"] 1 end]
+    close $channel
+    return $lines
+}
+
+test plots_wake_from_release {
+    # PD released at 99 ns; CM -17 mV at the end, 0.5 V out
+    set target [file tempfile path]
+    close $target
+    ::lappend ::temporary $path
+    plots::wake [file join $::cases wake_known.dat] $path
+    set rows [read_rows $path]
+    near [lindex $rows 0 0] 1.0 0.01
+    near [lindex $rows end 0] 1101.0 0.01
+    near [lindex $rows end 1] 0.5 1e-3
+    near [lindex $rows end 2] -17.0 0.01
+}
+
+test plots_settling_read {
+    # third read of the gain-4 case: amplify from 2500 ns, held at 2800 ns
+    set target [file tempfile path]
+    close $target
+    ::lappend ::temporary $path
+    plots::read_g4 [file join $::cases read_g4_known.dat] tt $path
+    set rows [read_rows $path]
+    near [lindex $rows 0 0] -10.0 2.0
+    near [lindex $rows end 0] 300.0 2.0
+    near [lindex $rows end 1] [expr {3.98 * 0.2375 - 0.45}] 2e-3
+}
+
+test plots_cm_needs_two_holds {
+    fails {plots::cm [file join $::cases wake_known.dat] {a b}} "*holds 1 holds, expected 2*"
 }
 
 # ------------------------------------------------------------------------------
