@@ -7,7 +7,7 @@ PDK     ?= $(PDK_ROOT)/sky130A
 IVERILOG = iverilog -g2012
 YOSYS    = TMPDIR=/tmp yosys
 
-.PHONY: all rtl synth layout seq-bench flow flow-test test mismatch crossings clean
+.PHONY: all rtl synth layout seq-bench flow flow-test test mismatch crossings wake-compare plots clean
 
 all: rtl synth layout
 
@@ -86,6 +86,19 @@ mismatch: all
 
 crossings: all
 	tclsh scripts/crossings.tcl -j $(CROSSING_JOBS) $(SWEEP_OPTIONS)
+
+# ------------------------------------------------------------------------------
+# Wake with and without the CMFB precharge, and the datasheet's plots
+# ------------------------------------------------------------------------------
+wake-compare: all
+	tclsh scripts/wake_compare.tcl
+
+# gnuplot comes from the distribution where the machine has none
+SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
+
+plots: all
+	command -v gnuplot > /dev/null || { $(SUDO) apt-get update -qq && $(SUDO) env DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
+	tclsh scripts/plots.tcl
 
 $(BUILD):
 	mkdir -p $@
