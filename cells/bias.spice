@@ -107,10 +107,15 @@ xcnd   vbcn   vbcn   vss    vss  sky130_fd_pr__nfet_01v8
 * so xcpn is four fingers of the old device.
 xcpn   vbcp   vbn    vss    vss  sky130_fd_pr__nfet_01v8
 + w=8    l=1     ad=2.32  as=2.32  pd=16.58  ps=16.58  nf=4
-* Three fingers leave the OTA sources 0.2 V at ss, 1.62 V, -20 C, where
-* four left them 0.15 V and the gain at the swing ends 3 dB lower.
-xcpd   vbcp   vbcp   vdd    vdd  sky130_fd_pr__pfet_01v8
-+ w=3    l=2     ad=0.87  as=0.87  pd=6.58   ps=6.58   nf=3
+* A diode at the cascodes' density over a resistor puts the folding nodes
+* one IR drop (about 0.2 V) below vdd. The beta-multiplier current makes IR
+* rise with temperature, as the sources' saturation voltage does. A dense
+* diode alone left the sources 0.28 V and the cascodes 0.15 V at 1.62 V and
+* 85 C.
+xcpr   vdd    vcpr   vss          sky130_fd_pr__res_high_po
++ w=0.69 l=40
+xcpd   vbcp   vbcp   vcpr   vdd  sky130_fd_pr__pfet_01v8
++ w=32   l=1     ad=9.28  as=9.28  pd=64.58  ps=64.58  nf=4
 
 * ------------------------------------------------------------------------------
 * Tail replica and column reference

@@ -182,11 +182,22 @@ Two cases were found and kept as project rows of `signoff/oricol.toml`:
   |---|---|---|---|---|---|
   | 39 | W = 4 um, L = 2 um, 4 fingers | 66.3 dB | 62.4 dB | 70.8 dB | ff_low_hot still short, and the cold corner loses 2 dB |
   | 40 | W = 3 um, L = 1.5 um, 3 fingers | 66.6 dB | 63.3 dB | 70.4 dB | as 39 |
+  | 41 | W = 32 um, L = 1 um, 4 fingers (the cascodes' density) over 40 um of high-resistance poly | 66.8 dB | 64.6 dB | 70.2 dB | kept; ff_low_hot still short |
 
   The diode's offset over the cascode grows with absolute temperature, as a density ratio in
-  weak inversion does, so a resizing only trades the hot end against the cold one. A `vbcp` made
-  from a cascode-density diode stacked on a replica of the source device would track the
-  source's saturation voltage instead; it was not tried.
+  weak inversion does, so a resizing only trades the hot end against the cold one. Attempt 41
+  stops the diode tracking anything but the cascode, and sets the sources' drain voltage by the
+  resistor's IR drop, which the beta-multiplier current makes rise with temperature as the
+  sources' saturation voltage does. Resistor lengths of 30 and 50 um gave 61.4 and 60.9 dB at
+  ff_low_hot, so 40 um is near the best that this OTA can have there: at 1.62 V the upper end of
+  the swing (`outp` 1.18 V) leaves 0.44 V for the source and the cascode, and the ff devices at
+  85 C need more than that for 66 dB. Wider sources or cascodes would change the drawn core. The
+  row stands unmet with its best figure, 64.6 dB, and carries the three attempts as its
+  `out_of_reach` records. Attempt 41 was run with `signoff sim` of `ota_gain` at ss and ff at
+  1.62 V and 85 C, and at tt, ss and ff (73.1, 70.2 and 72.9 dB against 75.1, 72.9 and 72.9 dB
+  before), and `read_g4`, `wake`, `cm`, `bias_start` and `power` at tt, ss and ff on the
+  extracted core, every row met: `bias_start` 201.9 ns at ss (was 191.8 ns), `cm` under
+  mismatch 17.9 mV worst (was 19.8 mV).
 
 The skewed processes move the output CM most: 21.6 mV at sf and 17.5 mV at fs, against 10 mV or
 less at the three corners, because the lvt NMOS and PMOS of the CMFB switches no longer inject
