@@ -7,7 +7,7 @@ PDK     ?= $(PDK_ROOT)/sky130A
 IVERILOG = iverilog -g2012
 YOSYS    = TMPDIR=/tmp yosys
 
-.PHONY: all rtl synth layout seq-bench flow flow-test test mismatch crossings wake-compare plots clean
+.PHONY: all rtl synth layout seq-bench flow flow-test test mismatch crossings wake-compare plots linearity clean
 
 all: rtl synth layout
 
@@ -100,8 +100,20 @@ plots: all
 	command -v gnuplot > /dev/null || { $(SUDO) apt-get update -qq && $(SUDO) env DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
 	tclsh scripts/plots.tcl
 
+# ------------------------------------------------------------------------------
+# Channel transfer from the model, against transistor reads at tt
+# ------------------------------------------------------------------------------
+LINEARITY_OPTIONS ?=
+
+linearity: all $(BUILD)/linearity.vvp
+	command -v gnuplot > /dev/null || { $(SUDO) apt-get update -qq && $(SUDO) env DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
+	tclsh scripts/linearity.tcl $(LINEARITY_OPTIONS)
+
+$(BUILD)/linearity.vvp: benches/model/linearity.sv rtl/sequencer.sv $(MODEL) model/model_params.svh | $(BUILD)
+	$(IVERILOG) -I model -o $@ benches/model/linearity.sv rtl/sequencer.sv $(MODEL)
+
 $(BUILD):
 	mkdir -p $@
 
 clean:
-	rm -rf $(BUILD)/sequencer.vvp $(BUILD)/sequencer_tb.vvp $(BUILD)/sequencer_gl.* $(BUILD)/synth.log
+	rm -rf $(BUILD)/sequencer.vvp $(BUILD)/sequencer_tb.vvp $(BUILD)/linearity.vvp $(BUILD)/sequencer_gl.* $(BUILD)/synth.log

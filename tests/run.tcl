@@ -11,6 +11,7 @@ source [file join $root scripts wave.tcl]
 source [file join $root scripts read_post.tcl]
 source [file join $root scripts mismatch.tcl]
 source [file join $root scripts plots.tcl]
+source [file join $root scripts linearity.tcl]
 
 set tests {}
 proc test {name body} {
@@ -504,6 +505,131 @@ test plots_settling_read {
 
 test plots_cm_needs_two_holds {
     fails {plots::cm [file join $::cases wake_known.dat] {a b}} "*holds 1 holds, expected 2*"
+}
+
+# ------------------------------------------------------------------------------
+# Linearity records
+# ------------------------------------------------------------------------------
+proc case_text {name} {
+    set channel [open [file join $::cases $name] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# The case's five gain-4 reads, then five at gain 1.
+proc case_schedule {} {
+    return {{4 0} {4 0.25} {4 0.5} {4 0.75} {4 1} {1 0} {1 0.25} {1 0.5} {1 0.75} {1 1}}
+}
+
+test linearity_fit_known_line {
+    lassign [linearity::fit {0 1 2 3} {1.0 3.0 5.0 7.0}] slope intercept
+    near $slope 2.0 1e-12
+    near $intercept 1.0 1e-12
+    lassign [linearity::fit {0 1 2 3} {2.0 -1.0 -4.0 -7.0}] slope intercept
+    near $slope -3.0 1e-12
+    near $intercept 2.0 1e-12
+}
+
+test linearity_deviation_both_signs {
+    # line 1.1 x + 0.1, residuals -0.1, -0.2, +0.7, -0.4; then all negated
+    set xs {0 1 2 3}
+    lassign [linearity::deviation $xs {0 1 3 3} [linearity::fit $xs {0 1 3 3}]] worst at
+    near $worst 0.7 1e-9
+    if {$at != 2} {error "worst at index $at, expected 2"}
+    lassign [linearity::deviation $xs {0 -1 -3 -3} [linearity::fit $xs {0 -1 -3 -3}]] worst at
+    near $worst -0.7 1e-9
+    if {$at != 2} {error "worst at index $at, expected 2"}
+
+    # mirrored: the smaller deviation of the other sign comes first
+    lassign [linearity::deviation $xs {3 3 1 0} [linearity::fit $xs {3 3 1 0}]] worst at
+    near $worst 0.7 1e-9
+    if {$at != 1} {error "worst at index $at, expected 1"}
+}
+
+test linearity_fit_bad_input {
+    fails {linearity::fit {0 1} {0 1}} "*too few*"
+    fails {linearity::fit {2 2 2} {0 1 2}} "*one abscissa*"
+    fails {linearity::fit {0 1 2} {0 nan 2}} "*not a number*"
+    fails {linearity::fit {0 1 2} {0 1}} "*against*"
+}
+
+test linearity_model_known_answer {
+    # gain 4: 0.2 V/fC with +3 mV at 2 fC; gain 1: 0.05 V/fC with -5 mV at 4 fC
+    set model [linearity::parse_model [case_text linearity_model.txt]]
+    near [dict get $model full_g4] 4.0 1e-9
+    near [dict get $model full_g1] 8.0 1e-9
+    set reads [linearity::scheduled $model [case_schedule]]
+    set four [linearity::transfer $reads 4]
+    if {[dict get $four count] != 5} {error "[dict get $four count] gain-4 reads, expected 5"}
+    near [dict get $four slope] 0.2 1e-9
+    near [dict get $four column_gain] 4.0 1e-9
+    near [dict get $four deviation] 2.4e-3 1e-9
+    near [dict get $four percent] 0.24 1e-6
+    near [dict get $four at] 2.0 1e-9
+    set one [linearity::transfer $reads 1]
+    near [dict get $one slope] 0.05 1e-9
+    near [dict get $one column_gain] 1.0 1e-9
+    near [dict get $one deviation] -4.0e-3 1e-9
+    near [dict get $one at] 4.0 1e-9
+}
+
+test linearity_model_gain_mismatch {
+    set model [linearity::parse_model [case_text linearity_model.txt]]
+    fails {linearity::scheduled $model [lreplace [case_schedule] 5 5 {4 0}]} "*came out at gain 1*"
+    fails {linearity::scheduled $model [lrange [case_schedule] 1 end]} "*schedule holds 9*"
+}
+
+test linearity_model_garbled {
+    set text [case_text linearity_model.txt]
+    fails {linearity::parse_model [string map {-0.0470000 nan} $text]} "*not a number*"
+    fails {linearity::parse_model [string map {"reads = 10" ""} $text]} "*did not finish*"
+    fails {linearity::parse_model [string map {"read 3 " "read 4 "} $text]} "*out of order*"
+    fails {linearity::parse_model [string map {"pulse_ns = 40.000" "pulse = 40"} $text]} "*not understood*"
+    fails {linearity::parse_model [string map {"full_scale_g1_fc = 8.000000\n" ""} $text]} "*no full_g1*"
+    fails {linearity::parse_model {}} "*no full_g4*"
+}
+
+test linearity_deck_charges {
+    set text "charge1_fc          =  0.00000e+00\ncharge2_fc          =  1.25049e+00\n"
+    set charges [linearity::deck_charges $text]
+    if {[llength $charges] != 2} {error "charges $charges"}
+    near [lindex $charges 1] 1.25049 1e-9
+    fails {linearity::deck_charges "charge2_fc = 1.0\n"} "*no charge1*"
+    fails {linearity::deck_charges "charge1_fc = 1.0x\n"} "*not a number*"
+    fails {linearity::deck_charges "no measures\n"} "*no charges*"
+}
+
+test linearity_deck_reads {
+    # the reads of the gain-4 case after the first, with the gain pin low
+    set reads [linearity::deck_reads [wave::load [file join $::cases read_g4_known.dat]] 0.9]
+    if {[llength $reads] != 3} {error "[llength $reads] reads, expected 3"}
+    foreach read $reads input {0.06 0.2375 0.245} {
+        if {[dict get $read gain] != 1} {error "gain [dict get $read gain], expected 1"}
+        near [dict get $read input] $input 1e-6
+        near [dict get $read sample] [expr {3.98 * $input - 0.45}] 1e-3
+    }
+    fails {linearity::deck_reads [wave::load [edit_case read_g4_known.dat v(xchan.s_g4) drop]] 0.9} "*v(xchan.s_g4)*missing*"
+}
+
+test linearity_same_pulses {
+    set model [linearity::parse_model [case_text linearity_model.txt]]
+    set reads [list [dict create gain 4] [dict create gain 1]]
+    set schedule [linearity::same_pulses $model $reads {2.0 2.0}]
+    near [lindex $schedule 0 1] 0.5 1e-12
+    near [lindex $schedule 1 1] 0.25 1e-12
+    if {[lindex $schedule 0 0] != 4 || [lindex $schedule 1 0] != 1} {error "schedule $schedule"}
+    fails {linearity::same_pulses $model $reads {2.0}} "*2 reads*1 charges*"
+}
+
+test linearity_comparison_sign {
+    # model above the transistors by 10 mV, then below by 20 mV
+    set model [list [dict create charge 1.0 input 0.05 sample 0.31] [dict create charge 2.0 input 0.1 sample 0.48]]
+    set deck [list [dict create gain 4 input 0.04 sample 0.30] [dict create gain 4 input 0.09 sample 0.50]]
+    set rows [linearity::comparison $model $deck {1.0 2.0}]
+    near [dict get [lindex $rows 0] difference] 0.01 1e-12
+    near [dict get [lindex $rows 1] difference] -0.02 1e-12
+    fails {linearity::comparison $model $deck {1.0 2.1}} "*deck gave 2.1 fC*"
 }
 
 # ------------------------------------------------------------------------------

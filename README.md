@@ -126,6 +126,7 @@ make mismatch      # cm with 30 mismatch samples at ss and ff
 make crossings     # block benches, read_g4, wake and cm at seven crossings
 make wake-compare  # wake with and without the CMFB precharge at tt, ss and ff
 make plots         # the datasheet's plots in doc/, installing gnuplot where missing
+make linearity     # model transfer over 64 light levels a gain, against transistor reads at tt
 ```
 
 The project's own tests (measurement scripts, sweep statistics and the flow figure reader, which
@@ -160,10 +161,10 @@ The source files are arranged as the table shows.
 | `layout/` | Magic script of the drawn core `pga_core`, and the KLayout script of its PNG |
 | `rtl/sequencer.sv` | row sequencer |
 | `model/` | real-number SystemVerilog model of the channel, one module a file, and its parameters |
-| `benches/` | ngspice decks, one a bench, and the shared channel harness |
-| `scripts/` | read measurement, mismatch and crossing sweeps, wake comparison, plots, synthesis and flow scripts |
+| `benches/` | ngspice decks, one a bench, the shared channel harness, and the model's linearity testbench in `benches/model/` |
+| `scripts/` | read measurement, mismatch and crossing sweeps, wake comparison, plots, linearity records, synthesis and flow scripts |
 | `doc/plots/` | gnuplot scripts of the datasheet's plots |
 | `flow/` | OpenROAD flow configuration for the sequencer |
 | `signoff/` | sign-off configurations of the channel and the drawn core, the locked limits and the pending list |
-| `sweeps/` | configuration of the crossings, outside `signoff/` |
+| `sweeps/` | configurations of the crossings and of the linearity reads, outside `signoff/` |
 | `tests/` | tests of the measurement scripts, the sequencer testbench and their cases, planted faults, and the conventional CMFB of the wake comparison (`tests/compare/`) |
