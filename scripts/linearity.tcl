@@ -196,7 +196,8 @@ proc linearity::transfer {reads gain} {
     return [dict create count [llength $charges] \
         slope [lindex $line 0] intercept [lindex $line 1] \
         deviation $worst percent [expr {100.0 * $worst / $span}] at [lindex $charges $at] \
-        column_gain [lindex $column 0] column_deviation $column_worst \
+        column_gain [lindex $column 0] column_intercept [lindex $column 1] \
+        column_deviation $column_worst \
         column_at [lindex $charges $column_at] \
         dark [lindex $samples 0] full [lindex $samples end]]
 }
@@ -273,7 +274,8 @@ proc linearity::comparison {model_reads deck_reads charges} {
     return $rows
 }
 
-# Slope in V per fC of the transistor reads at each gain.
+# Slope in V per fC of the transistor reads at each gain, and the largest
+# deviation from that line.
 proc linearity::deck_fit {rows} {
     set result [dict create]
     foreach gain {4 1} {
@@ -284,7 +286,8 @@ proc linearity::deck_fit {rows} {
             lappend charges [dict get $row charge]
             lappend samples [dict get $row transistors]
         }
-        dict set result $gain [lindex [linearity::fit $charges $samples] 0]
+        set line [linearity::fit $charges $samples]
+        dict set result $gain [list [lindex $line 0] [lindex [linearity::deviation $charges $samples $line] 0]]
     }
     return $result
 }
@@ -312,16 +315,23 @@ proc linearity::table {path sweep transfers rows label} {
             [dict get $t percent] [dict get $t at] [expr {[dict get $t column_deviation] * 1e3}]]
     }
     set deck [linearity::deck_fit $rows]
+    lassign [dict get $deck 4] slope4 worst4
+    lassign [dict get $deck 1] slope1 worst1
     lappend lines "" "The model is compared below with the transistors ($label, tt) at the same pulses.\
-        A line through the transistor reads gives [format %.5f [dict get $deck 4]] V per fC at gain 4 and\
-        [format %.5f [dict get $deck 1]] V per fC at gain 1." ""
-    lappend lines "| Gain | Charge (fC) | Model column (V) | Transistor column (V) | Model sample (V) | Transistor sample (V) | Model - transistors (mV) |"
-    lappend lines "|---|---|---|---|---|---|---|"
+        A line through the transistor reads gives [format %.5f $slope4] V per fC at gain 4 and\
+        [format %.5f $slope1] V per fC at gain 1, with largest deviations of [format %.2f [expr {$worst4 * 1e3}]]\
+        and [format %.2f [expr {$worst1 * 1e3}]] mV over those few reads. The last column takes the\
+        model's column-referred line at the transistor's column difference, which leaves out the pixel." ""
+    lappend lines "| Gain | Charge (fC) | Model column (V) | Transistor column (V) | Model sample (V) | Transistor sample (V) | Model - transistors (mV) | Model at the transistor column - transistors (mV) |"
+    lappend lines "|---|---|---|---|---|---|---|---|"
     foreach row $rows {
-        lappend lines [format "| %d | %.4f | %.5f | %.5f | %.5f | %.5f | %.2f |" \
+        set t [dict get $transfers [dict get $row gain]]
+        set column [expr {[dict get $t column_gain] * [dict get $row deck_input] + [dict get $t column_intercept]}]
+        lappend lines [format "| %d | %.4f | %.5f | %.5f | %.5f | %.5f | %.2f | %.2f |" \
             [dict get $row gain] [dict get $row charge] [dict get $row model_input] \
             [dict get $row deck_input] [dict get $row model] [dict get $row transistors] \
-            [expr {[dict get $row difference] * 1e3}]]
+            [expr {[dict get $row difference] * 1e3}] \
+            [expr {($column - [dict get $row transistors]) * 1e3}]]
     }
     set channel [open $path w]
     puts $channel [join $lines "\n"]

@@ -564,6 +564,7 @@ test linearity_model_known_answer {
     if {[dict get $four count] != 5} {error "[dict get $four count] gain-4 reads, expected 5"}
     near [dict get $four slope] 0.2 1e-9
     near [dict get $four column_gain] 4.0 1e-9
+    near [dict get $four column_intercept] -0.4494 1e-9
     near [dict get $four deviation] 2.4e-3 1e-9
     near [dict get $four percent] 0.24 1e-6
     near [dict get $four at] 2.0 1e-9
@@ -630,6 +631,22 @@ test linearity_comparison_sign {
     near [dict get [lindex $rows 0] difference] 0.01 1e-12
     near [dict get [lindex $rows 1] difference] -0.02 1e-12
     fails {linearity::comparison $model $deck {1.0 2.1}} "*deck gave 2.1 fC*"
+}
+
+test linearity_transistor_line {
+    # gain 4 on 0.2 V/fC with -1 mV at the middle read; gain 1 exact
+    set rows {}
+    foreach charge {0 1 2} sample {-0.45 -0.251 -0.05} {
+        lappend rows [dict create gain 4 charge $charge transistors $sample]
+    }
+    foreach charge {0 2 4} sample {-0.1 0.0 0.1} {
+        lappend rows [dict create gain 1 charge $charge transistors $sample]
+    }
+    set lines [linearity::deck_fit $rows]
+    near [lindex [dict get $lines 4] 0] 0.2 1e-9
+    near [lindex [dict get $lines 4] 1] [expr {-2e-3 / 3}] 1e-9
+    near [lindex [dict get $lines 1] 0] 0.05 1e-9
+    fails {linearity::deck_fit [lrange $rows 0 3]} "*too few*"
 }
 
 # ------------------------------------------------------------------------------
