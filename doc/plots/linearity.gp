@@ -9,6 +9,7 @@ set output output
 set multiplot layout 2,1 title "Channel transfer against photocharge, model and transistors, tt"
 set label 1 "doc/plots/linearity.gp, ".run at screen 0.01, screen 0.02 font "sans,7"
 set grid
+set lmargin 10
 set key bottom right
 set format x ""
 set ylabel "outp - outn (V)"
