@@ -242,7 +242,7 @@ each, were not simulated.
 
 ## 11. Linearity of the model
 
-`make linearity` on commit d26403d (224 s) reads the real-number model through the sequencer RTL
+`make linearity` on commit d26403d (223 s) reads the real-number model through the sequencer RTL
 at 64 light levels a gain, from dark to full scale, and compares it with the transistors at a few
 of them. The model ran with the provisional parameters of `model/model_params.svh`, estimated from
 the cell sizes and these notes, not generated from block runs. Each read is a normal sequencer
@@ -281,8 +281,9 @@ pixel out.
 
 The model's PGA matches the transistors within 0.6 mV once it is given their column difference,
 and the dark reads agree within 0.11 mV. Its pixel does not. The transistor diode falls 0.247 V
-for 4.924 fC, about 20.0 fF at the diode node against the model's 16 fF, while the follower gain,
-0.83, is the model's. The transistor columns therefore move 18 % less for the same charge
+for 4.924 fC, about 20.0 fF at the diode node over that swing against the model's 16.2 fF, while
+the follower gain, 0.83, is the model's. The transistor columns therefore move 18 % less for the
+same charge
 (0.1660 V/fC at gain 4 and 0.0405 V/fC at gain 1), and the provisional model reads 182 mV high at
 gain-4 full scale. The diode capacitance must come from the pixel's own runs before the model can
 stand for the channel against photocharge. Five transistor reads are too few for a deviation of
