@@ -283,9 +283,8 @@ The model's PGA matches the transistors within 0.6 mV once it is given their col
 and the dark reads agree within 0.11 mV. Its pixel does not. The transistor diode falls 0.247 V
 for 4.924 fC, about 20.0 fF at the diode node over that swing against the model's 16.2 fF, while
 the follower gain, 0.83, is the model's. The transistor columns therefore move 18 % less for the
-same charge
-(0.1660 V/fC at gain 4 and 0.0405 V/fC at gain 1), and the provisional model reads 182 mV high at
-gain-4 full scale. The diode capacitance must come from the pixel's own runs before the model can
-stand for the channel against photocharge. Five transistor reads are too few for a deviation of
-their own, and their lines leave at most 1.14 mV (gain 4) and 0.97 mV (gain 1). The ss and ff
-corners and the schematic core were not run.
+same charge (0.1660 V/fC at gain 4 and 0.0405 V/fC at gain 1), and the provisional model reads
+182 mV high at gain-4 full scale. The diode capacitance must come from the pixel's own runs before
+the model can stand for the channel against photocharge. Five transistor reads are too few for a
+deviation of their own, and their lines leave at most 1.14 mV (gain 4) and 0.97 mV (gain 1). The
+ss and ff corners and the schematic core were not run.
