@@ -7,7 +7,7 @@ PDK     ?= $(PDK_ROOT)/sky130A
 IVERILOG = iverilog -g2012
 YOSYS    = TMPDIR=/tmp yosys
 
-.PHONY: all rtl synth layout seq-bench flow flow-test test mismatch crossings clean
+.PHONY: all rtl synth layout seq-bench flow flow-test test mismatch crossings model-params clean
 
 all: rtl synth layout
 
@@ -67,6 +67,15 @@ test: | $(FLOW_RUN)
 
 $(FLOW_RUN):
 	tclsh scripts/flow.tcl
+
+# ------------------------------------------------------------------------------
+# Model parameters at tt from the model bench's block runs, extracted core
+# ------------------------------------------------------------------------------
+MODEL_RUN := $(BUILD)/model-params
+
+model-params: all
+	signoff sim signoff/oricol.toml model --corner tt --out $(MODEL_RUN)
+	cp $(MODEL_RUN)/spec/model/tt/model_params.svh model/model_params.svh
 
 # ------------------------------------------------------------------------------
 # Sweeps outside sign-off: cm under mismatch at ss and ff, and the channel

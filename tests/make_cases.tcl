@@ -213,3 +213,84 @@ foreach {name edit} {
     }
     close $channel
 }
+
+# ------------------------------------------------------------------------------
+# Model block runs, as benches/model/*.sp write them
+# ------------------------------------------------------------------------------
+# Pixel: the reset is released at 100 ns (rst_b_pix rises to 3.3 V over 1 ns)
+# and leaves the diode at 2.56 V. 300 nA from 150.5 ns discharges a diode of
+# C = 20 fF - 2 fF/V (v - 2.56), integrated exactly. The forced column steps
+# by -8 mV at 600.25 ns with tau 18 ns. Column 1.33 + 0.826 dv - 0.0064 dv^2
+# and replica 1.32 + 0.8276 dv - 0.007 dv^2 against the forced diode.
+set model_cases [file join $cases model]
+file mkdir $model_cases
+set rows {}
+for {set i 0} {$i <= 2000} {incr i} {
+    set t [expr {$i * 0.5e-9}]
+    set rstb [expr {$t < 100e-9 ? 0.0 : ($t > 101e-9 ? 3.3 : 3.3 * ($t - 100e-9) / 1e-9)}]
+    set diode [expr {$t < 100.5e-9 ? 2.5 : 2.56}]
+    if {$t > 150.5e-9} {
+        set charge [expr {300e-9 * (min($t, 210e-9) - 150.5e-9)}]
+        set diode [expr {2.56 - 2.0 * $charge / (20e-15 + sqrt(20e-15 * 20e-15 + 2.0 * 2e-15 * $charge))}]
+    }
+    set column [expr {$t < 600.25e-9 ? 1.33 : 1.33 - 0.008 * (1.0 - exp(-($t - 600.25e-9) / 18e-9))}]
+    lappend rows [list $t $diode 2.56 1.3 $rstb $column 2.45]
+}
+write_case [file join $model_cases pixel_tran.dat] \
+    {time v(diode_sig) v(diode_ref) v(col_sig) v(rst_b_pix) v(col_f) v(diode_f)} $rows
+set rows {}
+for {set i 0} {$i <= 700} {incr i} {
+    set v [expr {1.9 + $i * 1e-3}]
+    set dv [expr {$v - 2.56}]
+    lappend rows [list $v [expr {1.33 + 0.826 * $dv - 0.0064 * $dv * $dv}] [expr {1.32 + 0.8276 * $dv - 0.007 * $dv * $dv}]]
+}
+write_case [file join $model_cases pixel_dc.dat] {v-sweep v(col_f) v(col_rep)} $rows
+
+# OTA: outputs balanced at vid = 10 uV with a gain of 5000, clipped at
+# +-0.8 V; held outputs take 450 uS differentially about vid = 4 uV. The
+# steered tail sources 27 uA and sinks 17.5 uA.
+set rows {}
+for {set i 0} {$i <= 2000} {incr i} {
+    set vid [expr {-250e-6 + $i * 0.25e-6}]
+    set vod [expr {max(-0.8, min(0.8, 5000.0 * ($vid - 10e-6)))}]
+    set current [expr {450e-6 * ($vid - 4e-6)}]
+    lappend rows [list $vid [expr {0.9 + $vod / 2.0}] [expr {0.9 - $vod / 2.0}] [expr {$current / 2.0}] [expr {-$current / 2.0}]]
+}
+write_case [file join $model_cases ota_fine.dat] {v-sweep v(outp1) v(outn1) i(voutp2) i(voutn2)} $rows
+write_case [file join $model_cases ota_slew.dat] {v-sweep i(voutp2) i(voutn2)} {
+    {-0.4 -17.5e-6 27e-6} {0.0 0.0 0.0} {0.4 27e-6 -17.5e-6}
+}
+
+# Bias: PD falls at 226.2 ns; the replica current rises to 24 uA with tau
+# 40 ns, so it is within 1% after 40 ns x ln 100 = 184.2 ns.
+set rows {}
+for {set i 0} {$i <= 3000} {incr i} {
+    set t [expr {$i * 0.5e-9}]
+    set pd [expr {$t < 226.2e-9 ? 1.8 : ($t > 226.7e-9 ? 0.0 : 1.8 * (226.7e-9 - $t) / 0.5e-9)}]
+    set current [expr {$t < 226.45e-9 ? 0.0 : 24e-6 * (1.0 - exp(-($t - 226.45e-9) / 40e-9))}]
+    lappend rows [list $t $current $pd]
+}
+write_case [file join $model_cases bias.dat] {time v.xbias.vmeas#branch v(pd)} $rows
+
+# Capacitor network log: Cs 500 fF, Cf 125 fF (the signal half's at gain 1,
+# 500 fF), pedestal 31 fF, summing node 770 fF in all, Cc 104 and 106 fF, Cr
+# 57 fF each. The garbled copy prints cf_n as nan, the short one lacks cr_both.
+set text {cs_p = 5.0E-13
+cs_n = 5.0E-13
+cf_p = 1.25E-13
+cc_n = 1.06E-13
+cf_n = 1.25E-13
+cc_p = 1.04E-13
+cped_p = 3.1E-14
+cr_both = 1.14E-13
+ctot_p = 7.7E-13
+ctot_n = 7.7E-13
+cped_n = 3.1E-14
+cf1_p = 5.0E-13
+cf1_n = 5.0E-13}
+foreach {name edit} [list caps_known.log {} caps_nan.log {{cf_n = 1.25E-13} {cf_n = nan}} caps_short.log {{cr_both = 1.14E-13} {}}] {
+    set channel [open [file join $model_cases $name] w]
+    puts $channel "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"
+    puts $channel [string map $edit $text]
+    close $channel
+}

@@ -10,6 +10,7 @@ set cases [file join $here cases]
 source [file join $root scripts wave.tcl]
 source [file join $root scripts read_post.tcl]
 source [file join $root scripts mismatch.tcl]
+source [file join $root scripts model.tcl]
 
 set tests {}
 proc test {name body} {
@@ -357,6 +358,118 @@ test crossings_table_marks_misses {
     if {[llength $notes] != 1 || ![string match "*at c gave no figures: the deck failed" [lindex $notes 0]]} {
         error "notes $notes"
     }
+}
+
+# ------------------------------------------------------------------------------
+# Model bench parameters
+# ------------------------------------------------------------------------------
+set model_cases [file join $cases model]
+
+test model_quadratic_known_answer {
+    set xs {}
+    set ys {}
+    foreach x {2.2 2.3 2.4 2.5 2.6} {
+        lappend xs $x
+        lappend ys [expr {1.3 + 0.83 * ($x - 2.56) - 0.02 * ($x - 2.56) ** 2}]
+    }
+    lassign [model::quadratic $xs $ys 2.56] c0 c1 c2
+    near $c0 1.3 1e-9
+    near $c1 0.83 1e-9
+    near $c2 -0.02 1e-8
+}
+
+test model_quadratic_too_few_points {
+    fails {model::quadratic {1 2 3} {1 2 3} 0} "*at least 4 points*"
+}
+
+test model_crossing_both_directions {
+    near [model::crossing {0 1 2 3} {0 2 4 6} 3.0] 1.5 1e-12
+    near [model::crossing {0 1 2 3} {6 4 2 0} 3.0] 1.5 1e-12
+    fails {model::crossing {0 1 2} {0 1 2} 5.0} "*never reaches*"
+}
+
+test model_time_constant_rise_and_fall {
+    set data [wave::load [file join $::cases step_tau30.dat]]
+    set time [wave::column $data time]
+    set out [wave::column $data v(out)]
+    near [expr {[model::time_constant $time $out 10e-9] * 1e9}] 30.0 0.3
+    set fall {}
+    foreach v $out {lappend fall [expr {-$v}]}
+    near [expr {[model::time_constant $time $fall 10e-9] * 1e9}] 30.0 0.3
+}
+
+test model_pixel_known_answer {
+    set pixel [model::pixel $::model_cases 3.3]
+    near [dict get $pixel VD_RESET] 2.56 1e-9
+    near [dict get $pixel CD_RESET] 20e-15 0.05e-15
+    near [dict get $pixel CD_SLOPE] -2e-15 0.2e-15
+    near [dict get $pixel COL_RESET] 1.33 1e-9
+    near [dict get $pixel COL_GAIN] 0.826 1e-7
+    near [dict get $pixel COL_CURV] -0.0064 1e-6
+    near [dict get $pixel REP_GAIN] 0.8276 1e-7
+    near [dict get $pixel REP_CURV] -0.007 1e-6
+    near [dict get $pixel TAU_COL] 18e-9 0.3e-9
+}
+
+test model_pixel_missing_run {
+    fails {model::pixel [file join $::model_cases no_such_folder] 3.3} "*missing*"
+}
+
+test model_ota_known_answer {
+    set ota [model::ota $::model_cases "c_outp = 1.3e-12\nc_outn = 1.4e-12"]
+    near [dict get $ota A0] 5000.0 1.0
+    near [dict get $ota GM] 450e-6 1e-9
+    near [dict get $ota I_SLEW] 22.25e-6 1e-12
+    near [dict get $ota ota_source_ua] 27.0 1e-9
+    near [dict get $ota ota_sink_ua] 17.5 1e-9
+    near [dict get $ota C_LOAD] 1.35e-12 1e-18
+}
+
+test model_ota_missing_load {
+    fails {model::ota $::model_cases "c_outp = 1.3e-12"} "*does not print c_outn*"
+}
+
+test model_caps_known_answer {
+    set channel [open [file join $::model_cases caps_known.log] r]
+    set caps [model::caps [read $channel]]
+    close $channel
+    near [dict get $caps CS_P] 500e-15 1e-20
+    near [dict get $caps CF_N] 125e-15 1e-20
+    near [dict get $caps CG_P] 375e-15 1e-20
+    near [dict get $caps CPED_N] 31e-15 1e-20
+    near [dict get $caps CX_P] 114e-15 1e-20
+    near [dict get $caps CC] 105e-15 1e-20
+    near [dict get $caps CR] 57e-15 1e-20
+}
+
+test model_caps_garbled {
+    set channel [open [file join $::model_cases caps_nan.log] r]
+    set text [read $channel]
+    close $channel
+    fails {model::caps $text} "*cf_n*not a number*"
+    set channel [open [file join $::model_cases caps_short.log] r]
+    set text [read $channel]
+    close $channel
+    fails {model::caps $text} "*does not print cr_both*"
+}
+
+test model_bias_known_answer {
+    near [expr {[dict get [model::bias $::model_cases 1.8] T_BIAS_START] * 1e9}] 184.2 0.5
+}
+
+test model_bias_missing_run {
+    fails {model::bias [file join $::model_cases no_such_folder] 1.8} "*missing*"
+}
+
+test model_failed_run_log {
+    fails {model::check_log ota "x\nError: no such vector vod\n"} "*no such vector*"
+    fails {model::check_log pixel "doAnalyses: TRAN:  Timestep too small; time = 1e-7"} "*Timestep too small*"
+    model::check_log caps "Warning: Eta0 is negative\ncs_p = 5e-13\n"
+}
+
+test model_closed_gain {
+    near [model::closed_gain 4.0 1.0 0.0 0.0 1e12] 4.0 1e-9
+    near [model::closed_gain 4.0 1.0 0.0 0.0 1000.0] [expr {4.0 / 1.005}] 1e-9
 }
 
 # ------------------------------------------------------------------------------
