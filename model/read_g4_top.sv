@@ -27,7 +27,7 @@ module read_g4_top;
 
     // bench light: full current, proportional band
     localparam real I_LIGHT  = 300.0e-9;
-    localparam real BAND     = 2.0e-3;
+    localparam real BAND     = 20.0e-3;
 
     // -------------------------------------------------------------------------
     // Clock, pins and light
@@ -102,8 +102,8 @@ module read_g4_top;
     // Bench light servo
     // -------------------------------------------------------------------------
     // The light stops on the difference of two replica columns, each an exact
-    // function of its diode. The band is crossed in well under a nanosecond,
-    // so the current is renewed every 20 ps.
+    // function of its diode. The current is renewed every 20 ps, far inside
+    // the servo's time constant of about 1.5 ns.
     function automatic real replica(input real diode);
         real swing;
         swing = diode - VD_RESET;

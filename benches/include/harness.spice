@@ -65,6 +65,8 @@ ccolref col_ref 0 1p
 * copy the diodes and whose columns sink an ideal 10 uA. The channel's own
 * columns would not do: they lag the diode by tens of millivolts under the
 * light and do not follow it in power-down. Nothing here loads a channel node.
+* The current falls over the last 20 mV, a time constant of about 1.5 ns. A
+* 2 mV band was crossed within one 0.5 ns step and overshot by 3%.
 .subckt bench_light diode_sig diode_ref light vrst vddpix
 erepsig repdsig 0 diode_sig 0 1
 erepref repdref 0 diode_ref 0 1
@@ -72,5 +74,5 @@ xrepsig vddpix vddpix repcsig repdsig vrst vddpix 0 pixel
 xrepref vddpix vddpix repcref repdref vrst vddpix 0 pixel
 irepsig repcsig 0 10u
 irepref repcref 0 10u
-bphsig diode_sig 0 i = 300n * max(0, min(1, (v(light) - v(repcref) + v(repcsig)) / 2m))
+bphsig diode_sig 0 i = 300n * max(0, min(1, (v(light) - v(repcref) + v(repcsig)) / 20m))
 .ends bench_light
