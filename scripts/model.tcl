@@ -15,6 +15,10 @@ namespace eval model {
     variable light_from 150.5e-9
     variable light_to   210e-9
 
+    # end of the short light in benches/model/pixel.sp, where the coupled
+    # diode's tail starts
+    variable stop_to    170e-9
+
     # diode step of the column time constant in benches/model/pixel.sp
     variable step_at    600.25e-9
 
@@ -90,6 +94,13 @@ proc model::quadratic {xs ys x0} {
     return $c
 }
 
+# Value of a quadratic fit about x0 at x.
+proc model::level {coefficients x0 x} {
+    lassign $coefficients c0 c1 c2
+    set d [expr {$x - $x0}]
+    return [expr {$c0 + $c1 * $d + $c2 * $d * $d}]
+}
+
 # Largest |y - fit| over the points.
 proc model::residual {xs ys x0 coefficients} {
     lassign $coefficients c0 c1 c2
@@ -138,6 +149,44 @@ proc model::slope {xs ys x0 half} {
         set sxx [expr {$sxx + ($x - $mx) * ($x - $mx)}]
     }
     return [expr {$sxy / $sxx}]
+}
+
+# Least-squares slope of ys against xs.
+proc model::ratio {xs ys} {
+    set n [llength $xs]
+    if {$n < 10 || $n != [llength $ys]} {
+        error "a ratio needs at least 10 pairs, got $n"
+    }
+    set mx 0.0
+    set my 0.0
+    foreach x $xs y $ys {
+        set mx [expr {$mx + $x / $n}]
+        set my [expr {$my + $y / $n}]
+    }
+    set sxy 0.0
+    set sxx 0.0
+    foreach x $xs y $ys {
+        set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}]
+        set sxx [expr {$sxx + ($x - $mx) * ($x - $mx)}]
+    }
+    if {$sxx < $n * 1e-6 * 1e-6} {
+        error "a ratio needs its xs to spread: they stay within a microvolt"
+    }
+    return [expr {$sxy / $sxx}]
+}
+
+# Steepest fall of values over any span-long stretch between t0 and t1, per
+# second; error where they never fall.
+proc model::steepest_fall {time values t0 t1 span} {
+    set worst 0.0
+    for {set t $t0} {$t + $span <= $t1} {set t [expr {$t + $span / 10.0}]} {
+        set fall [expr {([wave::at $time $values $t] - [wave::at $time $values [expr {$t + $span}]]) / $span}]
+        set worst [expr {max($worst, $fall)}]
+    }
+    if {$worst <= 0.0} {
+        error "the waveform never falls between [format %.1f [expr {$t0 * 1e9}]] and [format %.1f [expr {$t1 * 1e9}]] ns"
+    }
+    return $worst
 }
 
 # Time from a step at tstep to 63.2% of the way from the level just before it
@@ -280,55 +329,97 @@ proc model::run_block {name root dir} {
 # ------------------------------------------------------------------------------
 # Parameters from the block runs
 # ------------------------------------------------------------------------------
-# pixel: reset level, diode capacitance, column and replica column
+# pixel: reset level, diode capacitance, column, replica column and the
+# column's coupling back onto the diode
 proc model::pixel {dir vddpix} {
     variable light
     variable light_from
     variable light_to
+    variable stop_to
     variable step_at
     set tran [wave::load [file join $dir pixel_tran.dat]]
     set time [wave::column $tran time]
     set diode [wave::column $tran v(diode_sig)]
+    set column [wave::column $tran v(col_sig)]
+    set dc [wave::load [file join $dir pixel_dc.dat]]
+    set sweep [wave::column $dc v-sweep]
 
-    # reset released where rst_b_pix rises; the kick settles within 10 ns
+    # After the short light the diode moves only with its settling column.
+    set xs {}
+    set ys {}
+    foreach t $time v [wave::column $tran v(diode_st)] c [wave::column $tran v(col_st)] {
+        if {$t > $stop_to + 2e-9 && $t < $stop_to + 300e-9} {
+            lappend xs $c
+            lappend ys $v
+        }
+    }
+    set ratio [model::ratio $xs $ys]
+    if {$ratio <= 0.0} {
+        error "pixel run: the diode moves against its column, ratio [format %.4g $ratio]"
+    }
+    set result [dict create CGS_RATIO $ratio]
+
+    # The reset is released where rst_b_pix rises. The level is taken just
+    # before the light and freed of the column's remaining lag, so that it is
+    # the diode's level over a settled column.
     set release [wave::edges $time [wave::column $tran v(rst_b_pix)] [expr {$vddpix / 2.0}] rise]
     if {[llength $release] != 1} {
         error "pixel run: found [llength $release] reset releases, expected 1"
     }
-    set vd [wave::at $time $diode [expr {[lindex $release 0] + 10e-9}]]
+    set before [expr {$light_from - 5e-9}]
+    if {$before < [lindex $release 0] + 20e-9} {
+        error "pixel run: the light starts too soon after the reset release"
+    }
+    set raw [wave::at $time $diode $before]
+    lassign [model::window $sweep [wave::column $dc v(col_f)] [expr {$raw - 0.35}] [expr {$raw + 0.02}]] wx wy
+    set fit [model::quadratic $wx $wy $raw]
+    set vd $raw
+    for {set i 0} {$i < 5} {incr i} {
+        set vd [expr {$raw - $ratio * ([wave::at $time $column $before] - [model::level $fit $raw $vd])}]
+    }
 
-    # charge against the diode swing: time = c0 + c1 dv + c2 dv^2 under a
-    # constant current I gives C = -I (c1 + 2 c2 dv)
+    # column and replica column, from 0.35 V below the reset level to just
+    # above it, which holds the reset supply level too
+    foreach name {v(col_f) v(col_rep)} prefix {COL REP} {
+        lassign [model::window $sweep [wave::column $dc $name] [expr {$vd - 0.35}] [expr {$vd + 0.02}]] wx wy
+        set fit [model::quadratic $wx $wy $vd]
+        lassign $fit level gain curve
+        if {$prefix eq "COL"} {
+            dict set result COL_RESET $level
+            set follower $fit
+        }
+        dict set result ${prefix}_GAIN $gain
+        dict set result ${prefix}_CURV $curve
+        dict set result [string tolower $prefix]_fit_mv [expr {1e3 * [model::residual $wx $wy $vd $fit]}]
+    }
+    dict set result VD_RESET $vd
+
+    # Charge against the diode swing over a settled column: time = c0 + c1 dv
+    # + c2 dv^2 under a constant current I gives C = -I (c1 + 2 c2 dv). The
+    # lagging column holds the diode up by CGS_RATIO times its lag.
     set xs {}
     set ys {}
-    foreach t $time v $diode {
-        if {$t > $light_from && $t < $light_to && $v < $vd - 0.01 && $v > $vd - 0.33} {
-            lappend xs $v
-            lappend ys $t
+    foreach t $time v $diode c $column {
+        if {$t > $light_from && $t < $light_to} {
+            set settled $v
+            for {set i 0} {$i < 5} {incr i} {
+                set settled [expr {$v - $ratio * ($c - [model::level $follower $vd $settled])}]
+            }
+            if {$settled < $vd - 0.01 && $settled > $vd - 0.33} {
+                lappend xs $settled
+                lappend ys $t
+            }
         }
     }
     if {[llength $xs] < 20 || [lindex $xs end] > $vd - 0.3} {
         error "pixel run: the light does not take the diode 0.3 V below its reset level"
     }
     lassign [model::quadratic $xs $ys $vd] c0 c1 c2
-    set result [dict create VD_RESET $vd CD_RESET [expr {-$light * $c1}] CD_SLOPE [expr {-2.0 * $light * $c2}]]
+    dict set result CD_RESET [expr {-$light * $c1}]
+    dict set result CD_SLOPE [expr {-2.0 * $light * $c2}]
 
-    # column and replica column, from 0.35 V below the reset level to just
-    # above it, which holds the reset supply level too
-    set dc [wave::load [file join $dir pixel_dc.dat]]
-    set sweep [wave::column $dc v-sweep]
-    foreach column {v(col_f) v(col_rep)} prefix {COL REP} {
-        lassign [model::window $sweep [wave::column $dc $column] [expr {$vd - 0.35}] [expr {$vd + 0.02}]] wx wy
-        set fit [model::quadratic $wx $wy $vd]
-        lassign $fit level gain curve
-        if {$prefix eq "COL"} {
-            dict set result COL_RESET $level
-        }
-        dict set result ${prefix}_GAIN $gain
-        dict set result ${prefix}_CURV $curve
-        dict set result [string tolower $prefix]_fit_mv [expr {1e3 * [model::residual $wx $wy $vd $fit]}]
-    }
-
+    # only the column load pulls the column down, at its own current
+    dict set result SLEW_COL [model::steepest_fall $time $column $light_from [expr {$light_to + 20e-9}] 5e-9]
     dict set result TAU_COL [model::time_constant $time [wave::column $tran v(col_f)] $step_at]
     return $result
 }
@@ -433,7 +524,7 @@ proc model::bias {dir vdd} {
 # name, block run, comment
 set model::order {
     T_BIAS_START bias   {PD release to bias currents within 1%, s}
-    VD_RESET     pixel  {diode after the reset release, V}
+    VD_RESET     pixel  {diode after the reset release, column settled, V}
     CD_RESET     pixel  {diode node capacitance at VD_RESET, F}
     CD_SLOPE     pixel  {its slope against the diode voltage, F/V}
     COL_RESET    pixel  {column with the diode at VD_RESET, V}
@@ -442,6 +533,8 @@ set model::order {
     REP_GAIN     pixel  {replica column against the diode swing}
     REP_CURV     pixel  {replica column curvature, 1/V}
     TAU_COL      pixel  {column with Cs on it, s}
+    SLEW_COL     pixel  {column's fastest fall with Cs on it, V/s}
+    CGS_RATIO    pixel  {diode move per volt of its column's move}
     A0           ota    {open-loop gain to the read's output}
     GM           ota    {differential transconductance, S}
     I_SLEW       ota    {mean of source and sink current, A}

@@ -252,32 +252,43 @@ foreach {name edit} {
 # ------------------------------------------------------------------------------
 # Model block runs, as benches/model/*.sp write them
 # ------------------------------------------------------------------------------
-# Pixel: the reset is released at 100 ns (rst_b_pix rises to 3.3 V over 1 ns)
-# and leaves the diode at 2.56 V. 300 nA from 150.5 ns discharges a diode of
-# C = 20 fF - 2 fF/V (v - 2.56), integrated exactly. The forced column steps
-# by -8 mV at 600.25 ns with tau 18 ns. Column 1.33 + 0.826 dv - 0.0064 dv^2
-# and replica 1.32 + 0.8276 dv - 0.007 dv^2 against the forced diode.
+# Pixel: the reset is released at 100 ns (rst_b_pix rises to 3.3 V over 1 ns).
+# 300 nA from 150.5 ns discharges a diode of C = 20 fF - 2 fF/V (v - 2.56),
+# integrated exactly, whose column falls at most at 7 mV/ns. The diode sits
+# above its settled level by 0.05 times the column's lag, which is 10 mV just
+# before the light. The short-lit diode follows its column, 0.12 V above its
+# final 1.1 V when the light ends at 170 ns and settling with tau 20 ns, at
+# 0.05 V/V. The forced column steps by -8 mV at 600.25 ns with tau 18 ns.
+# Column 1.33 + 0.826 dv - 0.0064 dv^2 and replica 1.32 + 0.8276 dv - 0.007
+# dv^2 against the forced diode.
 set model_cases [file join $cases model]
 file mkdir $model_cases
+proc follower {dv} {
+    return [expr {1.33 + 0.826 * $dv - 0.0064 * $dv * $dv}]
+}
 set rows {}
+set line [expr {[follower 0.0] + 0.01}]
 for {set i 0} {$i <= 2000} {incr i} {
     set t [expr {$i * 0.5e-9}]
     set rstb [expr {$t < 100e-9 ? 0.0 : ($t > 101e-9 ? 3.3 : 3.3 * ($t - 100e-9) / 1e-9)}]
-    set diode [expr {$t < 100.5e-9 ? 2.5 : 2.56}]
+    set swing 0.0
     if {$t > 150.5e-9} {
         set charge [expr {300e-9 * (min($t, 210e-9) - 150.5e-9)}]
-        set diode [expr {2.56 - 2.0 * $charge / (20e-15 + sqrt(20e-15 * 20e-15 + 2.0 * 2e-15 * $charge))}]
+        set swing [expr {-2.0 * $charge / (20e-15 + sqrt(20e-15 * 20e-15 + 2.0 * 2e-15 * $charge))}]
+        set line [expr {max([follower $swing], [follower 0.0] + 0.01 - 7e6 * ($t - 150.5e-9))}]
     }
+    set diode [expr {$t < 100.5e-9 ? 2.5 : 2.56 + $swing + 0.05 * ($line - [follower $swing])}]
+    set stop [expr {$t < 170e-9 ? 1.22 : 1.1 + 0.12 * exp(-($t - 170e-9) / 20e-9)}]
     set column [expr {$t < 600.25e-9 ? 1.33 : 1.33 - 0.008 * (1.0 - exp(-($t - 600.25e-9) / 18e-9))}]
-    lappend rows [list $t $diode 2.56 1.3 $rstb $column 2.45]
+    lappend rows [list $t $diode 2.56 $line $rstb $column 2.45 [expr {2.28 + 0.05 * ($stop - 1.1)}] $stop]
 }
 write_case [file join $model_cases pixel_tran.dat] \
-    {time v(diode_sig) v(diode_ref) v(col_sig) v(rst_b_pix) v(col_f) v(diode_f)} $rows
+    {time v(diode_sig) v(diode_ref) v(col_sig) v(rst_b_pix) v(col_f) v(diode_f) v(diode_st) v(col_st)} $rows
 set rows {}
 for {set i 0} {$i <= 700} {incr i} {
     set v [expr {1.9 + $i * 1e-3}]
     set dv [expr {$v - 2.56}]
-    lappend rows [list $v [expr {1.33 + 0.826 * $dv - 0.0064 * $dv * $dv}] [expr {1.32 + 0.8276 * $dv - 0.007 * $dv * $dv}]]
+    lappend rows [list $v [follower $dv] [expr {1.32 + 0.8276 * $dv - 0.007 * $dv * $dv}]]
 }
 write_case [file join $model_cases pixel_dc.dat] {v-sweep v(col_f) v(col_rep)} $rows
 

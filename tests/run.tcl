@@ -690,15 +690,59 @@ test model_time_constant_rise_and_fall {
 
 test model_pixel_known_answer {
     set pixel [model::pixel $::model_cases 3.3]
-    near [dict get $pixel VD_RESET] 2.56 1e-9
+    near [dict get $pixel VD_RESET] 2.56 1e-6
     near [dict get $pixel CD_RESET] 20e-15 0.05e-15
     near [dict get $pixel CD_SLOPE] -2e-15 0.2e-15
-    near [dict get $pixel COL_RESET] 1.33 1e-9
-    near [dict get $pixel COL_GAIN] 0.826 1e-7
-    near [dict get $pixel COL_CURV] -0.0064 1e-6
-    near [dict get $pixel REP_GAIN] 0.8276 1e-7
-    near [dict get $pixel REP_CURV] -0.007 1e-6
+    near [dict get $pixel COL_RESET] 1.33 1e-6
+    near [dict get $pixel COL_GAIN] 0.826 1e-6
+    near [dict get $pixel COL_CURV] -0.0064 1e-5
+    near [dict get $pixel REP_GAIN] 0.8276 1e-6
+    near [dict get $pixel REP_CURV] -0.007 1e-5
     near [dict get $pixel TAU_COL] 18e-9 0.3e-9
+    near [dict get $pixel SLEW_COL] 7e6 0.05e6
+    near [dict get $pixel CGS_RATIO] 0.05 1e-4
+}
+
+# The diode's tail on its column, moved with it, against it, and not at all.
+test model_pixel_coupling {
+    set tran [wave::load [file join $::model_cases pixel_tran.dat]]
+    set column [wave::column $tran v(col_st)]
+    near [model::ratio $column [wave::column $tran v(diode_st)]] 0.05 1e-4
+    set against {}
+    foreach c $column {
+        lappend against [expr {2.3 - 0.1 * $c}]
+    }
+    near [model::ratio $column $against] -0.1 1e-4
+    fails {model::ratio [lrepeat 20 1.2] [lrepeat 20 2.3]} "*spread*"
+    fails {model::ratio {1 2 3} {1 2 3}} "*at least 10 pairs*"
+}
+
+# A column falling at 7 mV/ns for 20 ns, then at 2 mV/ns; one rising only.
+test model_steepest_fall {
+    set time {}
+    set fall {}
+    for {set i 0} {$i <= 100} {incr i} {
+        set t [expr {$i * 1e-9}]
+        lappend time $t
+        lappend fall [expr {$t < 20e-9 ? 1.3 - 7e6 * $t : 1.16 - 2e6 * ($t - 20e-9)}]
+    }
+    near [model::steepest_fall $time $fall 0 100e-9 5e-9] 7e6 1e3
+    near [model::steepest_fall $time $fall 30e-9 100e-9 5e-9] 2e6 1e3
+    set rise {}
+    foreach v $fall {
+        lappend rise [expr {2.0 - $v}]
+    }
+    fails {model::steepest_fall $time $rise 0 100e-9 5e-9} "*never falls*"
+}
+
+test model_pixel_without_short_light {
+    set dir [file join [file dirname [file tempfile path]] model_pixel_test_[pid]]
+    file delete $path
+    ::lappend ::temporary $dir
+    file mkdir $dir
+    file copy [file join $::model_cases pixel_dc.dat] $dir
+    file copy [edit_case model/pixel_tran.dat v(col_st) drop] [file join $dir pixel_tran.dat]
+    fails {model::pixel $dir 3.3} "*v(col_st)*missing*"
 }
 
 test model_pixel_missing_run {

@@ -45,7 +45,18 @@ iph   diode_sig 0 pwl(0 0 150n 0 150.5n 300n 210n 300n 210.5n 0)
 xcapsa col_sig col_ref spa sna vcm vcm vcm hi lo hi lo lo hi lo hi lo hi
 +      vdd 0 pga_caps
 
-.ic v(diode_sig)=2.5 v(diode_ref)=2.5
+* Third pixel, lit for 19 ns to stop near the full-scale read's diode
+* level. Its column lags far behind when the light stops, and the diode
+* follows the column's settling through the follower's gate capacitance.
+xpixst rst_b_pix sel_pix col_st diode_st vrst vddpix 0 pixel
+xldst  col_st vbncol 0 col_load
+ccolst col_st 0 1p
+xdst   0 diode_st sky130_fd_pr__diode_pw2nd_05v5 area=25 perim=20
+iphst  diode_st 0 pwl(0 0 150n 0 150.5n 300n 169.5n 300n 170n 0)
+xcapst col_st vcm spt snt vcm vcm vcm hi lo hi lo lo hi lo hi lo hi
++      vdd 0 pga_caps
+
+.ic v(diode_sig)=2.5 v(diode_ref)=2.5 v(diode_st)=2.5
 
 * ------------------------------------------------------------------------------
 * Forced diode: column and replica column against the diode voltage
@@ -77,7 +88,7 @@ dc vdiode 1.9 2.6 1m
 wrdata pixel_dc.dat v(col_f) v(col_rep)
 
 tran 0.1n 1000n
-wrdata pixel_tran.dat v(diode_sig) v(diode_ref) v(col_sig) v(rst_b_pix) v(col_f) v(diode_f)
+wrdata pixel_tran.dat v(diode_sig) v(diode_ref) v(col_sig) v(rst_b_pix) v(col_f) v(diode_f) v(diode_st) v(col_st)
 quit 0
 .endc
 .end
