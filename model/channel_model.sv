@@ -49,11 +49,13 @@ module channel_model (
     real level_sig, level_ref, bottom_sig, bottom_ref;
 
     pixel_model pixel_sig (
-        .step, .reset, .i_photo(i_sig), .diode(diode_sig), .level(level_sig)
+        .step, .reset, .i_photo(i_sig), .select, .column(col_sig),
+        .diode(diode_sig), .level(level_sig)
     );
 
     pixel_model pixel_ref (
-        .step, .reset, .i_photo(i_ref), .diode(diode_ref), .level(level_ref)
+        .step, .reset, .i_photo(i_ref), .select, .column(col_ref),
+        .diode(diode_ref), .level(level_ref)
     );
 
     column_model #(.CS(CS_P)) column_sig (

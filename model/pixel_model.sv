@@ -8,6 +8,8 @@ module pixel_model (
     input  logic step,
     input  logic reset,
     input  real  i_photo,
+    input  logic select,
+    input  real  column,
     output real  diode,
     output real  level
 );
@@ -32,6 +34,10 @@ module pixel_model (
         return -2.0 * charge / (CD_RESET + $sqrt(root));
     endfunction
 
+    function automatic real level_of(real dv);
+        return COL_RESET + COL_GAIN * dv + COL_CURV * dv * dv;
+    endfunction
+
     localparam real DV_AT_VRST = VRST - VD_RESET;
     localparam real CHARGE_AT_VRST = -(CD_RESET * DV_AT_VRST
                                        + 0.5 * CD_SLOPE * DV_AT_VRST * DV_AT_VRST);
@@ -41,6 +47,7 @@ module pixel_model (
     real since   = 0.0;
     logic held   = 1'b0;
     real dv      = DV_AT_VRST;
+    real coupled = 0.0;
 
     // Light is integrated over the exact times at which it changes, not per
     // step, so a light window needs no alignment to the model's steps.
@@ -65,9 +72,18 @@ module pixel_model (
             charge = charge_of(dv);
         end
 
+        // The follower's gate-source capacitance carries the column's lag
+        // behind the diode back onto the diode, which the charge alone would
+        // leave at dv once the column has settled. A deselected follower's
+        // source is off the column, so the last offset is kept.
+        if (reset === 1'b1)
+            coupled = 0.0;
+        else if (select)
+            coupled = CGS_RATIO * (column - level_of(dv));
+
         // follower
-        diode <= VD_RESET + dv;
-        level <= COL_RESET + COL_GAIN * dv + COL_CURV * dv * dv;
+        diode <= VD_RESET + dv + coupled;
+        level <= level_of(dv + coupled);
     end
 
 endmodule

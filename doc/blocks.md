@@ -117,10 +117,18 @@ the table.
 | `channel_model` | top, row driver gating by raw `pd` | |
 | `phase_model` | precharge, OTA enable, auto-zero on ph1 or precharge, column switches one step after auto-zero or on `s_col`, Cr sense on ph1, gain and pedestal | |
 | `bias_model` | bias running `T_BIAS_START` after the release of `pd` | `T_BIAS_START` |
-| `pixel_model` | diode charge against C = `CD_RESET` + `CD_SLOPE` (vd - `VD_RESET`), held at `VRST` in reset and left at `VD_RESET` on release, follower level | `VD_RESET`, `CD_RESET`, `CD_SLOPE`, `COL_RESET`, `COL_GAIN`, `COL_CURV`, `VRST` |
-| `column_model` | column line and Cs bottom plate, charge shared as the column switch closes, settling with `TAU_COL`, pulled down only with the bias running | `TAU_COL` |
+| `pixel_model` | diode charge against C = `CD_RESET` + `CD_SLOPE` (vd - `VD_RESET`), held at `VRST` in reset and left at `VD_RESET` on release, the column's lag coupled back onto the diode, follower level | `VD_RESET`, `CD_RESET`, `CD_SLOPE`, `COL_RESET`, `COL_GAIN`, `COL_CURV`, `CGS_RATIO`, `VRST` |
+| `column_model` | column line and Cs bottom plate, charge shared as the column switch closes, square-law settling with `TAU_COL` and a fall limited to `SLEW_COL`, pulled down only with the bias running | `TAU_COL`, `SLEW_COL` |
 | `pga_model` | summing-node charges frozen when auto-zero opens, closed-loop gain, pedestal, slewing and settling, Cr sensing against the differential output | `A0`, `GM`, `I_SLEW`, `C_LOAD`, `CS_*`, `CF_*`, `CG_*`, `CPED_*`, `CX_*`, `CR`, `VCM` |
 | `cmfb_model` | output common mode set by the precharge, each Cr sense removing CR/(CC + CR) of its error | `CC`, `CR`, `VCM` |
+
+The follower's gate-source capacitance ties the diode to its column. While the column lags its
+level, as it does for tens of nanoseconds after the light, the diode stands above the level its
+charge gives by `CGS_RATIO` times the lag, and it falls the rest of the way as the column settles.
+The charge and `VD_RESET` are therefore those of a settled column. The follower's current is taken
+as square-law in the lag, so the column settles with `TAU_COL` for small lags and falls at
+`SLEW_COL`, the column load's current into the column's capacitance, from a lag of
+2 `TAU_COL` `SLEW_COL` on.
 
 With the column steps dVsig and dVref from the end of auto-zero to the reset level, the settled
 sample is
