@@ -2,7 +2,7 @@
 # read_post.tcl -- figures of the channel read benches
 # ==============================================================================
 # Usage: tclsh scripts/read_post.tcl BENCH [FILE]
-# BENCH is read_g4, read_g1, wake or cm; FILE defaults to BENCH.dat in
+# BENCH is read_g4, read_g1, wake, wake_reads or cm; FILE defaults to BENCH.dat in
 # $SIGNOFF_DIR. Prints "name = value" lines and exits 1 on any failure.
 
 source [file join [file dirname [info script]] wave.tcl]
@@ -302,6 +302,106 @@ proc read::wake {data threshold} {
     }
 }
 
+# Index of the first flag from which every later one is true, or error.
+proc read::first_within {flags} {
+    set first {}
+    set index 0
+    foreach flag $flags {
+        if {!$flag} {
+            set first {}
+        } elseif {$first eq {}} {
+            set first $index
+        }
+        incr index
+    }
+    if {$first eq {}} {
+        error "the last read lies outside its band"
+    }
+    return $first
+}
+
+# wake_reads: the wake read and the same read repeated until the circuit has
+# converged. Final values are those of the last held sample, and each time runs
+# from the PD release to the read from which every later read lies within its
+# band of them: the output CM within 1 mV at the held sample, and the sample
+# within 0.1% and settled to 0.1% inside its own amplify phase. The first
+# read's column step is given against the last, because the pixel wakes from
+# power-down rather than from a reset and may not give the later reads' step.
+proc read::wake_reads_figures {data threshold} {
+    lassign [read::events $data $threshold] time out reads
+    if {[llength $reads] < 3} {
+        error "found [llength $reads] reads, expected at least 3"
+    }
+    set release [lindex [wave::edges $time [wave::column $data v(pd)] $threshold fall] 0]
+    if {$release eq {}} {
+        error "pd is never released"
+    }
+    if {$release > [dict get [lindex $reads 0] start]} {
+        error "pd is released after the first read starts"
+    }
+
+    set cm {}
+    set samples {}
+    set inputs {}
+    foreach read $reads {
+        set sampled [expr {[dict get $read release] + 40e-9}]
+        lappend cm [read::cm_error $data $sampled]
+        lappend samples [dict get $read sample]
+        lappend inputs [dict get $read input]
+    }
+    set cmfinal [lindex $cm end]
+    set final [lindex $samples end]
+    set cmband 1e-3
+    set band [expr {1e-3 * abs($final)}]
+
+    # The last two reads must agree to a tenth of each band, or the final
+    # values are not converged and every time below would be short.
+    set cmchange [expr {$cmfinal - [lindex $cm end-1]}]
+    set change [expr {$final - [lindex $samples end-1]}]
+    if {abs($cmchange) > 0.1 * $cmband} {
+        error "the output CM moves [format %.3f [expr {$cmchange * 1e3}]] mV between the last two reads, not converged"
+    }
+    if {abs($change) > 0.1 * $band} {
+        error "the sample moves [format %.4f [expr {$change * 1e3}]] mV between the last two reads, not converged"
+    }
+
+    # a sample counts only where its own read settled before the hold
+    set flags {}
+    foreach read $reads sample $samples {
+        set amplify [expr {[dict get $read hold] - [dict get $read start]}]
+        lappend flags [expr {abs($sample - $final) <= $band && [dict get $read settle] <= $amplify}]
+    }
+    set first [read::first_within $flags]
+    set read [lindex $reads $first]
+    set flags {}
+    foreach value $cm {
+        lappend flags [expr {abs($value - $cmfinal) <= $cmband}]
+    }
+    set firstcm [read::first_within $flags]
+    set cmread [lindex $reads $firstcm]
+
+    set figures [dict create]
+    dict set figures reads [llength $reads]
+    dict set figures cm_settle_ns [expr {([dict get $cmread release] + 40e-9 - $release) * 1e9}]
+    dict set figures cm_read [expr {$firstcm + 1}]
+    dict set figures settle_ns [expr {([dict get $read start] + [dict get $read settle] - $release) * 1e9}]
+    dict set figures settle_read [expr {$first + 1}]
+    dict set figures cm_first_error_mv [expr {([lindex $cm 0] - $cmfinal) * 1e3}]
+    dict set figures sample_first_error_mv [expr {([lindex $samples 0] - $final) * 1e3}]
+    dict set figures input_first_error_mv [expr {([lindex $inputs 0] - [lindex $inputs end]) * 1e3}]
+    dict set figures cm_final_mv [expr {$cmfinal * 1e3}]
+    dict set figures sample_final_v $final
+    dict set figures cm_last_change_mv [expr {$cmchange * 1e3}]
+    dict set figures sample_last_change_mv [expr {$change * 1e3}]
+    return $figures
+}
+
+proc read::wake_reads {data threshold} {
+    dict for {name value} [read::wake_reads_figures $data $threshold] {
+        read::say $name $value
+    }
+}
+
 # cm: a full-scale read at gain 1, then at gain 4, each held until valid falls
 proc read::cm {data threshold} {
     lassign [read::events $data $threshold] time out reads
@@ -335,8 +435,8 @@ proc read::cm {data threshold} {
 proc read::main {argv} {
     global env
     set bench [lindex $argv 0]
-    if {$bench ni {read_g4 read_g1 wake cm}} {
-        error "usage: read_post.tcl read_g4|read_g1|wake|cm \[FILE\]"
+    if {$bench ni {read_g4 read_g1 wake wake_reads cm}} {
+        error "usage: read_post.tcl read_g4|read_g1|wake|wake_reads|cm \[FILE\]"
     }
     if {[llength $argv] > 1} {
         set path [lindex $argv 1]

@@ -10,6 +10,8 @@ source [file join [file dirname [info script]] crossings.tcl]
 namespace eval compare {
     variable root     [file normalize [file join [file dirname [info script]] ..]]
     variable patch    tests/compare/conventional_cmfb.patch
+    variable config   sweeps/wake_reads.toml
+    variable bench    wake_reads
     variable corners  {tt ss ff}
     variable circuits {precharged conventional}
     variable jobs     2
@@ -83,23 +85,25 @@ proc compare::seconds {text} {
     return $value
 }
 
-# Stop time of the wake deck's transient.
+# Stop time of the deck's transient.
 proc compare::window {} {
     variable root
-    set channel [open [file join $root benches wake.sp] r]
+    variable bench
+    set channel [open [file join $root benches $bench.sp] r]
     set text [read $channel]
     close $channel
     if {![regexp -line {^\s*tran\s+\S+\s+(\S+)} $text -> stop]} {
-        error "benches/wake.sp has no tran line"
+        error "benches/$bench.sp has no tran line"
     }
     return [compare::seconds $stop]
 }
 
-# A dict of one run: status (exit of signoff sim), rows (row lines it
-# printed), figures and errors (as read::wake_figures gives them), failed
-# (why the run counts as failed, or empty).
+# A dict of one run: status (exit of signoff sim), figures (as
+# read::wake_reads_figures gives them) and failed (why the run counts as
+# failed, or empty).
 proc compare::read_run {folder log corner vdd stop} {
-    set result [dict create status {} rows {} figures {} errors {} failed {}]
+    variable bench
+    set result [dict create status {} figures {} failed {}]
     if {![file readable $log]} {
         dict set result failed "no log, the run has not finished"
         return $result
@@ -107,14 +111,12 @@ proc compare::read_run {folder log corner vdd stop} {
     set channel [open $log r]
     set text [read $channel]
     close $channel
-    foreach line [split $text "\n"] {
-        if {[regexp {^exit (\d+)$} $line -> status]} {
-            dict set result status $status
-        } elseif {[regexp {^row (\w+), ([^:]+):} $line -> name verdict]} {
-            dict lappend result rows "$name [lindex $verdict 0]"
-        }
+    if {![regexp -line {^exit (\d+)$} $text -> status]} {
+        dict set result failed "the log has no exit status"
+        return $result
     }
-    set path [file join $folder spec wake $corner wake.dat]
+    dict set result status $status
+    set path [file join $folder spec $bench $corner $bench.dat]
     if {[catch {wave::load $path} data]} {
         dict set result failed $data
         return $result
@@ -124,12 +126,14 @@ proc compare::read_run {folder log corner vdd stop} {
         dict set result failed "the run ends at [format %.1f [expr {$end * 1e9}]] ns, short of the deck's [format %.1f [expr {$stop * 1e9}]] ns"
         return $result
     }
-    if {[catch {read::wake_figures $data [expr {$vdd / 2.0}]} figures]} {
+    if {[catch {read::wake_reads_figures $data [expr {$vdd / 2.0}]} figures]} {
         dict set result failed $figures
         return $result
     }
-    dict set result errors [dict get $figures errors]
     dict set result figures $figures
+    if {$status ne "0"} {
+        dict set result failed "signoff sim exited with $status"
+    }
     return $result
 }
 
@@ -137,70 +141,60 @@ proc compare::read_run {folder log corner vdd stop} {
 # Table
 # ------------------------------------------------------------------------------
 proc compare::cell {run name format} {
-    set figures [dict get $run figures]
     if {[dict get $run failed] ne {}} {
         return "no run"
     }
-    if {[dict exists $figures $name]} {
-        return [format $format [dict get $figures $name]]
+    return [format $format [dict get $run figures $name]]
+}
+
+proc compare::reached {run name read} {
+    if {[dict get $run failed] ne {}} {
+        return "no run"
     }
-    return "not settled"
+    return [format "%.1f (read %d)" [dict get $run figures $name] [dict get $run figures $read]]
 }
 
 proc compare::ratio {conventional precharged name} {
     foreach run [list $conventional $precharged] {
-        if {[dict get $run failed] ne {} || ![dict exists [dict get $run figures] $name]} {
+        if {[dict get $run failed] ne {}} {
             return "none"
         }
     }
     return [format %.3f [expr {[dict get $conventional figures $name] / [dict get $precharged figures $name]}]]
 }
 
-# results: circuit -> corner -> run. Returns the table's lines, its notes
-# and whether a run failed.
+# results: circuit -> corner -> run. Returns the table's lines, its notes,
+# whether a run failed, and the largest change between the last two reads of
+# any run, CM and sample, in mV.
 proc compare::table {results corners} {
     set lines {}
-    lappend lines "| Corner | Circuit | Settled sample (ns) | CM within 1 mV (ns) | CM less vcm at the sample (mV) | Wake rows |"
-    lappend lines "|---|---|---|---|---|---|"
+    lappend lines "| Corner | Circuit | CM within 1 mV (ns) | Sample within 0.1% (ns) | First read CM error (mV) | First read sample error (mV) | First read column step error (mV) | Final CM less vcm (mV) | Final sample (V) |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|"
     set notes {}
     set failed 0
+    set cmchange 0.0
+    set change 0.0
     foreach corner $corners {
         foreach circuit {precharged conventional} {
             set run [dict get $results $circuit $corner]
-            set rows [join [dict get $run rows] ", "]
-            if {$rows eq {}} {
-                set rows "none printed"
-            }
-            lappend lines [format "| %s | %s | %s | %s | %s | %s |" $corner $circuit \
-                [compare::cell $run settle_ns %.1f] [compare::cell $run cm_settle_ns %.1f] \
-                [compare::cell $run cm_final_mv %.2f] $rows]
+            lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s |" $corner $circuit \
+                [compare::reached $run cm_settle_ns cm_read] [compare::reached $run settle_ns settle_read] \
+                [compare::cell $run cm_first_error_mv %.2f] [compare::cell $run sample_first_error_mv %.3f] \
+                [compare::cell $run input_first_error_mv %.3f] \
+                [compare::cell $run cm_final_mv %.2f] [compare::cell $run sample_final_v %.4f]]
             if {[dict get $run failed] ne {}} {
-                lappend notes "- The $circuit circuit at $corner failed: [dict get $run failed]"
+                lappend notes "- The $circuit circuit at $corner failed: [dict get $run failed]."
                 set failed 1
                 continue
             }
-            if {[dict get $run status] ne "0"} {
-                if {$circuit eq "precharged"} {
-                    lappend notes "- The precharged circuit at $corner: signoff sim exited with [dict get $run status]."
-                    set failed 1
-                } else {
-                    lappend notes "- The conventional circuit at $corner missed rows of its own: signoff sim exited with [dict get $run status]."
-                }
-            }
-            set figures [dict get $run figures]
-            dict for {name message} [dict get $run errors] {
-                set window [format "%.1f to %.1f ns" [dict get $figures release_ns] [dict get $figures end_ns]]
-                lappend notes "- The $circuit circuit at $corner could not settle (`$name`) in the bench's window, PD release to the end of the run, $window: $message."
-                if {$circuit eq "precharged"} {
-                    set failed 1
-                }
-            }
+            set cmchange [expr {max($cmchange, abs([dict get $run figures cm_last_change_mv]))}]
+            set change [expr {max($change, abs([dict get $run figures sample_last_change_mv]))}]
         }
-        lappend lines [format "| %s | ratio conventional / precharged | %s | %s | | |" $corner \
-            [compare::ratio [dict get $results conventional $corner] [dict get $results precharged $corner] settle_ns] \
-            [compare::ratio [dict get $results conventional $corner] [dict get $results precharged $corner] cm_settle_ns]]
+        lappend lines [format "| %s | ratio conventional / precharged | %s | %s | | | | | |" $corner \
+            [compare::ratio [dict get $results conventional $corner] [dict get $results precharged $corner] cm_settle_ns] \
+            [compare::ratio [dict get $results conventional $corner] [dict get $results precharged $corner] settle_ns]]
     }
-    return [list $lines $notes $failed]
+    return [list $lines $notes $failed [list $cmchange $change]]
 }
 
 # ------------------------------------------------------------------------------
@@ -209,6 +203,8 @@ proc compare::table {results corners} {
 proc compare::main {argv} {
     variable root
     variable patch
+    variable config
+    variable bench
     variable corners
     variable circuits
     variable jobs
@@ -247,7 +243,7 @@ proc compare::main {argv} {
             foreach circuit $circuits {
                 while {$running >= $jobs} {vwait compare::running}
                 set folder [expr {$circuit eq "precharged" ? $root : $copy}]
-                compare::start $folder [list signoff sim signoff/oricol.toml wake --corner $corner \
+                compare::start $folder [list signoff sim $config $bench --corner $corner \
                     -j 1 --out $out/runs/$circuit-$corner] $out/runs/$circuit-$corner.log
             }
         }
@@ -275,15 +271,33 @@ proc compare::main {argv} {
                 $out/runs/$circuit-$corner.log $corner [dict get $supply $corner] $stop]
         }
     }
-    lassign [compare::table $results $corners] lines notes failed
+    lassign [compare::table $results $corners] lines notes failed changes
 
     set text {}
+    set reads {}
+    foreach circuit $circuits {
+        foreach corner $corners {
+            set result [dict get $results $circuit $corner]
+            if {[dict get $result failed] eq {}} {
+                lappend reads [dict get $result figures reads]
+            }
+        }
+    }
+    set reads [lsort -unique -integer $reads]
     lappend text "# Wake with and without the CMFB precharge" ""
-    lappend text "The `wake` bench was run with `signoff sim` at each corner on commit $commit (`make wake-compare`),\
-        on the extracted core, in $wall s on $used jobs. The conventional circuit is the same project with\
-        `$patch` applied, whose CMFB precharge switches are held open."
-    lappend text "Times run from the PD release. The read settles to 0.1% of its step, and the output CM comes\
-        within 1 mV of its value at the held sample and stays there to the end of the run." ""
+    lappend text "The `$bench` bench ($config) was run with `signoff sim` at each corner on commit $commit\
+        (`make wake-compare`), on the extracted core, in $wall s on $used jobs. It wakes as `wake` does and\
+        repeats the same lit gain-4 read back to back, [join $reads {, }] reads in all. The conventional\
+        circuit is the same project with `$patch` applied, whose CMFB precharge switches are held open."
+    lappend text "Final values are those of the last read's held sample. Times run from the PD release to the\
+        held sample of the first read whose output CM stays within 1 mV of the final CM in every later read,\
+        and to the settling point of the first read whose sample stays within 0.1% of the final sample and\
+        which settled to 0.1% of its step inside its own amplify phase. The first read's errors are taken\
+        against the final values, and its column step error is the differential column step that it\
+        sampled less the last read's."
+    lassign $changes cmchange change
+    lappend text "The last two reads of every finished run differ by at most [format %.4f $cmchange] mV in CM\
+        and [format %.4f $change] mV in the sample." ""
     lappend text "The times of each corner and circuit are given below." ""
     lappend text {*}$lines
     if {[llength $notes]} {

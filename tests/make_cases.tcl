@@ -220,6 +220,84 @@ foreach name {known kicked drifting} {
 }
 
 # ------------------------------------------------------------------------------
+# Repeated wake reads: five gain-4 reads from the PD release
+# ------------------------------------------------------------------------------
+# 4 ns points. PD falls at 100 ns (read at 98 ns) and the OTA is enabled at
+# 300 ns. Read k (from 1) ends auto-zero at a = 500 ns + (k - 1) x 700 ns
+# (its switch gate 6 ns earlier), amplifies from a + 100 ns (read at 2 ns
+# earlier) to the hold at a + 400 ns, and releases the pixel reset at
+# a + 450 ns, so its sample is read at a + 490 ns. valid falls 200 ns into
+# the hold (the last read's not at all), and row drops from 10 to 60 ns into
+# it. The signal column steps by the listed input, in V, from 200 ns before
+# the end of auto-zero to 10 ns after it; the dark column does not move. Each read steps the output
+# with tau 30 ns to its sample, and a settled read stays 207.2 ns from its
+# amplify edge. The output CM less vcm, in mV, holds each read's value from
+# the end of the previous hold, and the samples are 0.49 V less the listed
+# error in mV.
+#   known     Inputs 0.12 then 0.1225, 2.5 mV short in the first read.
+#             CM -3 + 80, 8, 0.8, 0.08, 0.008: final -2.992, within 1 mV
+#             from read 3, whose sample is read 2292 ns after the release.
+#             Sample errors 3, 0.3, 0.03, 0.003, 0.0003: within 0.49 mV
+#             from read 2, settled 1409.2 ns after the release.
+#   slow      Inputs 0.125 then 0.1225, 2.5 mV over in the first read.
+#             CM -3 + 80, 0.5, 2, 0.08, 0.008: read 2 is inside but read 3
+#             leaves, so within from read 4, 2992 ns. Read 2 has tau 45 ns
+#             and is held at its 0.49 V only by the hold, 0.62 mV short of
+#             where it was going, so the sample counts from read 3, settled
+#             2109.2 ns after the release.
+#   drifting  as known, with the last CM 0.5 mV above the fourth.
+set period 700e-9
+set cases_reads {
+    known    {80 8 0.8 0.08 0.008}  {3 0.3 0.03 0.003 0.0003}  {30 30 30 30 30}  0.12
+    slow     {80 0.5 2 0.08 0.008}  {3 0.0 0.03 0.003 0.0003}  {30 45 30 30 30}  0.125
+    drifting {80 8 0.8 0.08 0.58}   {3 0.3 0.03 0.003 0.0003}  {30 30 30 30 30}  0.12
+}
+foreach {name cmlist errors taus first} $cases_reads {
+    set rows {}
+    for {set i 0} {$i <= 960} {incr i} {
+        set t [expr {$i * 4e-9}]
+        set pd [expr {$t < 100e-9 ? $vdd : 0.0}]
+        set en [expr {$t >= 300e-9 ? $vdd : 0.0}]
+        set az 0.0; set azgate 0.0; set col 0.0; set rst 0.0; set valid 0.0
+        set row $vdd
+        set colsig 1.2
+        set out 0.0
+        set cm [expr {-0.003 + 1e-3 * [lindex $cmlist 0]}]
+        for {set k 0} {$k < 5} {incr k} {
+            set a [expr {500e-9 + $k * $period}]
+            set s [expr {$a + 100e-9}]
+            set h [expr {$a + 400e-9}]
+            set tau [expr {1e-9 * [lindex $taus $k]}]
+            set sample [expr {0.49 - 1e-3 * [lindex $errors $k]}]
+            # the slow read ends its amplify phase exactly on its sample
+            set target $sample
+            if {$tau > 30e-9} {
+                set target [expr {$sample / (1.0 - exp(-300e-9 / $tau))}]
+            }
+            set input [expr {$k == 0 ? $first : 0.1225}]
+            if {$t >= $a - 100e-9 && $t < $a} {set az $vdd}
+            if {$t >= $a - 100e-9 && $t < $a - 6e-9} {set azgate $vdd}
+            if {$t >= $a - 200e-9 && $t < $a + 10e-9} {set colsig [expr {1.2 - $input}]}
+            if {$t >= $s && $t < $h} {set col $vdd}
+            if {$t >= $a && $t < $h + 50e-9} {set rst $vdd}
+            if {$t >= $h && ($k == 4 || $t < $h + 200e-9)} {set valid $vdd}
+            if {$t >= $h + 10e-9 && $t < $h + 60e-9} {set row 0.0}
+            if {$t >= $s && ($k == 4 || $t < $h + 200e-9)} {
+                set out [expr {$target * (1.0 - exp(-(min($t, $h) - $s) / $tau))}]
+            }
+            if {$k > 0 && $t >= $h - $period + 200e-9} {
+                set cm [expr {-0.003 + 1e-3 * [lindex $cmlist $k]}]
+            }
+        }
+        set outp [expr {0.9 + $cm + $out / 2.0}]
+        set outn [expr {0.9 + $cm - $out / 2.0}]
+        lappend rows [list $t $outp $outn $colsig 1.2 0.9 $valid $row $pd $az $col $rst $vdd $azgate $en 0.6192 0.62]
+    }
+    write_case [file join $cases wake_reads_$name.dat] \
+        {time v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.az) v(xchan.en) v(xchan.cmfb) v(xchan.vbtail)} $rows
+}
+
+# ------------------------------------------------------------------------------
 # Mismatch values as signoff writes them
 # ------------------------------------------------------------------------------
 # cm_g1_mismatch at ss: samples 12, 18 and 15 mV (mean 15, sigma 3, worst 18

@@ -268,6 +268,58 @@ test wake_garbled_file {
 }
 
 # ------------------------------------------------------------------------------
+# Repeated wake reads
+# ------------------------------------------------------------------------------
+test wake_reads_known_answer {
+    set figures [post wake_reads [file join $::cases wake_reads_known.dat]]
+    near [dict get $figures reads] 5 0
+    near [dict get $figures cm_read] 3 0
+    near [dict get $figures cm_settle_ns] 2292.0 0.5
+    near [dict get $figures settle_read] 2 0
+    near [dict get $figures settle_ns] 1409.2 0.5
+    near [dict get $figures cm_first_error_mv] 79.992 0.01
+    near [dict get $figures sample_first_error_mv] -3.0 0.01
+    near [dict get $figures cm_final_mv] -2.992 0.01
+    near [dict get $figures sample_final_v] 0.49 1e-5
+    near [dict get $figures cm_last_change_mv] -0.072 0.01
+    near [dict get $figures input_first_error_mv] -2.5 0.01
+}
+
+test wake_reads_band_left_again {
+    # the CM of read 2 is inside, read 3 outside; read 2's sample is inside
+    # only because the hold cut its amplify phase short
+    set figures [post wake_reads [file join $::cases wake_reads_slow.dat]]
+    near [dict get $figures cm_read] 4 0
+    near [dict get $figures cm_settle_ns] 2992.0 0.5
+    near [dict get $figures settle_read] 3 0
+    near [dict get $figures settle_ns] 2109.2 0.5
+    near [dict get $figures input_first_error_mv] 2.5 0.01
+}
+
+test wake_reads_first_within {
+    if {[read::first_within {0 1 1}] != 1} {error "0 1 1"}
+    if {[read::first_within {1 0 1}] != 2} {error "1 0 1"}
+    if {[read::first_within {1 1 1}] != 0} {error "1 1 1"}
+    fails {read::first_within {1 1 0}} "*outside its band*"
+}
+
+test wake_reads_not_converged {
+    fails {post wake_reads [file join $::cases wake_reads_drifting.dat]} "*0.500 mV between the last two reads, not converged*"
+}
+
+test wake_reads_one_read {
+    fails {post wake_reads [file join $::cases wake_known.dat]} "*found 1 reads, expected at least 3*"
+}
+
+test wake_reads_without_pd {
+    fails {post wake_reads [edit_case wake_reads_known.dat v(pd) drop]} "*v(pd)*missing*"
+}
+
+test wake_reads_garbled_file {
+    fails {post wake_reads [file join $::cases garbled_number.dat]} "*not a number*"
+}
+
+# ------------------------------------------------------------------------------
 # Mismatch statistics
 # ------------------------------------------------------------------------------
 test mismatch_known_answer {
@@ -386,9 +438,9 @@ proc compare_run {case log} {
     set folder [file join [file dirname [file tempfile path]] wake_compare_test_[pid]_[incr ::compare_runs]]
     file delete $path
     ::lappend ::temporary $folder
-    file mkdir [file join $folder spec wake tt]
+    file mkdir [file join $folder spec wake_reads tt]
     if {$case ne {}} {
-        file copy [file join $::cases $case] [file join $folder spec wake tt wake.dat]
+        file copy [file join $::cases $case] [file join $folder spec wake_reads tt wake_reads.dat]
     }
     set channel [open $folder.log w]
     puts -nonewline $channel $log
@@ -398,11 +450,11 @@ proc compare_run {case log} {
 }
 set compare_runs 0
 
-proc compare_result {settle cm status {errors {}}} {
-    set figures [dict create release_ns 99.0 end_ns 1200.0 cm_final_mv 1.0 errors $errors]
-    if {$settle ne {}} {dict set figures settle_ns $settle}
-    if {$cm ne {}} {dict set figures cm_settle_ns $cm}
-    return [dict create status $status rows {{wake met}} figures $figures errors $errors failed {}]
+proc compare_result {cm settle {failed {}}} {
+    set figures [dict create reads 12 cm_settle_ns $cm cm_read 2 settle_ns $settle settle_read 1 \
+        cm_first_error_mv 70.0 sample_first_error_mv -5.0 input_first_error_mv -2.0 cm_final_mv -4.0 sample_final_v 0.49 \
+        cm_last_change_mv 0.001 sample_last_change_mv -0.002]
+    return [dict create status 0 figures $figures failed $failed]
 }
 
 test compare_spice_time {
@@ -413,58 +465,79 @@ test compare_spice_time {
 }
 
 test compare_reads_run {
-    set folder [compare_run wake_known.dat "row wake, met on the schematic: 808 ns\nexit 0\n"]
-    set run [compare::read_run $folder $folder.log tt 1.8 1.2e-6]
+    set folder [compare_run wake_reads_known.dat "wake_reads tt: reads=5\nexit 0\n"]
+    set run [compare::read_run $folder $folder.log tt 1.8 3.8e-6]
     if {[dict get $run failed] ne {}} {error "failed: [dict get $run failed]"}
-    near [dict get $run figures settle_ns] 808.25 0.5
-    near [dict get $run figures cm_settle_ns] 550.92 0.5
-    if {[dict get $run status] ne "0" || [dict get $run rows] ne {{wake met}}} {error "run $run"}
+    near [dict get $run figures cm_settle_ns] 2292.0 0.5
+    near [dict get $run figures settle_ns] 1409.2 0.5
+    if {[dict get $run status] ne "0"} {error "run $run"}
 }
 
 test compare_short_run {
-    set folder [compare_run wake_known.dat "exit 0\n"]
-    set run [compare::read_run $folder $folder.log tt 1.8 2e-6]
+    set folder [compare_run wake_reads_known.dat "exit 0\n"]
+    set run [compare::read_run $folder $folder.log tt 1.8 8.85e-6]
     if {![string match "*short of*" [dict get $run failed]]} {error "run $run"}
+}
+
+test compare_failed_runs {
+    set folder [compare_run wake_reads_known.dat "exit 1\n"]
+    set run [compare::read_run $folder $folder.log tt 1.8 3.8e-6]
+    if {![string match "*exited with 1*" [dict get $run failed]]} {error "run $run"}
+    set folder [compare_run wake_reads_known.dat "killed\n"]
+    set run [compare::read_run $folder $folder.log tt 1.8 3.8e-6]
+    if {![string match "*no exit status*" [dict get $run failed]]} {error "run $run"}
+    set folder [compare_run wake_reads_drifting.dat "exit 0\n"]
+    set run [compare::read_run $folder $folder.log tt 1.8 3.8e-6]
+    if {![string match "*not converged*" [dict get $run failed]]} {error "run $run"}
 }
 
 test compare_missing_data {
     set folder [compare_run {} "exit 1\n"]
-    set run [compare::read_run $folder $folder.log tt 1.8 1.2e-6]
+    set run [compare::read_run $folder $folder.log tt 1.8 3.8e-6]
     if {![string match "*missing*" [dict get $run failed]]} {error "run $run"}
-    set run [compare::read_run $folder $folder.missing tt 1.8 1.2e-6]
+    set run [compare::read_run $folder $folder.missing tt 1.8 3.8e-6]
     if {![string match "no log*" [dict get $run failed]]} {error "run $run"}
+}
+
+test compare_known_table {
+    set results [dict create]
+    dict set results precharged tt [compare_result 1000.0 700.0]
+    dict set results conventional tt [compare_result 3500.0 2100.0]
+    lassign [compare::table $results tt] lines notes broken changes
+    if {[lindex $lines 2] ne "| tt | precharged | 1000.0 (read 2) | 700.0 (read 1) | 70.00 | -5.000 | -2.000 | -4.00 | 0.4900 |"} {
+        error "line '[lindex $lines 2]'"
+    }
+    if {[lindex $lines end] ne "| tt | ratio conventional / precharged | 3.500 | 3.000 | | | | | |"} {
+        error "line '[lindex $lines end]'"
+    }
+    if {$broken || [llength $notes]} {error "broken $broken, notes $notes"}
+    near [lindex $changes 0] 0.001 1e-9
+    near [lindex $changes 1] 0.002 1e-9
 }
 
 test compare_ratio_both_orders {
     # conventional slower in one time and faster in the other
     set results [dict create]
-    dict set results precharged tt [compare_result 600.0 800.0 0]
-    dict set results conventional tt [compare_result 900.0 400.0 0]
+    dict set results precharged tt [compare_result 600.0 800.0]
+    dict set results conventional tt [compare_result 900.0 400.0]
     lassign [compare::table $results tt] lines notes broken
-    if {[lindex $lines end] ne "| tt | ratio conventional / precharged | 1.500 | 0.500 | | |"} {
+    if {[lindex $lines end] ne "| tt | ratio conventional / precharged | 1.500 | 0.500 | | | | | |"} {
         error "line '[lindex $lines end]'"
     }
-    if {$broken || [llength $notes]} {error "broken $broken, notes $notes"}
 }
 
-test compare_conventional_not_settled {
-    # missed rows and an unsettled CM are reported, not failed, for the
-    # conventional circuit only
-    set results [dict create]
-    dict set results precharged tt [compare_result 600.0 800.0 0]
-    dict set results conventional tt [compare_result 650.0 {} 1 {cm_settle_ns "not settled by 1200.0 ns"}]
-    lassign [compare::table $results tt] lines notes broken
-    if {$broken} {error "the conventional circuit failed the table"}
-    if {[lindex $lines 3] ne "| tt | conventional | 650.0 | not settled | 1.00 | wake met |"} {error "line '[lindex $lines 3]'"}
-    if {![string match "*none*" [lindex $lines end]]} {error "line '[lindex $lines end]'"}
-    if {![string match "*99.0 to 1200.0 ns*" [join $notes]]} {error "notes $notes"}
-    dict set results precharged tt [compare_result 600.0 {} 0 {cm_settle_ns "not settled by 1200.0 ns"}]
-    dict set results conventional tt [compare_result 650.0 700.0 0]
-    lassign [compare::table $results tt] lines notes broken
-    if {!$broken} {error "an unsettled precharged circuit passed"}
-    dict set results precharged tt [compare_result 600.0 800.0 1]
-    lassign [compare::table $results tt] lines notes broken
-    if {!$broken} {error "a precharged run that exited 1 passed"}
+test compare_failed_circuit {
+    # either circuit failing fails the comparison and leaves no ratio
+    foreach circuit {precharged conventional} {
+        set results [dict create]
+        dict set results precharged tt [compare_result 1000.0 700.0]
+        dict set results conventional tt [compare_result 3500.0 2100.0]
+        dict set results $circuit tt [compare_result 1.0 1.0 "signoff sim exited with 1"]
+        lassign [compare::table $results tt] lines notes broken
+        if {!$broken} {error "a failed $circuit run passed"}
+        if {![string match "*none | none*" [lindex $lines end]]} {error "line '[lindex $lines end]'"}
+        if {![string match "*$circuit circuit at tt failed: signoff sim exited with 1*" [join $notes]]} {error "notes $notes"}
+    }
 }
 
 # ------------------------------------------------------------------------------
