@@ -1,8 +1,9 @@
 # ==============================================================================
 # plots.tcl -- datasheet plots from their own simulations
 # ==============================================================================
-# Usage: tclsh scripts/plots.tcl [-out DIR] [-report]
-# -report draws the plots again from the last runs.
+# Usage: tclsh scripts/plots.tcl [-out DIR] [-report] [-only PLOT]
+# -report draws the plots again from the last runs, and -only PLOT (read_g4_settle,
+# wake, cm_hold or loop_gain) runs and draws that plot alone.
 
 source [file join [file dirname [info script]] wake_compare.tcl]
 
@@ -15,17 +16,18 @@ namespace eval plots {
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-# Each run: name, folder it starts in (root or copy), benches, corner.
+# Each run: name, plot it feeds, folder it starts in (root or copy),
+# configuration, benches, corner.
 proc plots::runs {} {
     variable corners
     set runs {}
     foreach corner $corners {
-        lappend runs [list read_g4-$corner root read_g4 $corner]
+        lappend runs [list read_g4-$corner read_g4_settle root signoff/oricol.toml read_g4 $corner]
     }
-    lappend runs [list wake-precharged root wake tt]
-    lappend runs [list wake-conventional copy wake tt]
-    lappend runs [list cm root cm tt]
-    lappend runs [list loop root {loop_dm loop_cm} tt]
+    lappend runs [list wake-precharged wake root sweeps/wake_reads.toml wake_reads tt]
+    lappend runs [list wake-conventional wake copy sweeps/wake_reads.toml wake_reads tt]
+    lappend runs [list cm cm_hold root signoff/oricol.toml cm tt]
+    lappend runs [list loop loop_gain root signoff/oricol.toml {loop_dm loop_cm} tt]
     return $runs
 }
 
@@ -50,7 +52,7 @@ proc plots::reuse_wake {out} {
     close $channel
     foreach circuit {precharged conventional} {
         set log $compare/$circuit-tt.log
-        if {![file readable $compare/$circuit-tt/spec/wake/tt/wake.dat] || ![file readable $log]} {
+        if {![file readable $compare/$circuit-tt/spec/wake_reads/tt/wake_reads.dat] || ![file readable $log]} {
             return 0
         }
         set channel [open $log r]
@@ -61,10 +63,10 @@ proc plots::reuse_wake {out} {
         }
     }
     foreach circuit {precharged conventional} {
-        set folder $out/runs/wake-$circuit/spec/wake/tt
+        set folder $out/runs/wake-$circuit/spec/wake_reads/tt
         file delete -force $out/runs/wake-$circuit
         file mkdir $folder
-        file copy $compare/$circuit-tt/spec/wake/tt/wake.dat $folder/wake.dat
+        file copy $compare/$circuit-tt/spec/wake_reads/tt/wake_reads.dat $folder/wake_reads.dat
         file copy -force $compare/$circuit-tt.log $out/runs/wake-$circuit.log
         plots::note $out wake-$circuit "$commit (make wake-compare)"
     }
@@ -200,11 +202,18 @@ proc plots::main {argv} {
 
     set out build/plots
     set run 1
+    set chosen {read_g4_settle wake cm_hold loop_gain}
     while {[llength $argv]} {
         set argv [lassign $argv option]
         switch -- $option {
             -out     { set argv [lassign $argv out] }
             -report  { set run 0 }
+            -only    {
+                set argv [lassign $argv chosen]
+                if {$chosen ni {read_g4_settle wake cm_hold loop_gain}} {
+                    error "no plot named '$chosen'"
+                }
+            }
             default  { error "unknown option $option" }
         }
     }
@@ -213,14 +222,23 @@ proc plots::main {argv} {
     if {[catch {exec gnuplot --version} version]} {
         error "gnuplot is missing: $version"
     }
+    set runs {}
+    foreach entry [plots::runs] {
+        if {[lindex $entry 1] in $chosen} {
+            lappend runs $entry
+        }
+    }
 
     if {$run} {
-        file delete -force $out/runs $out/data
+        foreach entry $runs {
+            file delete -force $out/runs/[lindex $entry 0] $out/runs/[lindex $entry 0].log $out/runs/[lindex $entry 0].commit
+        }
+        file delete -force $out/data
         file mkdir $out/runs
-        set reused [plots::reuse_wake $out]
+        set reused [expr {"wake" in $chosen && [plots::reuse_wake $out]}]
         set commit [plots::commit]
-        foreach entry [plots::runs] {
-            lassign $entry name start benches corner
+        foreach entry $runs {
+            lassign $entry name plot start config benches corner
             if {$reused && [string match wake-* $name]} continue
             set folder $root
             if {$start eq "copy"} {
@@ -228,45 +246,57 @@ proc plots::main {argv} {
                 compare::copy $folder
             }
             while {$compare::running >= 2} {vwait compare::running}
-            compare::start $folder [list signoff sim signoff/oricol.toml {*}$benches --corner $corner --samples 0 \
+            compare::start $folder [list signoff sim $config {*}$benches --corner $corner --samples 0 \
                 -j 1 --out $out/runs/$name] $out/runs/$name.log
             plots::note $out $name $commit
         }
         while {$compare::running > 0} {vwait compare::running}
     }
 
-    # every run must have finished; the conventional wake may miss rows
+    # every run must have finished
     set commits {}
-    foreach entry [plots::runs] {
+    foreach entry $runs {
         set name [lindex $entry 0]
         lassign [plots::finished $out $name] status commit
-        if {$status ne "0" && $name ne "wake-conventional"} {
+        if {$status ne "0"} {
             error "signoff sim exited with $status in the run $name, see $out/runs/$name.log"
         }
         dict set commits $name $commit
     }
 
     file mkdir $out/data
-    foreach corner $corners {
-        plots::read_g4 $out/runs/read_g4-$corner/spec/read_g4/$corner/read_g4.dat $corner $out/data/read_g4_$corner.dat
+    set drawn {}
+    if {"read_g4_settle" in $chosen} {
+        foreach corner $corners {
+            plots::read_g4 $out/runs/read_g4-$corner/spec/read_g4/$corner/read_g4.dat $corner $out/data/read_g4_$corner.dat
+        }
+        plots::draw doc/plots/read_g4_settle.gp doc/read_g4_settle.png $out/data \
+            "signoff sim read_g4 at tt, ss, ff, commit [dict get $commits read_g4-tt], extracted core"
+        lappend drawn doc/read_g4_settle.png
     }
-    foreach circuit {precharged conventional} {
-        plots::wake $out/runs/wake-$circuit/spec/wake/tt/wake.dat $out/data/wake_$circuit.dat
+    if {"wake" in $chosen} {
+        foreach circuit {precharged conventional} {
+            plots::wake $out/runs/wake-$circuit/spec/wake_reads/tt/wake_reads.dat $out/data/wake_$circuit.dat
+        }
+        plots::draw doc/plots/wake.gp doc/wake.png $out/data \
+            "signoff sim wake_reads at tt, commit [dict get $commits wake-precharged], extracted core"
+        lappend drawn doc/wake.png
     }
-    plots::cm $out/runs/cm/spec/cm/tt/cm.dat [list $out/data/cm_g1.dat $out/data/cm_g4.dat]
-    foreach bench {loop_dm loop_cm} {
-        plots::loop $out/runs/loop/spec/$bench/tt/$bench.dat $out/data/$bench.dat
+    if {"cm_hold" in $chosen} {
+        plots::cm $out/runs/cm/spec/cm/tt/cm.dat [list $out/data/cm_g1.dat $out/data/cm_g4.dat]
+        plots::draw doc/plots/cm_hold.gp doc/cm_hold.png $out/data \
+            "signoff sim cm at tt, commit [dict get $commits cm], extracted core"
+        lappend drawn doc/cm_hold.png
     }
-
-    plots::draw doc/plots/read_g4_settle.gp doc/read_g4_settle.png $out/data \
-        "signoff sim read_g4 at tt, ss, ff, commit [dict get $commits read_g4-tt], extracted core"
-    plots::draw doc/plots/wake.gp doc/wake.png $out/data \
-        "signoff sim wake at tt, commit [dict get $commits wake-precharged], extracted core"
-    plots::draw doc/plots/cm_hold.gp doc/cm_hold.png $out/data \
-        "signoff sim cm at tt, commit [dict get $commits cm], extracted core"
-    plots::draw doc/plots/loop_gain.gp doc/loop_gain.png $out/data \
-        "signoff sim loop_dm loop_cm at tt, commit [dict get $commits loop], schematic"
-    puts "plots: doc/read_g4_settle.png doc/wake.png doc/cm_hold.png doc/loop_gain.png"
+    if {"loop_gain" in $chosen} {
+        foreach bench {loop_dm loop_cm} {
+            plots::loop $out/runs/loop/spec/$bench/tt/$bench.dat $out/data/$bench.dat
+        }
+        plots::draw doc/plots/loop_gain.gp doc/loop_gain.png $out/data \
+            "signoff sim loop_dm loop_cm at tt, commit [dict get $commits loop], schematic"
+        lappend drawn doc/loop_gain.png
+    }
+    puts "plots: [join $drawn { }]"
     return 0
 }
 
