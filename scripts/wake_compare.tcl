@@ -288,13 +288,13 @@ proc compare::main {argv} {
     lappend text "The `$bench` bench ($config) was run with `signoff sim` at each corner on commit $commit\
         (`make wake-compare`), on the extracted core, in $wall s on $used jobs. It wakes as `wake` does and\
         repeats the same lit gain-4 read back to back, [join $reads {, }] reads in all. The conventional\
-        circuit is the same project with `$patch` applied, whose CMFB precharge switches are held open."
+        circuit is the same project with `$patch` applied, whose CMFB precharge switches are held open." ""
     lappend text "Final values are those of the last read's held sample. Times run from the PD release to the\
         held sample of the first read whose output CM stays within 1 mV of the final CM in every later read,\
         and to the settling point of the first read whose sample stays within 0.1% of the final sample and\
         which settled to 0.1% of its step inside its own amplify phase. The first read's errors are taken\
         against the final values, and its column step error is the differential column step that it\
-        sampled less the last read's."
+        sampled less the last read's." ""
     lassign $changes cmchange change
     lappend text "The last two reads of every finished run differ by at most [format %.4f $cmchange] mV in CM\
         and [format %.4f $change] mV in the sample." ""

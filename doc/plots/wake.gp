@@ -10,8 +10,9 @@ set multiplot layout 2,1 title "Wake and repeated gain-4 reads at tt from PD rel
 set label 1 "doc/plots/wake.gp, ".run at screen 0.01, screen 0.02 font "sans,7"
 set grid
 set xrange [0:*]
-set key top left
+set key top right horizontal
 set ylabel "outp - outn (V)"
+set yrange [-0.1:0.65]
 set format x ""
 set bmargin 1
 plot data."/wake_precharged.dat" using ($1/1000):2 with lines lw 1.5 title "precharged", \
