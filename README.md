@@ -93,9 +93,12 @@ and 9 of `doc/design_notes.md`: 30 samples of `cm` at ss and ff give mean + 3 si
 26.9 mV against 40 mV. Every locked row that the crossing benches print holds at all seven
 crossings, and only the project row `ota_gain_swing_hot` is missed there.
 
-Without the wake precharge (`make wake-compare`, section 10 of `doc/design_notes.md`) the wake
-read settles as fast, but its output common mode lands 65 to 90 mV above vcm at tt, ss and ff on
-the extracted core, against -8.0 to 0.0 mV with it.
+Without the wake precharge (`make wake-compare` on commit 9d30caf, section 10 of
+`doc/design_notes.md`), on the extracted core at tt, ss and ff, the output common mode of the
+first read after wake-up lies 64 to 92 mV from its converged value, against 2.7 to 5.8 mV with it,
+and comes within 1 mV of that value at the fourth read instead of the second, 1.88 times as long
+after the PD release. The sample comes within 0.1% of its converged value at the second read with
+the precharge, and at the third without it at ss and ff.
 
 The plots below are drawn by `make plots` from `signoff sim` runs that the target makes itself,
 and each names its gnuplot script and its run in its lower left corner. The reads, the wake and
@@ -104,7 +107,7 @@ the hold simulate the extracted core; the loop benches are schematic only.
 | Plot | Contents |
 |---|---|
 | `doc/read_g4_settle.png` | `outp - outn` of `read_g4`'s settling read in amplify at tt, ss and ff |
-| `doc/wake.png` | `outp - outn` and the output CM from PD release at tt, with and without the precharge |
+| `doc/wake.png` | `outp - outn` and the output CM from PD release through twelve reads at tt, with and without the precharge |
 | `doc/cm_hold.png` | output CM less vcm through the two full-scale holds of `cm` at tt |
 | `doc/loop_gain.png` | magnitude and phase of the differential and common-mode loop gains at tt |
 
@@ -124,7 +127,7 @@ The sweeps that take too long for CI are make targets that write their tables un
 ```
 make mismatch      # cm with 30 mismatch samples at ss and ff
 make crossings     # block benches, read_g4, wake and cm at seven crossings
-make wake-compare  # wake with and without the CMFB precharge at tt, ss and ff
+make wake-compare  # wake and repeated reads with and without the CMFB precharge at tt, ss and ff
 make plots         # the datasheet's plots in doc/, installing gnuplot where missing
 ```
 
@@ -165,5 +168,5 @@ The source files are arranged as the table shows.
 | `doc/plots/` | gnuplot scripts of the datasheet's plots |
 | `flow/` | OpenROAD flow configuration for the sequencer |
 | `signoff/` | sign-off configurations of the channel and the drawn core, the locked limits and the pending list |
-| `sweeps/` | configuration of the crossings, outside `signoff/` |
+| `sweeps/` | configurations of the crossings and of the repeated wake reads, outside `signoff/` |
 | `tests/` | tests of the measurement scripts, the sequencer testbench and their cases, planted faults, and the conventional CMFB of the wake comparison (`tests/compare/`) |

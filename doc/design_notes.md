@@ -210,32 +210,56 @@ equal charge. With three times the largest sigma of section 8 added, the worst i
 
 ## 10. Wake without the precharge
 
-`make wake-compare` runs `wake` on the extracted core at tt, ss and ff, once on the channel and
-once on a copy with `tests/compare/conventional_cmfb.patch` applied. The patch holds the CMFB's
-precharge switches open, so Cc, `cmfb` and the outputs start from the power-down discharge as in
-the conventional switched-capacitor CMFB, and it changes nothing else. Times run from the PD
-release. `wake.settle_ns` is the time to the sample settled to 0.1% of its step, and
-`wake.cm_settle_ns` the time after which the output CM stays within 1 mV of its value at the held
-sample, up to the end of the run. The run on commit 1ac8fe7 (106 s on 2 jobs) gave the figures
-below.
+`make wake-compare` runs the `wake_reads` bench on the extracted core at tt, ss and ff, once on
+the channel and once on a copy with `tests/compare/conventional_cmfb.patch` applied. The patch
+holds the CMFB's precharge switches open, so Cc, `cmfb` and the outputs start from the power-down
+discharge as in the conventional switched-capacitor CMFB, and it changes nothing else.
+`wake_reads` wakes as `wake` does and then repeats the same lit gain-4 read back to back, each
+requested as soon as the previous valid rises, twelve reads in 8.85 us. Cr is clocked for four
+periods a read, in AZ and RST, and each period leaves Cc / (Cc + Cr) = 2/3 of the CM error, so a
+fifth of it is left after each read and the 0.53 to 0.56 V at the OTA enable falls below 1 mV in
+four to five reads. The last two reads of every run differ by at most 0.003 mV in CM and 0.007 mV in the
+sample, which is taken as converged.
 
-| Corner | Circuit | Settled sample (ns) | CM within 1 mV (ns) | CM less vcm at the sample (mV) | Held sample (V) |
-|---|---|---|---|---|---|
-| tt | precharged | 678.3 | 808.8 | -4.40 | 0.4891 |
-| tt | conventional | 677.5 | 808.7 | 72.40 | 0.4858 |
-| ss | precharged | 706.3 | 804.7 | 0.01 | 0.4945 |
-| ss | conventional | 705.6 | 804.5 | 64.82 | 0.5032 |
-| ff | precharged | 656.0 | 811.8 | -7.98 | 0.4872 |
-| ff | conventional | 655.1 | 811.6 | 90.00 | 0.4831 |
+The final values are the output CM and the differential sample at the held sample of the last
+read. The CM time runs from the PD release to the held sample of the first read from which every
+read's CM stays within 1 mV of the final CM. The sample time runs to the settling point of the
+first read from which every sample stays within 0.1% of the final sample, and that read must also
+have settled to 0.1% of its step within its own amplify phase. The first read's errors are taken
+against the final values, and its column step error is the differential column step that it
+sampled less the last read's. The run on commit 9d30caf (844 s on 2 jobs) gave the figures below.
 
-The ratio conventional / precharged is 0.999 for the settled sample and 1.000 for the CM at every
-corner, so the precharge shortens neither time. The read is auto-zeroed whatever the common mode,
-and the last millivolt of the CM is set in both circuits by the column switches opening at the
-start of the hold, a kick of about 2 mV that decays within 40 ns. The precharge sets where the CM
-lands. Without it the OTA is enabled with `cmfb` 0.46 to 0.50 V below `vbtail` and the output CM
-0.53 to 0.56 V below vcm. Cr is clocked only in AZ and RST, and its four periods leave 75 to
-101 mV at the end of RST, which Cc then holds through amplify and the hold. The first sample after
-wake-up therefore carries 65 to 90 mV of CM error, against the 40 mV that the `cm_g1` and `cm_g4`
-rows allow in a hold, and its value moves by 3.3 to 8.7 mV. `wake` has no CM row, so both circuits
-meet its own rows. Later reads, which would take the conventional CM closer with four more periods
-each, were not simulated.
+| Corner | Circuit | CM within 1 mV (ns) | Sample within 0.1% (ns) | First read CM error (mV) | First read sample error (mV) | First read column step error (mV) | Final CM less vcm (mV) | Final sample (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | precharged | 1590.0 (read 2) | 1381.1 (read 2) | -3.97 | -8.917 | -2.415 | -0.47 | 0.4980 |
+| tt | conventional | 2990.0 (read 4) | 1380.9 (read 2) | 73.46 | -12.218 | -3.191 | -1.07 | 0.4980 |
+| tt | ratio conventional / precharged | 1.881 | 1.000 | | | | | |
+| ss | precharged | 1590.1 (read 2) | 1410.8 (read 2) | -2.72 | -6.321 | -1.735 | 2.70 | 0.5006 |
+| ss | conventional | 2990.1 (read 4) | 2110.8 (read 3) | 63.99 | 2.074 | -2.477 | 0.89 | 0.5004 |
+| ss | ratio conventional / precharged | 1.880 | 1.496 | | | | | |
+| ff | precharged | 1589.9 (read 2) | 1357.9 (read 2) | -5.83 | -10.812 | -2.981 | -2.19 | 0.4979 |
+| ff | conventional | 2989.9 (read 4) | 2057.9 (read 3) | 92.08 | -14.861 | -3.705 | -1.94 | 0.4979 |
+| ff | ratio conventional / precharged | 1.881 | 1.515 | | | | | |
+
+With the precharge the output CM is within 1 mV of its final value from the second read at every
+corner, and without it from the fourth, 1.4 us later. The conventional circuit's first read holds
+its CM 64 to 92 mV from the final value, against 2.7 to 5.8 mV with the precharge. Without the
+precharge the OTA is enabled with `cmfb` 0.46 to 0.50 V below `vbtail` and the output CM 0.53 to
+0.56 V below vcm, and the four Cr periods of each read take four fifths of the error away: 73, 15,
+3.0 and then 0.6 mV from the final value at tt.
+
+Neither circuit's first sample is within 0.1% of its final value. With the precharge the first
+read's differential column step is 1.7 to 3.0 mV smaller than the later reads', although the light
+is the same, and four times that step error accounts for the first sample's error to within
+1.1 mV. The cause was not isolated. The pixel wakes from the diodes' initial condition rather than
+from a reset, so the first read is not quite the later reads' read, whichever CMFB is used. Without
+the precharge the first column step is a further 0.7 to 0.8 mV smaller and the second still 0.16 to
+0.23 mV smaller, and at ss the unconverged CM moves the gain as well: the first sample is 2.1 mV
+high although its column step is 2.5 mV short. At ss and ff the conventional sample comes within
+0.1% only at the third read, ratios of 1.50 and 1.52, and at tt both circuits reach it at the
+second.
+
+The final CM differs between the circuits by up to 1.8 mV (ss). The precharged circuit is
+precharged again in SEL of every read, so each read's CM is set by four Cr periods from the
+precharge and not by the CMFB's own fixed point. `wake_reads` has no sign-off row, and the `wake`
+bench is unchanged.
