@@ -30,12 +30,12 @@ vpd  pd_src  0 pwl(0 0 2n 0 {2n+tedge} {vdd} {trel} {vdd} {trel+tedge} 0)
 vg4  g4_src  0 pwl(0 0 20n 0 {20n+tedge} {vdd})
 
 * row rises at 20 ns and drops for 50 ns after every hold
-vrow     row_src row_on 0 pulse({vdd} 0 {h1+10n} {tedge} {tedge} {50n-tedge} {period})
+vrow     row_src row_on pulse({vdd} 0 {h1+10n} {tedge} {tedge} {50n-tedge} {period})
 vrowon   row_on  0      pwl(0 {-vdd} 20n {-vdd} {20n+tedge} 0)
 
 * Light during power-down for the first read, and for 80 ns after each pixel
 * reset release for the next, so every read sees the same column step.
-vlight   light    light_on 0 pwl(0 -0.1 50n -0.1 {50n+tedge} {csettle} 200n {csettle} {200n+tedge} -0.1)
+vlight   light    light_on pwl(0 -0.1 50n -0.1 {50n+tedge} {csettle} 200n {csettle} {200n+tedge} -0.1)
 vlighton light_on 0        pulse(0 {csettle+0.1} {h1+60n} {tedge} {tedge} {80n-tedge} {period})
 xlight diode_sig diode_ref light vrst vddpix bench_light
 
