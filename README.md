@@ -93,7 +93,7 @@ and 9 of `doc/design_notes.md`: 30 samples of `cm` at ss and ff give mean + 3 si
 26.9 mV against 40 mV. Every locked row that the crossing benches print holds at all seven
 crossings, and only the project row `ota_gain_swing_hot` is missed there.
 
-Without the wake precharge (`make wake-compare` on commit 9d30caf, section 10 of
+Without the wake precharge (`make wake-compare` on commit 9f0d75e, section 10 of
 `doc/design_notes.md`), on the extracted core at tt, ss and ff, the output common mode of the
 first read after wake-up lies 64 to 92 mV from its converged value, against 2.7 to 5.8 mV with it,
 and comes within 1 mV of that value at the fourth read instead of the second, 1.88 times as long

@@ -227,7 +227,7 @@ read's CM stays within 1 mV of the final CM. The sample time runs to the settlin
 first read from which every sample stays within 0.1% of the final sample, and that read must also
 have settled to 0.1% of its step within its own amplify phase. The first read's errors are taken
 against the final values, and its column step error is the differential column step that it
-sampled less the last read's. The run on commit 9d30caf (844 s on 2 jobs) gave the figures below.
+sampled less the last read's. The run on commit 9f0d75e (826 s on 2 jobs) gave the figures below.
 
 | Corner | Circuit | CM within 1 mV (ns) | Sample within 0.1% (ns) | First read CM error (mV) | First read sample error (mV) | First read column step error (mV) | Final CM less vcm (mV) | Final sample (V) |
 |---|---|---|---|---|---|---|---|---|
