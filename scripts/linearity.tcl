@@ -382,18 +382,27 @@ proc linearity::commit {} {
 }
 
 # Whether the parameters file is provisional or generated, from its banner.
-proc linearity::parameters {} {
+proc linearity::parameters {{path {}}} {
     variable root
-    set channel [open [file join $root model model_params.svh] r]
+    if {$path eq {}} {
+        set path [file join $root model model_params.svh]
+    }
+    set channel [open $path r]
     set text [read $channel]
     close $channel
-    set banner [lindex [split $text "\n"] 1]
+    set header {}
+    foreach line [split $text "\n"] {
+        if {![string match "//*" $line]} {
+            break
+        }
+        append header $line "\n"
+    }
     foreach word {provisional generated} {
-        if {[string match -nocase "*$word*" $banner]} {
+        if {[string match -nocase "*$word*" $header]} {
             return $word
         }
     }
-    error "the banner of model/model_params.svh says neither provisional nor generated"
+    error "the header of model/model_params.svh says neither provisional nor generated"
 }
 
 proc linearity::main {argv} {
