@@ -678,12 +678,12 @@ test linearity_parameters_origin {
     set provisional [params_file "// ===\n// model_params.svh -- provisional parameters\n// ===\nlocalparam real A0 = 1.0;"]
     set neither [params_file "// model_params.svh\nlocalparam real A0 = 1.0;\n// generated below the header does not count"]
     set results [list [linearity::parameters $generated] [linearity::parameters $provisional]]
-    set failed [catch {linearity::parameters $neither} message]
+    set refused [catch {linearity::parameters $neither} message]
     file delete $generated $provisional $neither
     if {$results ne {generated provisional}} {
         error "got $results"
     }
-    if {!$failed || ![string match "*neither provisional nor generated*" $message]} {
+    if {!$refused || ![string match "*neither provisional nor generated*" $message]} {
         error "a file without either word gave '$message'"
     }
     fails {linearity::parameters /nonexistent/model_params.svh} "*couldn't open*"
