@@ -312,3 +312,40 @@ same charge (0.1660 V/fC at gain 4 and 0.0405 V/fC at gain 1), and the provision
 the model can stand for the channel against photocharge. Five transistor reads are too few for a
 deviation of their own, and their lines leave at most 1.14 mV (gain 4) and 0.97 mV (gain 1). The
 ss and ff corners and the schematic core were not run.
+
+## 12. Model against transistors
+
+The `model` bench (`scripts/model.tcl`) makes its block runs at the corner it is called at, writes
+`model_params.svh` from them, runs the model through the schedule and light of `read_g4` in Icarus,
+runs `read_g4` on transistors with the extracted core, and prints `agree_mv`, the difference of the
+settle read's held samples. The row `model_agree` allows 3 mV at tt. It missed twice before it was
+met; each figure is a `signoff sim signoff/oricol.toml model` run.
+
+| # | Failure | Cause | Fix |
+|---|---|---|---|
+| 42 | `agree_mv` 24.1 mV at tt (ss 10.95, ff 33.0), commit 87641d8 | The bench light's servo fell over a 2 mV band, which it crossed within one 0.5 ns step of the transistor run, so the replica column difference stopped at 0.2363 V against the settle read's 0.229 V. The model's servo, renewed every 20 ps, stopped where it should | 20 mV band in `benches/include/harness.spice` and in the model's light (commit 6444cf2): 16.7 mV at tt |
+| 43 | `agree_mv` 16.7 mV at tt after fix 42 | With the light off the signal diode kept falling while the channel's column, slowed by Cs, caught up: the follower's gate-source capacitance couples the column's lag back onto the diode, 0.6 mV of diode for 11.3 mV of column. The model's column also settled exponentially, 170 mV too fast after a large step, where the column load's current limits its fall | Pixel block run measures `CGS_RATIO` (0.055 at tt) and `SLEW_COL` (6.98 V/us), and the model couples the column's lag onto the diode and settles the column square-law with a slew-limited fall (commit 581acf2): 1.60 mV tt, 0.74 mV ss, 3.30 mV ff |
+
+The transistors' output at the start of amplify lies up to 16.7 mV below the model's. That is
+not an offset of the OTA: it scales with the read's column step (0.17 mV dark, -15.9 mV for the
+settle read) and comes from the pixel reset step coupling onto the floating Cs bottom plates
+until the column switches close, after which it is gone. The dark read, which shows the true
+zero-signal difference, agrees within 0.55 mV. What remains at tt and ff is the auto-zero switches'
+kick on the columns (-4.9 mV on the reference column, -2.3 mV on the signal column at the last
+auto-zero close at tt), from which the columns have not fully recovered 20 ns later when auto-zero
+opens. The model has no such term.
+
+The OTA block run (`benches/model/ota.sp`) is simulated in ngspice's default compatibility mode,
+from a start-up file of its own in the run folder, while every other block run and the transistor
+read use the HSPICE-compatible mode of signoff's start-up file. In that mode each point of the
+OTA's open-loop sweep starts again from gmin stepping, and a run at tt had not finished after
+15 minutes. The OTA's gain enters the settled sample only through 1/(A0 beta), about 0.1%, and its
+transconductance and slew current only the settling, so the difference of mode is far below the
+3 mV of the row. The column level at one DC point differs by 18 mV between the modes, which is why
+the pixel run must keep signoff's mode.
+
+The planted fault `cf_quarter_short` (`tests/faults/cf_quarter_short.patch`) leaves one Cf
+quarter unit of the signal half out of `pga_caps`. The capacitor block run reads CF_P 93.6 fF
+against 124.85 fF, the model's gain at gain 4 becomes 4.661 and fails the project row
+`model_gain_g4` (3.96 to 4.04), and `agree_mv` moves from 24.1 to 35.9 mV (on commit 87641d8,
+before fixes 42 and 43).
