@@ -8,8 +8,8 @@ oricol design review
 The architecture was reviewed before design work by reading it against the
 specification, and each finding was fixed in the plan (R1 to R8). The first
 transistor-level channel was then reviewed from its netlists and waveforms
-(C1 to C4, D1 to D6), and the plan of the drawn core from its sections on
-matching and routing (L1, L2). The table gives each failing case, its
+(C1 to C4, D1 to D6), and the plan of the drawn core and the model from its
+sections on matching, routing and the model (L1 to L4). The table gives each failing case, its
 severity, the fix and the test or run that covers it.
 
 .. list-table::
@@ -213,3 +213,37 @@ severity, the fix and the test or run that covers it.
        output CM at most.
      - ``cm`` with mismatch and ``read_g4`` on the extracted core at every
        corner.
+   * - L3
+     - A 3 mV model error at gain 4 is 0.75 mV at the column, 0.3% of the
+       settle read's column step. The diode's voltage-dependent capacitance
+       changes the step by about 1.8%, and a model without the OTA's DC gain
+       is 1.6 mV off at tt.
+     - high
+     - The ``model`` bench makes a pixel and column load run (column and
+       replica column against the diode, diode capacitance, reset level,
+       column time constant and slew, the column's coupling onto the diode),
+       an open-loop OTA run with its capacitors (A0, gm, slew current, load),
+       a capacitor network run and a bias run, and the model's gain is
+       (Cs/Cf)/(1 + 1/(A0 beta)). Two misses on the way are design notes 42
+       and 43.
+     - ``model.agree_mv`` at tt (row ``model_agree``), 1.60 mV; the bench
+       prints every parameter with the block run that made it.
+   * - L4
+     - A model without column tracking or Cr clocking gives the same sample
+       whatever ``s_col`` and ``s_crclk`` do, so the sequencer bench around
+       it cannot see a column switch dropped or Cr clocked in ``amp``.
+     - medium
+     - The model is driven by every sequencer output and by raw ``pd``; the
+       column switches follow auto-zero's late phase or ``s_col``, Cs follows
+       the column only while they are closed, and each Cr sense shares the
+       differential output. The sequencer bench keeps its cycle compare and
+       checks every held sample against the value computed from the light
+       and the gain latched at acceptance, within 2 mV. Since ``sel``
+       precharges (D3), the precharge closes the column switches there
+       through auto-zero, so ``s_col`` in ``sel`` changes no sample and the
+       planted fault that drops it is caught by the cycle compare alone.
+     - ``seq`` bench (row ``seq_bench``); the planted faults
+       ``sel_without_col`` and ``g4_not_latched`` must fail it. Private
+       variants that clocked Cr in ``amp`` or dropped ``s_col`` from ``amp``
+       failed the sample check (7 reads off by 6 to 7.6 mV, and 7 reads off
+       with a hung case); they are not kept as faults.
