@@ -266,52 +266,49 @@ bench is unchanged.
 
 ## 11. Linearity of the model
 
-`make linearity` on commit d26403d (223 s) reads the real-number model through the sequencer RTL
-at 64 light levels a gain, from dark to full scale, and compares it with the transistors at a few
-of them. The model ran with the provisional parameters of `model/model_params.svh`, estimated from
-the cell sizes and these notes, not generated from block runs. Each read is a normal sequencer
-read whose signal diode is lit after the pixel reset release by a 40 ns photocurrent pulse of
-swept amplitude, with the reference diode dark. Full scale is the photocharge that moves the
-model's signal column 0.25 V below the dark one at gain 4 (4.924 fC) and 0.5 V at gain 1
-(10.063 fC), which is 1 V of differential output at either gain. The least-squares lines of the
-model's samples are given below, with their largest deviation in % of the 1 V full scale.
+`make linearity` reads the real-number model through the sequencer RTL at 64 light levels a gain,
+from dark to full scale, and compares it with the transistors at a few of them. Each read is a
+normal sequencer read whose signal diode is lit after the pixel reset release by a 40 ns
+photocurrent pulse of swept amplitude, with the reference diode dark. Full scale is the
+photocharge that moves the model's signal column 0.25 V below the dark one at gain 4 and 0.5 V at
+gain 1, which is 1 V of differential output at either gain. The run on commit 347d231 (whose
+circuits and model are those of 11fb4ab, only the script's reading of the parameters file's
+header differing) used the parameters generated at tt by the model bench. The least-squares lines
+of the model's samples are given below, with their largest deviation in % of the 1 V full scale.
 
-| Gain | Slope | Column-referred gain | Largest deviation | At |
-|---|---|---|---|---|
-| 4 | 0.2029 V/fC | 3.9956 | -3.53 mV (-0.35 %) | dark |
-| 1 | 0.0497 V/fC | 0.9996 | -3.57 mV (-0.36 %) | dark |
+| Gain | Full scale | Slope | Column-referred gain | Largest deviation | At | Against column difference |
+|---|---|---|---|---|---|---|
+| 4 | 6.041 fC | 0.16550 V/fC | 3.9997 | -2.79 mV (-0.279 %) | dark | -0.0003 mV |
+| 1 | 12.283 fC | 0.04071 V/fC | 1.0004 | -2.74 mV (-0.274 %) | dark | -0.0002 mV |
 
-The deviation is a bow of 1.8 mV up in mid-range and 3.5 mV down at both ends, and it comes from
-the pixel: the diode capacitance falls as the diode discharges, and the follower gain has a small
-curvature. Against the column difference the model's samples lie on a line within 0.3 uV.
+The deviation is a bow that comes from the pixel: the diode capacitance falls as the diode
+discharges, and the follower gain has a small curvature. Against the column difference the model's
+samples lie on a line within a microvolt.
 
 The same target runs `benches/linearity.sp` with `signoff sim` on the extracted core at tt
-(`sweeps/linearity.toml`, outside `signoff/`). It gives the channel the same 40 ns pulses at 0, 16,
-32, 48 and 63 of 63 steps of the model's full scale at gain 4, and 21, 42 and 63 at gain 1, and
-the model is run again with the same read sequence. The last column takes the model's
-column-referred line at the column difference that the transistors produced, which leaves the
-pixel out.
+(`sweeps/linearity.toml`, outside `signoff/`), giving the channel the same pulses at 0, 16, 32, 48
+and 63 of 63 steps of full scale at gain 4, and 21, 42 and 63 at gain 1. The model is run again
+with the same read sequence. The last column takes the model's column-referred line at the
+column difference that the transistors produced, which leaves the pixel out.
 
 | Gain | Charge (fC) | Model sample (V) | Transistor sample (V) | Model - transistors (mV) | Model at the transistor column - transistors (mV) |
 |---|---|---|---|---|---|
-| 4 | 0 | -0.44951 | -0.44962 | 0.11 | 0.10 |
-| 4 | 1.2505 | -0.19174 | -0.24048 | 48.73 | -0.07 |
-| 4 | 2.5010 | 0.06321 | -0.03230 | 95.50 | -0.24 |
-| 4 | 3.7515 | 0.31540 | 0.17473 | 140.68 | -0.42 |
-| 4 | 4.9238 | 0.54939 | 0.36760 | 181.79 | -0.58 |
-| 1 | 3.3544 | 0.05894 | 0.02712 | 31.82 | -0.02 |
-| 1 | 6.7087 | 0.22545 | 0.16447 | 60.99 | -0.08 |
-| 1 | 10.0631 | 0.38734 | 0.29891 | 88.43 | -0.14 |
+| 4 | 0 | -0.44991 | -0.44962 | -0.29 | -0.30 |
+| 4 | 1.534 | -0.19276 | -0.19314 | 0.38 | -0.25 |
+| 4 | 3.069 | 0.06216 | 0.06183 | 0.34 | -0.21 |
+| 4 | 4.603 | 0.31492 | 0.31492 | 0.00 | -0.16 |
+| 4 | 6.041 | 0.54998 | 0.55026 | -0.28 | -0.10 |
+| 1 | 4.094 | 0.05786 | 0.05764 | 0.22 | 0.02 |
+| 1 | 8.189 | 0.22448 | 0.22418 | 0.31 | 0.07 |
+| 1 | 12.283 | 0.38761 | 0.38609 | 1.52 | 0.12 |
 
-The model's PGA matches the transistors within 0.6 mV once it is given their column difference,
-and the dark reads agree within 0.11 mV. Its pixel does not. The transistor diode falls 0.247 V
-for 4.924 fC, about 20.0 fF at the diode node over that swing against the model's 16.2 fF, while
-the follower gain, 0.83, is the model's. The transistor columns therefore move 18 % less for the
-same charge (0.1660 V/fC at gain 4 and 0.0405 V/fC at gain 1), and the provisional model reads
-182 mV high at gain-4 full scale. The diode capacitance must come from the pixel's own runs before
-the model can stand for the channel against photocharge. Five transistor reads are too few for a
-deviation of their own, and their lines leave at most 1.14 mV (gain 4) and 0.97 mV (gain 1). The
-ss and ff corners and the schematic core were not run.
+The model follows the transistors within 0.4 mV at gain 4 and 1.5 mV at gain 1, where the
+transistor column falls 1.4 mV short of the model's at full scale. Lines through the transistor
+reads give 0.16553 V/fC at gain 4 and 0.04011 V/fC at gain 1, and leave at most 1.83 and 1.54 mV,
+but five and three reads are too few for a deviation of their own. A first run with parameters
+estimated from the cell sizes (commit d26403d) read 182 mV high at gain-4 full scale, because its
+diode capacitance was 16.2 fF where the pixel run gives 19.5 fF. The ss and ff corners and the
+schematic core were not run.
 
 ## 12. Model against transistors
 
