@@ -31,74 +31,85 @@ are in `doc/design_notes.md`.
 
 ## 2. Results
 
-The extracted figures come from one whole CI run (`bash .ci/run` on a clean clone of commit
-df0258f, 1079 s on 8 cores), typed in from its reports: `signoff run signoff/oricol.toml`, whose
-channel benches simulate the **extracted** `pga_core` (capacitance only) in a schematic channel,
-and `signoff run signoff/oricol_core.toml`. The schematic figures of the channel benches come from
-`signoff sim signoff/oricol.toml read_g4 read_g1 wake cm power bias_start --schematic --corner
-tt,ss,ff` on commit 646b748, whose circuits are those of df0258f. The loop, noise, switch, phase
-driver and OTA benches instantiate the blocks by themselves and are schematic only. Corners are tt
-(1.8 V, 27 C), ss (1.62 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, resistors
-and capacitors low); "worst" is the corner that sign-off judged.
+The figures come from one whole CI run, `bash .ci/run` on a clean clone of commit 11fb4ab with an
+empty HOME (1423 s on 8 cores), typed in from its reports. `signoff run signoff/oricol_core.toml`
+ended SIGNOFF PASS. In `signoff run signoff/oricol.toml` the channel benches (`read_g4`, `read_g1`,
+`wake`, `cm`, `power`, `bias_start`) and the model bench's transistor read simulate the
+**extracted** `pga_core` (capacitance only) in a schematic channel; the loop, noise, switch, phase
+driver and OTA benches instantiate their blocks by themselves and are **schematic**. The model
+column holds what the `model` bench computes from its block runs at the same corner (**model**).
+Corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, resistors and capacitors high) and ff (1.98 V,
+85 C, resistors and capacitors low).
 
-| Row | Limit | Schematic tt | Schematic worst | Extracted tt | Extracted worst | Bench |
+| Row | Limit | tt | ss | ff | Model (tt / ss / ff) | Bench |
 |---|---|---|---|---|---|---|
-| `read_tt`, `read` full-scale read error | at most 1 % | 0.116 % | 0.160 % (ss) | 0.079 % | 0.121 % (ss) | `read_g4` |
-| `column_range` highest column voltage | at most 1.62 V | 1.318 V | 1.406 V (ff) | 1.318 V | 1.406 V (ff) | `read_g4` |
-| `settle_g4` 0.5 V step to 0.1 % | at most 300 ns | 175.2 ns | 202.7 ns (ss) | 179.0 ns | 206.8 ns (ss) | `read_g4` |
-| `gain_g1` | 0.99 to 1.01 | 0.99942 | 0.99911 (ss) | 1.00013 | 0.99974 (ss) | `read_g1` |
-| `gain_g4` | 3.96 to 4.04 | 3.9954 | 3.9936 (ss) | 3.9999 | 3.9973 (ss) | `read_g4` |
-| `wake` PD release to a settled sample | at most 1000 ns | 674.6 ns | 702.2 ns (ss) | 678.3 ns | 706.3 ns (ss) | `wake` |
-| `bias_start` tail current within 1 % | at most 300 ns | 180.1 ns | 191.8 ns (ss) | 180.2 ns | 194.3 ns (ss) | `bias_start` |
-| `cm_g1` output CM error in hold | at most 40 mV | 2.9 mV | 4.2 mV (ff) | 4.9 mV | 8.1 mV (ff) | `cm` |
-| `cm_g4` output CM error in hold | at most 40 mV | 3.6 mV | 5.1 mV (ff) | 2.2 mV | 4.1 mV (ss) | `cm` |
-| `cm_g1_mismatch`, 8 samples a corner | at most 40 mV | | | | 19.8 mV (ff, sample 6) | `cm` |
-| `cm_g4_mismatch`, 8 samples a corner | at most 40 mV | | | | 14.1 mV (ff, sample 6) | `cm` |
-| `i_active` readout and pixel supplies | at most 260 uA (tt) | 202.4 uA | | 204.2 uA | | `power` |
-| `i_pd` power-down, with vcm and vrst | at most 1 uA (ff) | | 0.076 uA (ff) | | 0.077 uA (ff) | `power` |
-| `settle_step`, `wake_step` output steps | 0.475 to 0.525 V | 0.505, 0.504 V | 0.507 V (ff), 0.506 V (ss) | 0.506, 0.506 V | 0.507 V (ff), 0.508 V (ss) | `read_g4`, `wake` |
-| `hold_move` at pixel reset release | at most 0.5 mV | 0.00004 mV | 0.0001 mV (ff) | 0.0001 mV | 0.0002 mV (ff) | `read_g4` |
-| `between_reads` output between reads | at most 1 V | 0.017 V | 0.020 V (ff) | 0.017 V | 0.020 V (ff) | `read_g4` |
-| `hold_g1_length`, `hold_g4_length` | 1.95 to 2.05 us | 2 us | 2 us | 2 us | 2 us | `cm` |
-| `pm_dm` differential phase margin | at least 60 deg | 83.0 deg | 81.6 deg (ss) | | | `loop_dm` |
-| `pm_cm` CM phase margin | at least 50 deg | 72.8 deg | 72.8 deg (ff) | | | `loop_cm` |
-| `noise` input-referred, estimate | at most 250 uV (tt) | 218.5 uV | | | | `noise` |
-| `switch_ron` over 0.4 to 1.5 V | at most 5 kohm | 2.46 kohm | 4.38 kohm (ss) | | | `switch` |
+| `read_tt`, `read` full-scale read error | at most 1 % | 0.105 % | 0.177 % | 0.132 % | | `read_g4` |
+| `column_range` highest column voltage | at most 1.62 V | 1.318 V | 1.227 V | 1.406 V | | `read_g4` |
+| `settle_g4` 0.5 V step to 0.1 % | at most 300 ns | 181.3 ns | 210.9 ns | 158.2 ns | | `read_g4` |
+| `gain_g1` | 0.99 to 1.01 | 1.00003 | 0.99958 | 1.00018 | 0.99953 / 0.99956 / 0.99945 | `read_g1`, `model` |
+| `gain_g4` | 3.96 to 4.04 | 3.9989 | 3.9951 | 3.9993 | 3.9948 / 3.9943 / 3.9935 | `read_g4`, `model` |
+| `model_gain_g4` gain from the block runs | 3.96 to 4.04 | | | | 3.9948 / 3.9943 / 3.9935 | `model` |
+| `model_agree` settled gain-4 sample, model against transistors | at most 3 mV (tt) | 1.60 mV | 0.74 mV | 3.30 mV | 0.47965 / 0.48275 / 0.47986 V | `model` |
+| `wake` PD release to a settled sample | at most 1000 ns | 680.6 ns | 710.3 ns | 657.4 ns | | `wake` |
+| `bias_start` tail current within 1 % | at most 300 ns | 184.5 ns | 201.9 ns | 163.7 ns | 167.0 / 200.4 / 162.5 ns | `bias_start`, `model` |
+| `cm_g1` output CM error in hold | at most 40 mV | 4.9 mV | 0.8 mV | 8.1 mV | | `cm` |
+| `cm_g4` output CM error in hold | at most 40 mV | 2.2 mV | 4.0 mV | 2.5 mV | | `cm` |
+| `cm_g1_mismatch`, `cm_g4_mismatch`, 8 samples a corner | at most 40 mV | | | 17.8, 12.4 mV (sample 6) | | `cm` |
+| `i_active` readout and pixel supplies | at most 260 uA (tt) | 204.3 uA | | | | `power` |
+| `i_pd` power-down, with vcm and vrst | at most 1 uA (ff) | | | 0.077 uA | | `power` |
+| `settle_step`, `wake_step` output steps | 0.475 to 0.525 V | 0.494, 0.502 V | 0.495, 0.506 V | 0.495, 0.499 V | | `read_g4`, `wake` |
+| `hold_move` at pixel reset release | at most 0.5 mV | 0.0001 mV | 0.0001 mV | 0.0002 mV | | `read_g4` |
+| `between_reads` output between reads | at most 1 V | 0.017 V | 0.014 V | 0.020 V | | `read_g4` |
+| `hold_g1_length`, `hold_g4_length` | 1.95 to 2.05 us | 2 us | 2 us | 2 us | | `cm` |
+| `pm_dm` differential phase margin | at least 60 deg | 83.3 deg | 82.3 deg | 82.0 deg | | `loop_dm` |
+| `pm_cm` CM phase margin | at least 50 deg | 71.5 deg | 71.5 deg | 71.9 deg | | `loop_cm` |
+| `noise` input-referred, estimate | at most 250 uV (tt, stretch) | 218.0 uV | | | | `noise` |
+| `switch_ron` over 0.4 to 1.5 V | at most 5 kohm | 2.46 kohm | 4.38 kohm | 1.98 kohm | | `switch` |
 | `switch_ron_hot` at ss, 85 C | at most 5 kohm | | 3.81 kohm | | | `switch` |
-| `early_late` auto-zero to column gate | 0.3 to 2 ns | 0.85 ns | 0.64 ns (ff), 1.37 ns (ss) | | | `phase_driver` |
-| `cr_overlap` Cr sense to refresh gap | at least 0.1 ns | 2.26 ns | 2.14 ns (ss) | | | `phase_driver` |
-| `ota_gain_swing` at the swing ends | at least 66 dB | 75.1 dB | 72.9 dB (ss) | | | `ota_gain` |
-| `ota_gain_swing_hot` at 1.62 V, 85 C | at least 66 dB | | **53.1 dB** (ff), 60.3 dB (ss) | | | `ota_gain`, open |
-| `seq_gl_match` gate level against RTL | 0 | 0 | 0 | | | `seq_gl` |
-| `seq_bench` failures, `seq_reset` unknown outputs | 0 | 0, 0 | | | | `seq` (RTL) |
+| `early_late` auto-zero to column gate | 0.3 to 2 ns | 0.85 ns | 1.37 ns | 0.64 ns | | `phase_driver` |
+| `cr_overlap` Cr sense to refresh gap | at least 0.1 ns | 2.26 ns | 2.14 ns | 2.32 ns | | `phase_driver` |
+| `ota_gain_swing` at the swing ends | at least 66 dB | 73.1 dB | 70.2 dB | 72.9 dB | | `ota_gain` |
+| `ota_gain_swing_hot` at 1.62 V, 85 C | at least 66 dB | | 66.8 dB | **64.6 dB** | | `ota_gain`, out of reach |
+| `seq_gl_match` gate level against RTL | 0 | 0 | 0 | 0 | | `seq_gl` |
+| `seq_bench` failures, `seq_reset` unknown outputs | 0 | 0, 0 | | | | `seq` (RTL and model) |
 | `flow_violations` | 0 | 0 | | | | `flow` (routed sequencer) |
-| `flow_setup`, `flow_hold` slack | at least 0 ns | | 35.84 ns (slow), 0.138 ns (fast) | | | `flow` (routed sequencer) |
-| `model_agree` model against transistors | at most 3 mV | not built | | | | open |
+| `flow_setup`, `flow_hold` slack | at least 0 ns | | 35.84 ns (slow) | 0.138 ns (fast) | | `flow` (routed sequencer) |
 
 The drawn core `pga_core` (51.7 x 132.4 um, 6670 um2, `doc/pga_core.png`) has zero DRC errors in
 the kit's KLayout deck and in Magic's full rules and matches its schematic in LVS, and
-`oricol_core`'s `settle_g4` on its extraction reads 179.0 ns (tt), 206.8 ns (ss) and 156.7 ns (ff).
-That run ends SIGNOFF PASS.
+`oricol_core`'s `settle_g4` on its extraction holds at tt, ss and ff. That run ends SIGNOFF PASS.
 
-The planted faults are caught in the same runs: `g4_not_latched` (the gain pin sampled every
-clock) by `seq_bench` with 117 failures, `tgate_standard_vt` (standard-Vt switches) by
-`switch_ron` at 1911.5 kohm (ss), and the layout fault `cc_both_outp` (the outn sense capacitor
-drawn onto outp) by LVS. `signoff/oricol.toml` ends SIGNOFF OPEN: the model, its row
-`model_agree` and its planted circuit fault are not built yet, and `ota_gain_swing_hot` is missed
-at the low-supply hot crossings (section 9 of `doc/design_notes.md`). Each stands in
-`signoff/pending`.
+The planted faults are caught in the same run: `g4_not_latched` (the gain pin sampled every clock)
+by `seq_bench` with 658 failures, `sel_without_col` (`s_col` dropped from SEL) by `seq_bench` with
+21 failures, `tgate_standard_vt` (standard-Vt switches) by `switch_ron` at 1911.5 kohm (ss),
+`cf_quarter_short` (one Cf quarter unit of the signal half left out) by the model bench's
+`model_gain_g4` at 4.660 (tt), and the layout fault `cc_both_outp` (the outn sense capacitor
+drawn onto outp) by LVS in `oricol_core`.
+
+`signoff/oricol.toml` ends SIGNOFF OPEN on one row, `ota_gain_swing_hot`, the OTA's gain at the
+upper end of the read's swing at 1.62 V and 85 C. It is missed at ff by 1.4 dB after three recorded
+attempts (`doc/attempts/`, design notes 39 to 41), stands in `signoff/pending` with its best figure
+and carries the attempts as its `out_of_reach` records. The read's gain at that crossing stays
+within 0.2 % (section 9 of `doc/design_notes.md`).
 
 The output common mode under mismatch and the crossings of the corners are recorded in sections 8
-and 9 of `doc/design_notes.md`: 30 samples of `cm` at ss and ff give mean + 3 sigma of 21.1 to
-26.9 mV against 40 mV. Every locked row that the crossing benches print holds at all seven
-crossings, and only the project row `ota_gain_swing_hot` is missed there.
+and 9 of `doc/design_notes.md`, from runs made before the `vbcp` change of design note 41: 30
+samples of `cm` at ss and ff gave mean + 3 sigma of 21.1 to 26.9 mV against 40 mV, and every
+locked row that the crossing benches print held at all seven crossings. The CI run's 8 samples a
+corner give 17.8 mV at worst, against 19.8 mV before that change.
 
 Without the wake precharge (`make wake-compare` on commit 9f0d75e, section 10 of
 `doc/design_notes.md`), on the extracted core at tt, ss and ff, the output common mode of the
 first read after wake-up lies 64 to 92 mV from its converged value, against 2.7 to 5.8 mV with it,
 and comes within 1 mV of that value at the fourth read instead of the second, 1.88 times as long
-after the PD release. The sample comes within 0.1% of its converged value at the second read with
-the precharge, and at the third without it at ss and ff.
+after the PD release (2990 ns against 1590 ns). The sample comes within 0.1% of its converged value
+at the second read with the precharge, and at the third without it at ss and ff (ratios 1.50 and
+1.52; 1.00 at tt).
+
+The model's transfer over 64 light levels a gain (`make linearity`, section 11 of
+`doc/design_notes.md`) deviates from its fitted line by at most 2.79 mV at gain 4 and 2.74 mV at
+gain 1 (0.28 % of full scale, a bow from the diode's capacitance), and follows the transistors
+(extracted core, tt) within 0.4 mV at five gain-4 levels and 1.5 mV at three gain-1 levels.
 
 The plots below are drawn by `make plots` from `signoff sim` runs that the target makes itself,
 and each names its gnuplot script and its run in its lower left corner. The reads, the wake and
