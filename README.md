@@ -24,7 +24,7 @@ driver complete the channel.
    +--------[sequencer] <- row, g4, pd (synchronised)
 ```
 
-The OTA and the CMFB are drawn together as the leaf `pga_core`, which the channel simulates from
+The datasheet is `doc/datasheet.md`. The OTA and the CMFB are drawn together as the leaf `pga_core`, which the channel simulates from
 its extraction. The blocks, their ports and the sequencer states are given in `doc/blocks.md`. The plan's review
 findings and the tests that cover them are in `doc/design_review.rst`, and the design failures met
 are in `doc/design_notes.md`.
