@@ -39,7 +39,7 @@ The channel's pins are listed in the table.
 
 | Pin | Direction | Supply | Function |
 |---|---|---|---|
-| `ph1`, `ph2` | input | vdd | two-phase non-overlapping clock, 20 MHz; `ph2` rising is the sequencer clock |
+| `ph1`, `ph2` | input | vdd | two-phase non-overlapping clock, 20 MHz (`ph2` rising clocks the sequencer) |
 | `pd` | input | vdd | power-down, asynchronous, active high |
 | `row` | input | vdd | read request, a level held by the host until `valid` rises |
 | `g4` | input | vdd | gain select (high: gain 4), latched when a read is accepted |
@@ -56,9 +56,10 @@ The channel's pins are listed in the table.
 ## 4. Operating conditions
 
 The channel is specified over the conditions below. The corners used for the characteristics
-pair them as follows: tt is 1.8 V, 27 C and nominal devices, resistors and capacitors; ss is
-1.62 V, -20 C, slow devices and high resistors and capacitors; ff is 1.98 V, 85 C, fast devices and
-low resistors and capacitors.
+pair them as follows. The typical corner tt is 1.8 V, 3.3 V on the pixel supply, 27 C and
+nominal devices, resistors and capacitors. The slow corner ss is 1.62 V, 3.0 V, -20 C, slow
+devices and high resistors and capacitors. The fast corner ff is 1.98 V, 3.6 V, 85 C, fast
+devices and low resistors and capacitors.
 
 | Parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
