@@ -92,11 +92,10 @@ attempts (`doc/attempts/`, design notes 39 to 41), stands in `signoff/pending` w
 and carries the attempts as its `out_of_reach` records. The read's gain at that crossing stays
 within 0.2 % (section 9 of `doc/design_notes.md`).
 
-The output common mode under mismatch and the crossings of the corners are recorded in sections 8
-and 9 of `doc/design_notes.md`, from runs made before the `vbcp` change of design note 41: 30
-samples of `cm` at ss and ff gave mean + 3 sigma of 21.1 to 26.9 mV against 40 mV, and every
-locked row that the crossing benches print held at all seven crossings. The CI run's 8 samples a
-corner give 17.8 mV at worst, against 19.8 mV before that change.
+`make mismatch` on commit 862828b (section 8 of `doc/design_notes.md`), 30 samples of `cm` at ss
+and ff on the extracted core, gives mean + 3 sigma of 21.3 to 27.1 mV against 40 mV, and every
+sample within 40 mV. The crossings of the corners (section 9) were run before the `vbcp` change of
+design note 41: every locked row that the crossing benches print held at all seven crossings.
 
 Without the wake precharge (`make wake-compare` on commit 9f0d75e, section 10 of
 `doc/design_notes.md`), on the extracted core at tt, ss and ff, the output common mode of the

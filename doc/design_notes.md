@@ -111,15 +111,17 @@ on the column after the sample, which a reading at the column edge turns into a 
 ## 8. Output common mode under mismatch
 
 `make mismatch` runs `cm` with 30 mismatch samples at ss and at ff on the extracted core. The run
-on commit 17b07ec (ss 1633 s and ff 1558 s on 3 jobs) gave the figures below; commits after it
-changed no device of the core but the CMFB discharge switches (1 to 1.3 um, off in every read).
+on commit 862828b (ss 2050 s and ff 1681 s on 3 jobs), whose circuits are those of 11fb4ab with
+the `vbcp` diode of note 41, gave the figures below, every sample within 40 mV.
 
 | Figure | Corner | Mean (mV) | Sigma (mV) | Worst (mV) | Mean + 3 sigma (mV) |
 |---|---|---|---|---|---|
-| `cm.error_g1_mv` | ss | 7.00 | 4.69 | 17.38 | 21.06 |
-| `cm.error_g4_mv` | ss | 7.56 | 4.88 | 19.57 | 22.19 |
-| `cm.error_g1_mv` | ff | 10.06 | 5.63 | 23.77 | 26.93 |
-| `cm.error_g4_mv` | ff | 8.25 | 4.58 | 18.14 | 21.99 |
+| `cm.error_g1_mv` | ss | 7.16 | 4.71 | 17.08 | 21.28 |
+| `cm.error_g4_mv` | ss | 7.55 | 5.02 | 20.45 | 22.60 |
+| `cm.error_g1_mv` | ff | 10.49 | 5.55 | 23.15 | 27.14 |
+| `cm.error_g4_mv` | ff | 8.53 | 4.52 | 17.67 | 22.10 |
+
+The run before note 41, on commit 17b07ec, had given mean + 3 sigma of 21.06 to 26.93 mV.
 
 Before the repairs of section 5, a 16-sample run of other seeds at ff had given 14 to 16 mV of
 sigma and a worst of 50.7 mV. A run on a mixed state (cells resized and the core redrawn during
