@@ -32,7 +32,8 @@ are in `doc/design_notes.md`.
 ## 2. Results
 
 The figures come from one whole CI run, `bash .ci/run` on a clean clone of commit 11fb4ab with an
-empty HOME (1423 s on 8 cores), typed in from its reports. `signoff run signoff/oricol_core.toml`
+empty HOME (1423 s on 8 cores), typed in from its reports. The CI run on commit 862828b, whose
+circuits and benches are the same, gave the same figures (1534 s). `signoff run signoff/oricol_core.toml`
 ended SIGNOFF PASS. In `signoff run signoff/oricol.toml` the channel benches (`read_g4`, `read_g1`,
 `wake`, `cm`, `power`, `bias_start`) and the model bench's transistor read simulate the
 **extracted** `pga_core` (capacitance only) in a schematic channel; the loop, noise, switch, phase

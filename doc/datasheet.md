@@ -77,7 +77,8 @@ devices and low resistors and capacitors.
 
 The characteristics below come from one CI run, `bash .ci/run` on a clean clone of commit
 11fb4ab (`signoff run signoff/oricol.toml`), at the three corners of section 4, unless a row says
-otherwise. The column Source says which netlist made each figure: extracted means the channel's
+otherwise. The CI run on commit 862828b, with the same circuits and benches, gave the same
+figures. The column Source says which netlist made each figure: extracted means the channel's
 schematic with the extracted `pga_core`, schematic means the block's schematic alone, and model
 means the real-number model with the parameters that the `model` bench's block runs gave at the
 same corner. Min and max are taken over the corners, and typ is tt.
@@ -139,7 +140,8 @@ edge, or 16 after a release while `ph2` is high.
 
 WAKEThe characteristics below come from one CI run, `bash .ci/run` on a clean clone of commit
 11fb4ab (`signoff run signoff/oricol.toml`), at the three corners of section 4, unless a row says
-otherwise. The column Source says which netlist made each figure: extracted means the channel's
+otherwise. The CI run on commit 862828b, with the same circuits and benches, gave the same
+figures. The column Source says which netlist made each figure: extracted means the channel's
 schematic with the extracted `pga_core`, schematic means the block's schematic alone, and model
 means the real-number model with the parameters that the `model` bench's block runs gave at the
 same corner. Min and max are taken over the corners, and typ is tt.
