@@ -141,6 +141,7 @@ make crossings     # block benches, read_g4, wake and cm at seven crossings
 make wake-compare  # wake and repeated reads with and without the CMFB precharge at tt, ss and ff
 make plots         # the datasheet's plots in doc/, installing gnuplot where missing
 make linearity     # model transfer over 64 light levels a gain, against transistor reads at tt
+make model-params  # model/model_params.svh from the model bench's block runs at tt
 ```
 
 The project's own tests (measurement scripts, sweep statistics and the flow figure reader, which
