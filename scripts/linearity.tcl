@@ -381,7 +381,7 @@ proc linearity::commit {} {
     return $commit
 }
 
-# Whether the parameters file is provisional or generated, from its banner.
+# Whether the parameters file is provisional or generated, from its header.
 proc linearity::parameters {{path {}}} {
     variable root
     if {$path eq {}} {
