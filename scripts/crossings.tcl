@@ -146,9 +146,13 @@ proc crossings::table {results corners benches rows} {
                 set figures [dict get $run figures]
                 if {[dict exists $figures $name]} {
                     set cell [dict get $figures $name]
+                    # A row with its own temperature or supply also runs
+                    # off the crossing ("at ss_hot temp=85 vdd=1.62"), and
+                    # its miss there is not the crossing's.
                     foreach {row entry} [dict get $run rows] {
                         if {[dict exists $rows $row] && [dict get $rows $row] eq $figure
-                                && [string match "missed*" [lindex $entry 0]]} {
+                                && [string match "missed*" [lindex $entry 0]]
+                                && [string match "* at $corner" [lindex $entry 1]]} {
                             set cell "**$cell** miss"
                             break
                         }

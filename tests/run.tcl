@@ -432,6 +432,21 @@ test crossings_table_marks_misses {
     }
 }
 
+test crossings_table_miss_off_the_crossing {
+    # the hot row's extra run at 85 C misses, the crossing's own value is met
+    set rows {gain_swing ota.min_db gain_swing_hot ota.min_db}
+    set log "ota a: min_db=69.0\nota a temp=85: min_db=64.6\n"
+    append log "row gain_swing, met on the schematic: 69.0 dB (at least 66) at a\n"
+    append log "row gain_swing_hot, missed on the schematic: 64.6 dB (at least 66) at a temp=85\n"
+    set results [dict create]
+    dict set results a ota [crossings::parse $log ota a]
+    dict set results b ota [crossings::parse "ota b: min_db=60.0\nrow gain_swing, missed on the schematic: 60.0 dB (at least 66) at b\n" ota b]
+    lassign [crossings::table $results {a b} {ota} $rows] lines notes
+    if {[lindex $lines 2] ne "| `ota.min_db` | at least 66 | 69.0 | **60.0** miss |"} {
+        error "line '[lindex $lines 2]'"
+    }
+}
+
 # ------------------------------------------------------------------------------
 # Wake comparison
 # ------------------------------------------------------------------------------

@@ -95,8 +95,9 @@ within 0.2 % (section 9 of `doc/design_notes.md`).
 
 `make mismatch` on commit 862828b (section 8 of `doc/design_notes.md`), 30 samples of `cm` at ss
 and ff on the extracted core, gives mean + 3 sigma of 21.3 to 27.1 mV against 40 mV, and every
-sample within 40 mV. The crossings of the corners (section 9) were run before the `vbcp` change of
-design note 41: every locked row that the crossing benches print held at all seven crossings.
+sample within 40 mV. `make crossings` on commit c417267 (section 9) runs the channel and block
+benches at seven crossings of process, supply, temperature and passives: every locked row that
+they print holds at all seven, and only `ota_gain_swing_hot` misses, at ff_low_hot (64.6 dB).
 
 Without the wake precharge (`make wake-compare` on commit 9f0d75e, section 10 of
 `doc/design_notes.md`), on the extracted core at tt, ss and ff, the output common mode of the

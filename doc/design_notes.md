@@ -143,30 +143,38 @@ crossing of the specification's ranges, on the extracted core. The crossings are
 | ss_rc_low | ss | 1.62 | -20 | low | 3.3 |
 | ff_rc_high | ff | 1.98 | 85 | high | 3.0 |
 
-The run on commit 6b381ec (1331 s on 4 jobs) gave the figures below. A miss is marked in bold.
+The run on commit c417267 (1474 s on 4 jobs), whose circuits are those of 11fb4ab with the `vbcp`
+diode of note 41 and the bench light of note 42, gave the figures below. A miss is marked in bold.
 
 | Figure | Limit | ss_hot | ff_low_hot | ff_low_cold | sf_low_cold | fs_low_cold | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|
 | `switch.ron_max_kohm` | at most 5 | 3.81 | 2.82 | 2.49 | 3.06 | 3.11 | 4.38 | 1.98 |
 | `phase_driver.early_late_ns` | 0.3 to 2 | 1.31 | 0.92 | 0.92 | 1.22 | 1.02 | 1.37 | 0.64 |
 | `phase_driver.crs_crr_gap_ns` | at least 0.1 | 2.21 | 2.31 | 2.28 | 2.15 | 2.28 | 2.14 | 2.32 |
-| `bias_start.settle_ns` | at most 300 | 187.0 | 177.0 | 181.4 | 190.7 | 182.9 | 182.3 | 179.6 |
-| `loop_dm.pm_deg` | at least 60 | 83.1 | 81.8 | 81.2 | 81.7 | 81.9 | 78.7 | 84.5 |
-| `loop_cm.pm_deg` | at least 50 | 75.0 | 73.4 | 71.6 | 72.1 | 72.4 | 72.4 | 73.8 |
-| `ota_gain.min_db` | at least 66 | **60.3** | **53.1** | 71.9 | 72.7 | 72.3 | 71.1 | 75.0 |
-| `read_g4.gain` | 3.96 to 4.04 | 3.9955 | 3.9940 | 3.9995 | 3.9980 | 4.0002 | 4.0029 | 3.9988 |
-| `read_g4.fs_error_pct` | at most 1 | 0.17 | 0.25 | 0.12 | 0.13 | 0.06 | 0.00 | 0.10 |
-| `read_g4.settle_ns` | at most 300 | 222.2 | 172.5 | 148.8 | 196.1 | 157.9 | 146.7 | 227.4 |
+| `bias_start.settle_ns` | at most 300 | 194.4 | 181.8 | 184.4 | 210.6 | 191.2 | 190.8 | 168.0 |
+| `loop_dm.pm_deg` | at least 60 | 83.4 | 82.2 | 82.0 | 82.8 | 82.4 | 79.8 | 84.6 |
+| `loop_cm.pm_deg` | at least 50 | 73.9 | 72.1 | 69.5 | 69.9 | 70.9 | 70.0 | 73.1 |
+| `ota_gain.min_db` | at least 66 | 66.8 | **64.6** | 69.0 | 68.9 | 70.3 | 68.1 | 74.1 |
+| `read_g4.gain` | 3.96 to 4.04 | 3.9955 | 3.9958 | 3.9970 | 3.9947 | 3.9987 | 3.9996 | 3.9984 |
+| `read_g4.fs_error_pct` | at most 1 | 0.17 | 0.21 | 0.18 | 0.22 | 0.10 | 0.09 | 0.11 |
+| `read_g4.settle_ns` | at most 300 | 223.9 | 174.1 | 153.3 | 202.8 | 160.8 | 151.4 | 228.7 |
 | `read_g4.col_max_v` | at most 1.62 | 1.289 | 1.364 | 1.376 | 1.414 | 1.203 | 1.214 | 1.406 |
-| `read_g4.step_v` | 0.475 to 0.525 | 0.495 | 0.492 | 0.508 | 0.516 | 0.499 | 0.498 | 0.508 |
-| `read_g4.hold_move_mv` | at most 0.5 | 0.0007 | 0.0157 | 0.0002 | 0.0005 | 0.0000 | 0.0001 | 0.0002 |
-| `read_g4.between_max_v` | at most 1 | 0.014 | 0.017 | 0.017 | 0.016 | 0.016 | 0.023 | 0.015 |
-| `wake.settle_ns` | at most 1000 | 721.5 | 671.8 | 648.1 | 695.3 | 657.4 | 646.3 | 726.4 |
-| `wake.step_v` | 0.475 to 0.525 | 0.499 | 0.502 | 0.513 | 0.520 | 0.504 | 0.505 | 0.505 |
-| `wake.cm_at_enable_mv` | | 0.77 | -0.11 | -0.05 | -0.21 | 0.24 | 0.12 | -1.14 |
-| `wake.cm_at_rst_end_mv` | | 5.31 | -2.25 | -1.46 | -14.51 | 18.47 | 7.35 | -1.62 |
-| `cm.error_g1_mv` | at most 40 | 1.47 | 10.27 | 9.82 | 21.64 | 13.64 | 1.46 | 6.58 |
-| `cm.error_g4_mv` | at most 40 | 4.90 | 5.65 | 4.59 | 17.06 | 17.54 | 4.40 | 2.71 |
+| `read_g4.step_v` | 0.475 to 0.525 | 0.490 | 0.484 | 0.499 | 0.509 | 0.491 | 0.489 | 0.498 |
+| `read_g4.hold_move_mv` | at most 0.5 | 0.0003 | 0.0147 | 0.0002 | 0.0005 | 0.0001 | 0.0001 | 0.0002 |
+| `read_g4.between_max_v` | at most 1 | 0.014 | 0.017 | 0.017 | 0.016 | 0.016 | 0.020 | 0.015 |
+| `wake.settle_ns` | at most 1000 | 723.2 | 673.4 | 652.6 | 701.8 | 660.3 | 651.0 | 727.6 |
+| `wake.step_v` | 0.475 to 0.525 | 0.495 | 0.494 | 0.507 | 0.513 | 0.502 | 0.503 | 0.503 |
+| `wake.cm_at_enable_mv` | | 0.72 | -0.12 | -0.12 | -0.22 | 0.18 | 0.18 | -1.05 |
+| `wake.cm_at_rst_end_mv` | | 5.30 | -2.38 | -1.67 | -14.67 | 18.39 | 7.26 | -1.65 |
+| `cm.error_g1_mv` | at most 40 | 1.47 | 10.37 | 9.96 | 21.77 | 13.57 | 1.52 | 6.59 |
+| `cm.error_g4_mv` | at most 40 | 4.98 | 5.59 | 4.75 | 17.16 | 17.50 | 4.35 | 2.67 |
+
+The first run of this table, on commit 6b381ec before notes 41 and 42, gave 60.3 and 53.1 dB for
+`ota_gain.min_db` at ss_hot and ff_low_hot and otherwise figures within a few percent of these.
+The first report of the run on c417267 marked the `ota_gain` cells at ff_low_cold, fs_low_cold
+and ss_rc_low as misses, because `scripts/crossings.tcl` took the miss of the row
+`ota_gain_swing_hot`'s own run at 85 C and 1.62 V for the crossing's. The script now marks a miss only where the row's run is the
+crossing itself, with a test.
 
 Two cases were found and kept as project rows of `signoff/oricol.toml`:
 
@@ -201,10 +209,10 @@ Two cases were found and kept as project rows of `signoff/oricol.toml`:
   extracted core, every row met: `bias_start` 201.9 ns at ss (was 191.8 ns), `cm` under
   mismatch 17.9 mV worst (was 19.8 mV).
 
-The skewed processes move the output CM most: 21.6 mV at sf and 17.5 mV at fs, against 10 mV or
+The skewed processes move the output CM most: 21.8 mV at sf and 17.5 mV at fs, against 10 mV or
 less at the three corners, because the lvt NMOS and PMOS of the CMFB switches no longer inject
 equal charge. With three times the largest sigma of section 8 added, the worst is
-21.6 + 3 x 5.6 = 38.5 mV, inside 40 mV but with little margin.
+21.8 + 3 x 5.6 = 38.5 mV, inside 40 mV but with little margin.
 
 | # | Block | Failure | Cause | Fix |
 |---|---|---|---|---|
