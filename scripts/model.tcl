@@ -129,6 +129,25 @@ proc model::crossing {xs ys level} {
     error "the curve never reaches [format %.6g $level]"
 }
 
+# Least-squares slope of ys against xs, with the sums about their means; the
+# callers check the counts.
+proc model::least_squares {xs ys} {
+    set n [llength $xs]
+    set mx 0.0
+    set my 0.0
+    foreach x $xs y $ys {
+        set mx [expr {$mx + $x / $n}]
+        set my [expr {$my + $y / $n}]
+    }
+    set sxy 0.0
+    set sxx 0.0
+    foreach x $xs y $ys {
+        set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}]
+        set sxx [expr {$sxx + ($x - $mx) * ($x - $mx)}]
+    }
+    return [list $sxy $sxx]
+}
+
 # Least-squares slope of ys over x0 - half to x0 + half.
 proc model::slope {xs ys x0 half} {
     lassign [model::window $xs $ys [expr {$x0 - $half}] [expr {$x0 + $half}]] wx wy
@@ -136,18 +155,7 @@ proc model::slope {xs ys x0 half} {
     if {$n < 3} {
         error "a slope needs at least 3 points, got $n"
     }
-    set mx 0.0
-    set my 0.0
-    foreach x $wx y $wy {
-        set mx [expr {$mx + $x / $n}]
-        set my [expr {$my + $y / $n}]
-    }
-    set sxy 0.0
-    set sxx 0.0
-    foreach x $wx y $wy {
-        set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}]
-        set sxx [expr {$sxx + ($x - $mx) * ($x - $mx)}]
-    }
+    lassign [model::least_squares $wx $wy] sxy sxx
     return [expr {$sxy / $sxx}]
 }
 
@@ -157,18 +165,7 @@ proc model::ratio {xs ys} {
     if {$n < 10 || $n != [llength $ys]} {
         error "a ratio needs at least 10 pairs, got $n"
     }
-    set mx 0.0
-    set my 0.0
-    foreach x $xs y $ys {
-        set mx [expr {$mx + $x / $n}]
-        set my [expr {$my + $y / $n}]
-    }
-    set sxy 0.0
-    set sxx 0.0
-    foreach x $xs y $ys {
-        set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}]
-        set sxx [expr {$sxx + ($x - $mx) * ($x - $mx)}]
-    }
+    lassign [model::least_squares $xs $ys] sxy sxx
     if {$sxx < $n * 1e-6 * 1e-6} {
         error "a ratio needs its xs to spread: they stay within a microvolt"
     }
