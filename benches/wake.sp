@@ -1,6 +1,6 @@
-wake -- PD release just after a ph2 edge to a settled read at gain 4
+wake -- PD release, then the same lit gain-4 read until the samples agree
 * ==============================================================================
-* wake.sp -- wake-up read
+* wake.sp -- wake-up read against the converged read
 * ==============================================================================
 
 .include cells/channel.spice
@@ -10,13 +10,18 @@ wake -- PD release just after a ph2 edge to a settled read at gain 4
 * ------------------------------------------------------------------------------
 * Schedule, in ph2 rising edges t(n) = 25.5 ns + n x 50 ns
 * ------------------------------------------------------------------------------
-* PD falls 0.7 ns after t(4), the worst case for the synchroniser. row is held
-* high across the release, and the light falls during power-down, so the first
-* read moves the output by 0.5 V.
+* PD falls 0.7 ns after t(4), the worst case for the synchroniser, and row is
+* held high across the release. The sequencer holds the pixel in reset until
+* t(7) and the first read is held at t(20). Each later read is requested as
+* soon as the previous hold starts: row falls 10 ns after valid and rises one
+* cycle later, so every read takes 14 cycles. The first read decides the
+* wake figure; the later two give the converged sample.
 .param tc = 50n
 .param t0 = 25.5n
 .param trel = {t0 + 4*tc + 0.7n}
+.param tpre = {t0 + 7*tc}
 .param h1 = {t0 + 20*tc}
+.param period = {14*tc}
 .param tedge = 0.5n
 
 .param csettle = 0.232
@@ -26,21 +31,32 @@ wake -- PD release just after a ph2 edge to a settled read at gain 4
 * ------------------------------------------------------------------------------
 vpd  pd_src  0 pwl(0 0 2n 0 {2n+tedge} {vdd} {trel} {vdd} {trel+tedge} 0)
 vg4  g4_src  0 pwl(0 0 20n 0 {20n+tedge} {vdd})
-vrow row_src 0 pwl(0 0 20n 0 {20n+tedge} {vdd} {h1+10n} {vdd} {h1+10n+tedge} 0)
 
-vlight light 0 pwl(0 -0.1 50n -0.1 {50n+tedge} {csettle} 200n {csettle} {200n+tedge} -0.1)
-xlight diode_sig diode_ref light vrst vddpix bench_light
+* row rises at 20 ns and drops for 50 ns after every hold
+vrow     row_src row_on pulse({vdd} 0 {h1+10n} {tedge} {tedge} {50n-tedge} {period})
+vrowon   row_on  0      pwl(0 {-vdd} 20n {-vdd} {20n+tedge} 0)
+
+* ------------------------------------------------------------------------------
+* Light
+* ------------------------------------------------------------------------------
+* 80 ns from 10 ns after each pixel reset release: the PRE release for the
+* first read, the first hold cycle's for the next. The servo sets the first
+* window's charge and every later window repeats it.
+vlight   light    light_on pwl(0 -0.1 {tpre+10n} -0.1 {tpre+10n+tedge} {csettle} {tpre+90n} {csettle} {tpre+90n+tedge} -0.1)
+vlighton light_on 0        pulse(0 {csettle+0.1} {h1+60n} {tedge} {tedge} {80n-tedge} {period})
+vfirst   first    0        pwl(0 0 {tpre+5n} 0 {tpre+5n+tedge} 1 {tpre+85n} 1 {tpre+85n+tedge} 0)
+xlight diode_sig diode_ref light first vrst vddpix bench_light_repeat
 
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.az) v(xchan.en) v(xchan.cmfb) v(xchan.vbtail)
-tran 0.5n 1.2u
+save v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.az) v(xchan.en) v(xchan.cmfb) v(xchan.vbtail) v(xlight.qwin)
+tran 0.5n 2.53u
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata wake.dat v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.az) v(xchan.en) v(xchan.cmfb) v(xchan.vbtail)
+wrdata wake.dat v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.az) v(xchan.en) v(xchan.cmfb) v(xchan.vbtail) v(xlight.qwin)
 .endc
 .end

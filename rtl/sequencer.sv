@@ -45,6 +45,12 @@ module sequencer (
     // still holds its outputs, so its own bias settles before auto-zero.
     localparam logic [5:0] OTA_FIRST = 6'd2;
 
+    // The pixel is held in reset from the release of pd through the first two
+    // PRE cycles, while its column comes up from the power-down level and the
+    // bias starts. The first read after a wake then integrates from a reset
+    // release, as every later read does, whatever power-down interrupted.
+    localparam logic [5:0] RST_PRE = 6'd2;
+
     // -------------------------------------------------------------------------
     // Reset synchroniser
     // -------------------------------------------------------------------------
@@ -137,7 +143,7 @@ module sequencer (
             s_pre   <= 1'b1;
             s_ota   <= 1'b0;
             s_az    <= 1'b0;
-            s_rst   <= 1'b0;
+            s_rst   <= 1'b1;
             s_col   <= 1'b0;
             s_ped   <= 1'b0;
             s_crclk <= 1'b0;
@@ -159,7 +165,8 @@ module sequencer (
             s_ota   <= !(state_next == PRE && count_next < OTA_FIRST);
             s_az    <= state_next == AZ;
             s_rst   <= state_next == RST || state_next == AMP ||
-                       (state_next == HOLD && count_next == '0);
+                       (state_next == HOLD && count_next == '0) ||
+                       (state_next == PRE && count_next < RST_PRE);
             s_col   <= state_next == AMP || state_next == SEL;
             s_ped   <= state_next == AMP || state_next == HOLD;
             s_crclk <= state_next == AZ || state_next == RST;

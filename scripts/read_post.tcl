@@ -235,73 +235,6 @@ proc read::read_g1 {data threshold} {
     read::say sample_v [dict get $high sample]
 }
 
-# wake: one lit read from PD release, timed from the release itself. Returns
-# the figures in print order, and under "errors" the reason for each time
-# that could not be found. read::wake fails on any of them and on the step;
-# the wake comparison reports them.
-proc read::wake_figures {data threshold} {
-    lassign [read::events $data $threshold] time out reads
-    read::expect $reads 1
-    set read [lindex $reads 0]
-    set release [lindex [wave::edges $time [wave::column $data v(pd)] $threshold fall] 0]
-    if {$release eq {}} {
-        error "pd is never released"
-    }
-    set enable [lindex [wave::edges $time [wave::column $data v(xchan.en)] $threshold rise] 0]
-    if {$enable eq {}} {
-        error "the OTA is never enabled"
-    }
-    set cmfb [expr {[wave::at $time [wave::column $data v(xchan.cmfb)] $enable] - [wave::at $time [wave::column $data v(xchan.vbtail)] $enable]}]
-    set errors [dict create]
-    set figures [dict create release_ns [expr {$release * 1e9}] end_ns [expr {[lindex $time end] * 1e9}]]
-
-    if {[catch {wave::settle $time $out $release [dict get $read hold] [dict get $read final] [dict get $read band]} settle]} {
-        dict set errors settle_ns $settle
-    } else {
-        dict set figures settle_ns [expr {$settle * 1e9}]
-    }
-    dict set figures step_v [dict get $read step]
-    dict set figures sample_v [dict get $read sample]
-    dict set figures cmfb_vbtail_mv [expr {$cmfb * 1e3}]
-
-    # Output CM against its value at the held sample. The column switches
-    # kick it by about 2 mV as the hold starts. It must stay within 1 mV of
-    # that value to the end of the run, or it has not settled in the run.
-    set outp [wave::column $data v(outp)]
-    set outn [wave::column $data v(outn)]
-    set vcm [wave::column $data v(vcm)]
-    set cm {}
-    foreach p $outp n $outn r $vcm {
-        lappend cm [expr {($p + $n) / 2.0 - $r}]
-    }
-    set final [wave::at $time $cm [expr {[dict get $read release] + 40e-9}]]
-    if {[catch {wave::settle $time $cm $release [lindex $time end] $final 1e-3} cmsettle]} {
-        dict set errors cm_settle_ns "the output CM leaves 1 mV of its held value after the sample, it has not settled in the run ($cmsettle)"
-    } else {
-        dict set figures cm_settle_ns [expr {$cmsettle * 1e9}]
-    }
-    dict set figures cm_final_mv [expr {$final * 1e3}]
-
-    # output CM at the OTA enable, at the end of auto-zero and at the end of
-    # RST, where the CMFB stops being clocked
-    dict set figures cm_at_enable_mv [expr {[read::cm_error $data $enable] * 1e3}]
-    dict set figures cm_error_az_mv [expr {[read::cm_error $data [dict get $read azend]] * 1e3}]
-    dict set figures cm_at_rst_end_mv [expr {[read::cm_error $data [expr {[dict get $read start] - 1e-9}]] * 1e3}]
-    dict set figures errors $errors
-    return $figures
-}
-
-proc read::wake {data threshold} {
-    set figures [read::wake_figures $data $threshold]
-    dict for {name message} [dict get $figures errors] {
-        error $message
-    }
-    read::check_step [dict get $figures step_v]
-    foreach name {settle_ns step_v sample_v cmfb_vbtail_mv cm_settle_ns cm_final_mv cm_at_enable_mv cm_error_az_mv cm_at_rst_end_mv} {
-        read::say $name [dict get $figures $name]
-    }
-}
-
 # Index of the first flag from which every later one is true, or error.
 proc read::first_within {flags} {
     set first {}
@@ -320,14 +253,16 @@ proc read::first_within {flags} {
     return $first
 }
 
-# wake_reads: the wake read and the same read repeated until the circuit has
-# converged. Final values are those of the last held sample, and each time runs
-# from the PD release to the read from which every later read lies within its
-# band of them: the output CM within 1 mV at the held sample, and the sample
-# within 0.1% and settled to 0.1% inside its own amplify phase. The first
-# read's column step is given against the last, because the pixel wakes from
-# power-down rather than from a reset and may not give the later reads' step.
-proc read::wake_reads_figures {data threshold} {
+# wake and wake_reads: the read from PD release and the same read repeated
+# until the circuit has converged. The converged values are those of the last
+# held sample, and the last two reads must agree within 0.01 % of the sample
+# and 0.1 mV of output CM. Each time runs from the PD release to the read from
+# which every later read lies within its band of the converged values: the
+# output settled into 0.1 % of the converged read's step around the converged
+# sample before its hold, and held there, or the output CM within 1 mV at the
+# held sample. The first read's errors are taken against the converged read,
+# its column step against the converged column step.
+proc read::wake_figures {data threshold} {
     lassign [read::events $data $threshold] time out reads
     if {[llength $reads] < 3} {
         error "found [llength $reads] reads, expected at least 3"
@@ -339,37 +274,46 @@ proc read::wake_reads_figures {data threshold} {
     if {$release > [dict get [lindex $reads 0] start]} {
         error "pd is released after the first read starts"
     }
+    set enable [lindex [wave::edges $time [wave::column $data v(xchan.en)] $threshold rise] 0]
+    if {$enable eq {}} {
+        error "the OTA is never enabled"
+    }
 
     set cm {}
     set samples {}
     set inputs {}
     foreach read $reads {
-        set sampled [expr {[dict get $read release] + 40e-9}]
-        lappend cm [read::cm_error $data $sampled]
+        lappend cm [read::cm_error $data [expr {[dict get $read release] + 40e-9}]]
         lappend samples [dict get $read sample]
         lappend inputs [dict get $read input]
     }
+    set last [lindex $reads end]
     set cmfinal [lindex $cm end]
     set final [lindex $samples end]
     set cmband 1e-3
-    set band [expr {1e-3 * abs($final)}]
+    set band [expr {1e-3 * abs([dict get $last step])}]
+    if {$band < 1e-4} {
+        error "the converged read's step is [format %.4f [dict get $last step]] V, too small for a settling band"
+    }
 
-    # The last two reads must agree to a tenth of each band, or the final
-    # values are not converged and every time below would be short.
     set cmchange [expr {$cmfinal - [lindex $cm end-1]}]
     set change [expr {$final - [lindex $samples end-1]}]
     if {abs($cmchange) > 0.1 * $cmband} {
         error "the output CM moves [format %.3f [expr {$cmchange * 1e3}]] mV between the last two reads, not converged"
     }
-    if {abs($change) > 0.1 * $band} {
+    if {abs($change) > 1e-4 * abs($final)} {
         error "the sample moves [format %.4f [expr {$change * 1e3}]] mV between the last two reads, not converged"
     }
 
-    # a sample counts only where its own read settled before the hold
+    # settled on the converged sample inside its own amplify phase
     set flags {}
+    set settles {}
     foreach read $reads sample $samples {
-        set amplify [expr {[dict get $read hold] - [dict get $read start]}]
-        lappend flags [expr {abs($sample - $final) <= $band && [dict get $read settle] <= $amplify}]
+        if {[catch {wave::settle $time $out [dict get $read start] [dict get $read hold] $final $band} settle]} {
+            set settle {}
+        }
+        lappend settles $settle
+        lappend flags [expr {$settle ne {} && abs($sample - $final) <= $band}]
     }
     set first [read::first_within $flags]
     set read [lindex $reads $first]
@@ -379,25 +323,39 @@ proc read::wake_reads_figures {data threshold} {
     }
     set firstcm [read::first_within $flags]
     set cmread [lindex $reads $firstcm]
+    set wake [lindex $reads 0]
 
     set figures [dict create]
     dict set figures reads [llength $reads]
+    dict set figures settle_ns [expr {([dict get $read start] + [lindex $settles $first] - $release) * 1e9}]
+    dict set figures settle_read [expr {$first + 1}]
     dict set figures cm_settle_ns [expr {([dict get $cmread release] + 40e-9 - $release) * 1e9}]
     dict set figures cm_read [expr {$firstcm + 1}]
-    dict set figures settle_ns [expr {([dict get $read start] + [dict get $read settle] - $release) * 1e9}]
-    dict set figures settle_read [expr {$first + 1}]
-    dict set figures cm_first_error_mv [expr {([lindex $cm 0] - $cmfinal) * 1e3}]
-    dict set figures sample_first_error_mv [expr {([lindex $samples 0] - $final) * 1e3}]
-    dict set figures input_first_error_mv [expr {([lindex $inputs 0] - [lindex $inputs end]) * 1e3}]
+    dict set figures step_v [dict get $wake step]
+    dict set figures sample_v [lindex $samples 0]
+    dict set figures first_error_mv [expr {([lindex $samples 0] - $final) * 1e3}]
+    dict set figures first_error_pct [expr {100.0 * abs([lindex $samples 0] - $final) / abs([dict get $wake step])}]
+    dict set figures first_input_error_mv [expr {([lindex $inputs 0] - [lindex $inputs end]) * 1e3}]
+    dict set figures first_cm_error_mv [expr {([lindex $cm 0] - $cmfinal) * 1e3}]
+    dict set figures converged_v $final
     dict set figures cm_final_mv [expr {$cmfinal * 1e3}]
-    dict set figures sample_final_v $final
+    dict set figures cm_at_enable_mv [expr {[read::cm_error $data $enable] * 1e3}]
+    dict set figures cmfb_vbtail_mv [expr {([wave::at $time [wave::column $data v(xchan.cmfb)] $enable] - [wave::at $time [wave::column $data v(xchan.vbtail)] $enable]) * 1e3}]
+    dict set figures last_change_mv [expr {$change * 1e3}]
     dict set figures cm_last_change_mv [expr {$cmchange * 1e3}]
-    dict set figures sample_last_change_mv [expr {$change * 1e3}]
     return $figures
 }
 
+proc read::wake {data threshold} {
+    set figures [read::wake_figures $data $threshold]
+    read::check_step [dict get $figures step_v]
+    dict for {name value} $figures {
+        read::say $name $value
+    }
+}
+
 proc read::wake_reads {data threshold} {
-    dict for {name value} [read::wake_reads_figures $data $threshold] {
+    dict for {name value} [read::wake_figures $data $threshold] {
         read::say $name $value
     }
 }

@@ -76,3 +76,38 @@ irepsig repcsig 0 10u
 irepref repcref 0 10u
 bphsig diode_sig 0 i = 300n * max(0, min(1, (v(light) - v(repcref) + v(repcsig)) / 20m))
 .ends bench_light
+
+* ------------------------------------------------------------------------------
+* Light of one photocharge, repeated
+* ------------------------------------------------------------------------------
+* While `first` is high the signal diode is lit by the servo of bench_light.
+* Every later window (v(light) positive) delivers exactly the charge of that
+* first window again, so repeated reads see the same light whatever the
+* channel's column does during it. The servo alone would not do: it stops on
+* the replica difference, and the diode's coupling to a lagging column gives
+* another charge in another state. The charge of the open window is
+* integrated on qwin (1 V a fC) and cleared between windows; qfirst holds the
+* first window's. The replay current falls over the last 0.3 fC.
+.subckt bench_light_repeat diode_sig diode_ref light first vrst vddpix
+erepsig repdsig 0 diode_sig 0 1
+erepref repdref 0 diode_ref 0 1
+xrepsig vddpix vddpix repcsig repdsig vrst vddpix 0 pixel
+xrepref vddpix vddpix repcref repdref vrst vddpix 0 pixel
+irepsig repcsig 0 10u
+irepref repcref 0 10u
+
+* photocurrent in uA
+bservo servo 0 v = 0.3 * max(0, min(1, (v(light) - v(repcref) + v(repcsig)) / 20m))
+breplay replay 0 v = 0.3 * u(v(light)) * max(0, min(1, (v(qfirst) - v(qwin)) / 0.3))
+bnow now 0 v = v(first) * v(servo) + (1 - v(first)) * v(replay)
+bphsig diode_sig 0 i = 1u * v(now)
+
+* window charge in fC, cleared with 1 ns outside the windows
+bqwin 0 qwin i = 1f * (1e9 * v(now) - u(-v(light)) * 1e9 * v(qwin))
+cqwin qwin 0 1f
+* first window's charge, tracked with 1 ns while first is high
+bqfirst 0 qfirst i = 1f * 1e9 * v(first) * (v(qwin) - v(qfirst))
+cqfirst qfirst 0 1f
+* a DC path only, 1 s of hold
+rqfirst qfirst 0 1e15
+.ends bench_light_repeat
