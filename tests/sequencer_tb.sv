@@ -50,21 +50,74 @@ module sequencer_tb;
     localparam real TOLERANCE = 2.0e-3;
 
     // A case whose event never comes fails at this time.
-    localparam real TIME_LIMIT = 40000.0;
+    localparam real TIME_LIMIT = 150000.0;
 
     // -------------------------------------------------------------------------
     // Reference model, one step per rising edge of clk
     // -------------------------------------------------------------------------
     typedef enum int {M_PRE, M_IDLE, M_SEL, M_AZ, M_RST, M_AMP, M_HOLD} mode_t;
 
+    // State lengths in clk cycles
+    localparam int SYNC_EDGES  = 2;
+    localparam int PRE_CYCLES  = 5;
+    localparam int OTA_OFF     = 2;
+    localparam int SEL_CYCLES  = 2;
+    localparam int AZ_CYCLES   = 2;
+    localparam int RST_CYCLES  = 2;
+    localparam int AMP_CYCLES  = 6;
+    localparam int HOLD_CYCLES = 40;
+
+    function automatic int cycles_in(mode_t state);
+        case (state)
+            M_PRE:   return PRE_CYCLES;
+            M_SEL:   return SEL_CYCLES;
+            M_AZ:    return AZ_CYCLES;
+            M_RST:   return RST_CYCLES;
+            M_AMP:   return AMP_CYCLES;
+            M_HOLD:  return HOLD_CYCLES;
+            default: return 0;
+        endcase
+    endfunction
+
+    // State that follows one that has run its length
+    function automatic mode_t next_mode(mode_t state);
+        case (state)
+            M_SEL:   return M_AZ;
+            M_AZ:    return M_RST;
+            M_RST:   return M_AMP;
+            M_AMP:   return M_HOLD;
+            default: return M_IDLE;
+        endcase
+    endfunction
+
+    // First state of a read accepted in the given state
+    function automatic mode_t read_entry(mode_t state);
+        return state == M_HOLD ? M_SEL : M_AZ;
+    endfunction
+
+    // Edges from the first one that sees a held request in the given state
+    // and cycle to the one that raises valid
+    function automatic int edges_to_valid(mode_t state, int cycle);
+        int total;
+        total = state == M_PRE ? PRE_CYCLES - cycle : 1;
+        for (mode_t step = read_entry(state); step != M_HOLD; step = next_mode(step))
+            total += cycles_in(step);
+        return total;
+    endfunction
+
     mode_t mode;
     int    cycles, released;
     bit    seen_low, gain, take, resetting;
 
+    function automatic bit accepting();
+        return mode == M_IDLE || mode == M_HOLD ||
+               (mode == M_PRE && cycles == PRE_CYCLES - 1);
+    endfunction
+
     function automatic bit [9:0] expected();
         bit [9:0] out;
         case (mode)
-            M_PRE:         out = {2'b11, cycles >= 2, 7'b000_0000};
+            M_PRE:         out = {2'b11, cycles >= OTA_OFF, 7'b000_0000};
             M_IDLE:        out = 10'b11_1000_0000;
             M_SEL:         out = 10'b11_1001_0000;
             M_AZ:          out = 10'b01_1100_0100;
@@ -135,18 +188,17 @@ module sequencer_tb;
     endfunction
 
     always @(posedge clk or posedge pd) begin
-        resetting = pixel_reset() && released == 2;
+        resetting = pixel_reset() && released == SYNC_EDGES;
         if (pd) begin
             released = 0;
             mode     = M_PRE;
             cycles   = 0;
             seen_low = 1'b1;
             gain     = 1'b0;
-        end else if (released < 2) begin
+        end else if (released < SYNC_EDGES) begin
             released++;
         end else begin
-            take = row && seen_low &&
-                   (mode == M_IDLE || mode == M_HOLD || (mode == M_PRE && cycles == 4));
+            take = row && seen_low && accepting();
             if (take) begin
                 seen_low = 1'b0;
                 gain     = g4;
@@ -154,27 +206,23 @@ module sequencer_tb;
                 seen_low = 1'b1;
             end
             cycles++;
-            case (mode)
-                M_PRE:  if (cycles == 5) begin mode = take ? M_AZ : M_IDLE; cycles = 0; end
-                M_IDLE: begin if (take) mode = M_AZ; cycles = 0; end
-                M_SEL:  if (cycles == 2) begin mode = M_AZ;  cycles = 0; end
-                M_AZ:   if (cycles == 2) begin
-                            mode        = M_RST;
-                            cycles      = 0;
-                            sampled_sig = charge_sig;
-                            sampled_ref = charge_ref;
-                        end
-                M_RST:  if (cycles == 2) begin mode = M_AMP; cycles = 0; end
-                M_AMP:  if (cycles == 6) begin
-                            mode            = M_HOLD;
-                            cycles          = 0;
-                            sample_expected = sample_value(gain, sampled_sig, sampled_ref);
-                        end
-                M_HOLD: if (take) begin mode = M_SEL; cycles = 0; end
-                        else if (cycles == 40) begin mode = M_IDLE; cycles = 0; end
-            endcase
+            if (take) begin
+                mode   = read_entry(mode);
+                cycles = 0;
+            end else if (mode == M_IDLE) begin
+                cycles = 0;
+            end else if (cycles == cycles_in(mode)) begin
+                if (mode == M_AZ) begin
+                    sampled_sig = charge_sig;
+                    sampled_ref = charge_ref;
+                end
+                if (mode == M_AMP)
+                    sample_expected = sample_value(gain, sampled_sig, sampled_ref);
+                mode   = next_mode(mode);
+                cycles = 0;
+            end
         end
-        if (resetting && !(pixel_reset() && released == 2)) begin
+        if (resetting && !(pixel_reset() && released == SYNC_EDGES)) begin
             charge_sig = 0.0;
             charge_ref = 0.0;
         end
@@ -305,6 +353,33 @@ module sequencer_tb;
         wait (valid === 1'b1);
     endtask
 
+    // Raises row for the next edge and holds it until valid rises, as the
+    // host does, counting the edges from that one to the one that raises
+    // valid. A lost request is dropped and made again, so later cases run.
+    task automatic held_request(bit gain4, int edges_expected, string where);
+        int seen = 0;
+        bit low  = valid !== 1'b1;
+        row = 1'b1;
+        g4  = gain4;
+        while (!(low && valid === 1'b1) && seen < edges_expected + HOLD_CYCLES) begin
+            @(posedge ph2);
+            seen++;
+            #1 if (valid !== 1'b1) low = 1'b1;
+        end
+        if (!(low && valid === 1'b1)) begin
+            failures++;
+            $display("request %s lost: no valid in %0d edges", where, seen);
+            #10 row = 1'b0;
+            edges(2);
+            #10 row = 1'b1;
+            wait (valid === 1'b1);
+        end else if (seen != edges_expected) begin
+            failures++;
+            $display("request %s: valid after %0d edges, expected %0d", where, seen,
+                     edges_expected);
+        end
+    endtask
+
     string case_name = "reset";
 
     task automatic report();
@@ -326,12 +401,12 @@ module sequencer_tb;
         #0.5 pd = 1'b1;
         #0.5 compare("reset");
 
-        // wake: release 0.1 ns after an edge, while ph2 is high, and 0.1 ns
-        // before one
+        // wake: release 0.1 ns after an edge, while ph2 is high, so the
+        // release gives the first edge itself, and 0.1 ns before one
         case_name = "wake";
-        wake_read(0.1, 16, 120.0e-9);
+        wake_read(0.1, SYNC_EDGES - 1 + edges_to_valid(M_PRE, 0), 120.0e-9);
         edges(3);
-        wake_read(49.9, 17, 60.0e-9);
+        wake_read(49.9, SYNC_EDGES + edges_to_valid(M_PRE, 0), 60.0e-9);
         edges(3);
 
         // row raised during PRE, gain latched at acceptance only
@@ -352,7 +427,7 @@ module sequencer_tb;
         // row held high through HOLD: no second read, back to IDLE at the
         // hold limit
         case_name = "hold limit";
-        edges(45);
+        edges(HOLD_CYCLES + 5);
         if (valid !== 1'b0 || s_pre !== 1'b1) begin
             failures++;
             $display("HOLD did not end in IDLE after 40 cycles");
@@ -389,7 +464,7 @@ module sequencer_tb;
         // g4 changed during a read: the sample keeps the gain of acceptance
         case_name = "g4 changed during a read";
         #10 row = 1'b0;
-        edges(45);
+        edges(HOLD_CYCLES + 5);
         light(100.0e-9, 0.0, 40.0);
         edges(3);
         #10 begin row = 1'b1; g4 = 1'b0; end
@@ -404,14 +479,14 @@ module sequencer_tb;
         // row dropped before valid: the read ends normally, then IDLE
         case_name = "row dropped before valid";
         #10 row = 1'b0;
-        edges(45);
+        edges(HOLD_CYCLES + 5);
         light(60.0e-9, 0.0, 40.0);
         edges(3);
         #10 row = 1'b1;
         wait (s_az);
         #10 row = 1'b0;
         wait (valid);
-        edges(45);
+        edges(HOLD_CYCLES + 5);
         if (valid !== 1'b0 || s_pre !== 1'b1) begin
             failures++;
             $display("read with row dropped early did not end in IDLE");
@@ -429,6 +504,42 @@ module sequencer_tb;
         @(posedge ph2);
         #30 pd = 1'b0;
         wait (valid);
+        #10 row = 1'b0;
+        edges(3);
+
+        // A request on every HOLD cycle up to the hold limit, then on the
+        // first IDLE cycle after it. row must be low on the edge before the
+        // request, so for cycle 0 it is dropped in AMP.
+        case_name = "request on each hold cycle";
+        edges(HOLD_CYCLES + 5);
+        #10 row = 1'b1;
+        wait (s_az === 1'b1);
+        wait (s_ped === 1'b1);
+        #10 row = 1'b0;
+        wait (valid === 1'b1);
+        for (int cycle = 0; cycle <= HOLD_CYCLES; cycle++) begin
+            if (cycle > 0) begin
+                #10 row = 1'b0;
+                edges(cycle);
+            end
+            #10 held_request(cycle[0],
+                             edges_to_valid(cycle < HOLD_CYCLES ? M_HOLD : M_IDLE, cycle),
+                             $sformatf("on hold cycle %0d", cycle));
+        end
+
+        // A request from each PRE cycle on, and from the first IDLE cycle
+        // after PRE
+        case_name = "request on each PRE cycle";
+        for (int cycle = 0; cycle <= PRE_CYCLES; cycle++) begin
+            #10 row = 1'b0;
+            pd = 1'b1;
+            @(posedge ph2);
+            #30 pd = 1'b0;
+            edges(SYNC_EDGES + cycle);
+            #10 held_request(!cycle[0],
+                             edges_to_valid(cycle < PRE_CYCLES ? M_PRE : M_IDLE, cycle),
+                             $sformatf("on PRE cycle %0d", cycle));
+        end
         #10 row = 1'b0;
         edges(3);
 
