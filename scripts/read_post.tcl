@@ -192,6 +192,26 @@ proc read::say {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
+# Highest level of either column over the run
+proc read::column_max {data} {
+    set time [wave::column $data time]
+    set colmax 0.0
+    foreach name {v(col_sig) v(col_ref)} {
+        lassign [wave::extremes $time [wave::column $data $name] [lindex $time 0] [lindex $time end]] low high
+        set colmax [expr {max($colmax, $high)}]
+    }
+    return $colmax
+}
+
+# Largest movement of a held sample at the pixel reset release, either sign
+proc read::hold_move {reads} {
+    set move 0.0
+    foreach read $reads {
+        set move [expr {max($move, abs([dict get $read move]))}]
+    }
+    return $move
+}
+
 # ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
@@ -204,15 +224,8 @@ proc read::read_g4 {data threshold} {
     set gain [read::slope $low $full]
     set expected [expr {4.0 * ([dict get $full input] - [dict get $dark input])}]
     set error [expr {100.0 * abs(([dict get $full sample] - [dict get $dark sample]) / $expected - 1.0)}]
-    set colmax 0.0
-    foreach name {v(col_sig) v(col_ref)} {
-        lassign [wave::extremes $time [wave::column $data $name] [lindex $time 0] [lindex $time end]] low high
-        set colmax [expr {max($colmax, $high)}]
-    }
-    set move 0.0
-    foreach read $reads {
-        set move [expr {max($move, abs([dict get $read move]))}]
-    }
+    set colmax [read::column_max $data]
+    set move [read::hold_move $reads]
     read::say gain $gain
     read::say fs_error_pct $error
     read::say settle_ns [expr {[dict get $settle settle] * 1e9}]

@@ -85,6 +85,11 @@ close $channel
 # After valid falls the held sample decays with tau 2 ns, and between reads
 # the output leaves zero twice for 10 ns, 50 ns after valid falls: +0.3 V after the first read and -0.35 V after the third in the known
 # case, -0.3 V and +0.35 V in the frozen case.
+# The ref_high and sig_high cases are the known case with the columns peaking
+# for 10 ns, 110 ns into the second hold, at 1.30 and 1.45 V (ref_high) or
+# 1.45 and 1.30 V (sig_high), so each column holds the maximum in one case.
+# Their held samples move 10 ns after the pixel reset release, by -0.4 mV in
+# the first read and +0.15 mV in the last (ref_high), or the reverse.
 set vdd 1.8
 set gain 3.98
 set inputs {0.0 0.06 0.2375 0.245}
@@ -92,9 +97,11 @@ set starts {}
 for {set k 0} {$k < 4} {incr k} {
     lappend starts [expr {1000e-9 + $k * 750e-9}]
 }
-foreach {name slow excursions} {
-    read_g4_known.dat  30e-9 {0.3 0.0 -0.35}
-    read_g4_frozen.dat 45e-9 {-0.3 0.0 0.35}
+foreach {name slow excursions peaks moves} {
+    read_g4_known.dat    30e-9 {0.3 0.0 -0.35}  {}           {0.0 0.0 0.0 0.0}
+    read_g4_frozen.dat   45e-9 {-0.3 0.0 0.35}  {}           {0.0 0.0 0.0 0.0}
+    read_g4_ref_high.dat 30e-9 {0.3 0.0 -0.35}  {1.30 1.45}  {-0.4e-3 0.0 0.0 0.15e-3}
+    read_g4_sig_high.dat 30e-9 {0.3 0.0 -0.35}  {1.45 1.30}  {0.15e-3 0.0 0.0 -0.4e-3}
 } {
     set rows {}
     for {set i 0} {$i <= 2000} {incr i} {
@@ -142,11 +149,86 @@ foreach {name slow excursions} {
             if {$k < 3 && $t >= $next - 150e-9 && $t < $next - 140e-9} {
                 set out [lindex $excursions $k]
             }
+            if {$t >= $r + 10e-9 && $t < $next - 200e-9} {
+                set out [expr {$out + [lindex $moves $k]}]
+            }
+            if {$k == 1 && [llength $peaks] && $t >= $h + 110e-9 && $t < $h + 120e-9} {
+                lassign $peaks colsig colref
+            }
             incr k
         }
         set outp [expr {0.9 + $out / 2.0}]
         set outn [expr {0.9 - $out / 2.0}]
         lappend rows [list $t $outp $outn $colsig $colref 0.9 $valid $row $pd $az $col $rst 0.0 $azgate]
+    }
+    write_case [file join $cases $name] \
+        {time v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.az)} $rows
+}
+
+# ------------------------------------------------------------------------------
+# Common-mode bench: a full-scale read at gain 1, then one at gain 4
+# ------------------------------------------------------------------------------
+# 5 ns points. Read k (from 0) ends auto-zero at a = 600 ns + k x 3000 ns (its
+# switch gate 10 ns earlier) after SEL from a - 200 ns, amplifies from
+# a + 100 ns to the hold at h = a + 400 ns, and releases the pixel reset at
+# h + 50 ns. valid falls 2.0 us into the first hold and 1.6 us into the
+# second, and s_g4 rises with the second read's auto-zero. The output steps by
+# 0.5 V with tau 30 ns and is cleared when valid falls. The output CM less vcm
+# is 3 mV in the first hold and -2 mV in the second, with 10 ns pulses of:
+#   +90 mV ending 10 ns before the first hold, outside it
+#   +20 mV at h + 200 ns and -60 mV at h + 1200 ns in the first hold
+#   -120 mV from 10 ns after the first hold, outside it
+#   +35 mV at h + 300 ns and -10 mV at h + 1100 ns in the second hold
+#   +150 mV from 10 ns after the second hold, outside it
+# The worst errors are 60 and 35 mV. The mirrored case negates the CM, so
+# each hold has its worst error of either sign in one of the two cases.
+proc cm_error {t} {
+    set pulses {
+        980e-9   0.090
+        1200e-9  0.020
+        2200e-9  -0.060
+        3010e-9  -0.120
+        4300e-9  0.035
+        5100e-9  -0.010
+        5610e-9  0.150
+    }
+    foreach {from value} $pulses {
+        if {$t >= $from && $t < $from + 10e-9} {
+            return $value
+        }
+    }
+    if {$t >= 1000e-9 && $t < 3000e-9} {return 0.003}
+    if {$t >= 4000e-9 && $t < 5600e-9} {return -0.002}
+    return 0.0
+}
+
+foreach {name sign} {cm_known.dat 1.0 cm_mirrored.dat -1.0} {
+    set rows {}
+    for {set i 0} {$i <= 1200} {incr i} {
+        set t [expr {$i * 5e-9}]
+        set az 0.0; set azgate 0.0; set col 0.0; set rst 0.0; set valid 0.0
+        set out 0.0
+        set pd [expr {$t < 100e-9 ? $vdd : 0.0}]
+        set row 0.0
+        set g4 [expr {$t >= 3500e-9 ? $vdd : 0.0}]
+        foreach a {600e-9 3600e-9} length {2000e-9 1600e-9} {
+            set s [expr {$a + 100e-9}]
+            set h [expr {$a + 400e-9}]
+            if {$t >= $a - 200e-9 && $t < $a - 100e-9} {set col $vdd}
+            if {$t >= $a - 100e-9 && $t < $a} {set az $vdd}
+            if {$t >= $a - 100e-9 && $t < $a - 10e-9} {set azgate $vdd}
+            if {$t >= $a && $t < $h + 50e-9} {set rst $vdd}
+            if {$t >= $s && $t < $h} {set col $vdd}
+            if {$t >= $h && $t < $h + $length} {set valid $vdd}
+            if {$t >= $a - 300e-9 && $t < $h + 20e-9} {set row $vdd}
+            if {$t >= $s && $t < $h + $length} {
+                set out [expr {0.5 * (1.0 - exp(-(min($t, $h) - $s) / 30e-9))}]
+            }
+        }
+        set cm [expr {$sign * [cm_error $t]}]
+        set outp [expr {0.9 + $cm + $out / 2.0}]
+        set outn [expr {0.9 + $cm - $out / 2.0}]
+        lappend rows [list $t $outp $outn 1.2 1.2 0.9 $valid $row $pd $az $col $rst $g4 $azgate]
     }
     write_case [file join $cases $name] \
         {time v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.az)} $rows

@@ -57,8 +57,9 @@ proc post {bench file {vdd 1.8}} {
     return $figures
 }
 
-# A copy of a case with one column dropped or held at zero, in a file of its
-# own that is removed when the run ends.
+# A copy of a case with one column dropped, held at zero, inverted about the
+# 1.8 V supply, or given as nan in its middle row, in a file of its own that
+# is removed when the run ends.
 proc edit_case {name column action} {
     global cases
     set channel [open [file join $cases $name] r]
@@ -71,14 +72,22 @@ proc edit_case {name column action} {
     }
     set output [file tempfile path]
     ::lappend ::temporary $path
+    set middle [expr {[llength $lines] / 2}]
+    set number 0
     foreach line $lines {
         set fields [regexp -all -inline {\S+} $line]
         if {$action eq "drop"} {
             set fields [lreplace $fields $index $index]
-        } elseif {$line ne [lindex $lines 0]} {
-            lset fields $index 0.0
+        } elseif {$number > 0} {
+            switch -- $action {
+                zero   {lset fields $index 0.0}
+                invert {lset fields $index [expr {1.8 - [lindex $fields $index]}]}
+                nan    {if {$number == $middle} {lset fields $index nan}}
+                default {error "unknown edit $action"}
+            }
         }
         puts $output " [join $fields {  }]"
+        incr number
     }
     close $output
     return $path
@@ -224,6 +233,88 @@ test read_g4_between_one_read {
 
 test read_g4_without_valid {
     fails {post read_g4 [edit_case read_g4_known.dat v(valid) drop]} "*v(valid)*missing*"
+}
+
+test read_g4_column_max_on_ref {
+    # 1.45 V on col_ref, 1.30 V on col_sig
+    set figures [post read_g4 [file join $::cases read_g4_ref_high.dat]]
+    near [dict get $figures col_max_v] 1.45 1e-6
+}
+
+test read_g4_column_max_on_sig {
+    # 1.45 V on col_sig, 1.30 V on col_ref
+    set figures [post read_g4 [file join $::cases read_g4_sig_high.dat]]
+    near [dict get $figures col_max_v] 1.45 1e-6
+}
+
+test read_g4_column_max_without_ref {
+    set data [wave::load [edit_case read_g4_known.dat v(col_ref) drop]]
+    fails {read::column_max $data} "*v(col_ref)*missing*"
+}
+
+test read_g4_hold_move_negative_first {
+    # -0.4 mV in the first read, +0.15 mV in the last
+    set figures [post read_g4 [file join $::cases read_g4_ref_high.dat]]
+    near [dict get $figures hold_move_mv] 0.4 0.01
+}
+
+test read_g4_hold_move_negative_last {
+    # +0.15 mV in the first read, -0.4 mV in the last
+    set figures [post read_g4 [file join $::cases read_g4_sig_high.dat]]
+    near [dict get $figures hold_move_mv] 0.4 0.01
+}
+
+test read_g4_hold_move_picks {
+    set reads [list [dict create move -4e-4] [dict create move 1.5e-4] [dict create move 0.0]]
+    near [read::hold_move $reads] 4e-4 1e-12
+    near [read::hold_move [lreverse $reads]] 4e-4 1e-12
+    fails {read::hold_move [list [dict create move nan]]} "*Not a Number*"
+}
+
+# ------------------------------------------------------------------------------
+# Common-mode figures
+# ------------------------------------------------------------------------------
+test cm_known_answer {
+    # worst -60 mV in the gain-1 hold of 2.0 us, +35 mV in the gain-4 hold
+    # of 1.6 us; larger pulses outside the holds
+    set figures [post cm [file join $::cases cm_known.dat]]
+    near [dict get $figures error_g1_mv] 60.0 0.01
+    near [dict get $figures error_g4_mv] 35.0 0.01
+    near [dict get $figures hold_g1_us] 2.0 1e-3
+    near [dict get $figures hold_g4_us] 1.6 1e-3
+}
+
+test cm_mirrored {
+    # +60 mV in the gain-1 hold, -35 mV in the gain-4 hold
+    set figures [post cm [file join $::cases cm_mirrored.dat]]
+    near [dict get $figures error_g1_mv] 60.0 0.01
+    near [dict get $figures error_g4_mv] 35.0 0.01
+    near [dict get $figures hold_g1_us] 2.0 1e-3
+    near [dict get $figures hold_g4_us] 1.6 1e-3
+}
+
+test cm_gain_order {
+    # gain 4 first, then gain 1; and gain 1 twice
+    fails {post cm [edit_case cm_known.dat v(xchan.s_g4) invert]} "*read at 697.5 ns has the wrong gain*"
+    fails {post cm [edit_case cm_known.dat v(xchan.s_g4) zero]} "*read at 3697.5 ns has the wrong gain*"
+}
+
+test cm_counts_reads {
+    fails {post cm [file join $::cases read_g4_known.dat]} "*found 4 reads, expected 2*"
+}
+
+test cm_without_signals {
+    fails {post cm [edit_case cm_known.dat v(vcm) drop]} "*v(vcm)*missing*"
+    fails {post cm [edit_case cm_known.dat v(xchan.s_g4) drop]} "*v(xchan.s_g4)*missing*"
+    fails {post cm [edit_case cm_known.dat v(outn) drop]} "*v(outn)*missing*"
+}
+
+test cm_garbled_signal {
+    fails {post cm [edit_case cm_known.dat v(outp) nan]} "*'nan' is not a number*"
+}
+
+test cm_missing_file {
+    fails {post cm [file join $::cases no_such_file.dat]} "*missing*"
 }
 
 # ------------------------------------------------------------------------------
