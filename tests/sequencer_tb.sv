@@ -60,7 +60,7 @@ module sequencer_tb;
     // State lengths in clk cycles
     localparam int SYNC_EDGES  = 2;
     localparam int PRE_CYCLES  = 5;
-    localparam int OTA_OFF     = 2;
+    localparam int PRE_OTA_OFF = 2;    // first PRE cycles with the OTA off
     localparam int SEL_CYCLES  = 2;
     localparam int AZ_CYCLES   = 2;
     localparam int RST_CYCLES  = 2;
@@ -117,7 +117,7 @@ module sequencer_tb;
     function automatic bit [9:0] expected();
         bit [9:0] out;
         case (mode)
-            M_PRE:         out = {2'b11, cycles >= OTA_OFF, 7'b000_0000};
+            M_PRE:         out = {2'b11, cycles >= PRE_OTA_OFF, 7'b000_0000};
             M_IDLE:        out = 10'b11_1000_0000;
             M_SEL:         out = 10'b11_1001_0000;
             M_AZ:          out = 10'b01_1100_0100;
@@ -430,7 +430,7 @@ module sequencer_tb;
         edges(HOLD_CYCLES + 5);
         if (valid !== 1'b0 || s_pre !== 1'b1) begin
             failures++;
-            $display("HOLD did not end in IDLE after 40 cycles");
+            $display("HOLD did not end in IDLE after %0d cycles", HOLD_CYCLES);
         end
 
         // row low then high from IDLE, lit well before auto-zero
