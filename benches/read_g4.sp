@@ -6,6 +6,7 @@ read_g4 -- dark, low, settling and full-scale reads at gain 4
 .include cells/channel.spice
 .include cells/sequencer_rtl.spice
 .include benches/include/harness.spice
+.include benches/include/witness.spice
 
 * ------------------------------------------------------------------------------
 * Schedule, in ph2 rising edges t(n) = 25.5 ns + n x 50 ns
@@ -52,11 +53,11 @@ xlight diode_sig diode_ref light vrst vddpix bench_light
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.az)
+save v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.az) v(wit_sig) v(wit_ref)
 tran 0.5n 3.3u
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata read_g4.dat v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.az)
+wrdata read_g4.dat v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.az) v(wit_sig) v(wit_ref)
 .endc
 .end

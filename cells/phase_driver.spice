@@ -84,8 +84,14 @@ xen    en_n   en     en_b   vdd vss phd_pair
 
 * Auto-zero, early phase. The switches also close through precharge, so the
 * summing nodes sit at vcm and Cs follows the column before the first read.
+* The latch azh, set by the precharge and cleared by ph1 of the last AZ cycle
+* (s_az) or by pd, holds them closed through AZ, so they open once, on that
+* ph1's fall. Reopened on every ph2, they kicked the columns 22 ns before
+* the sample.
 xaz_r  s_az   p1     az_r_n vdd vss phd_nand2
-xaz_o  az_r_n pre_n  az_req vdd vss phd_nand2
+xazh   pre_n  azh_n  azh    vdd vss phd_nand2
+xazh_n az_r_n azh    pdn    azh_n  vdd vss phd_nand3
+xaz_o  az_r_n pre_n  azh_n  az_req vdd vss phd_nand3
 xaz_i  az_req az_n   vdd vss phd_inv
 xaz    az_n   az     az_b   vdd vss phd_pair
 

@@ -24,6 +24,7 @@ module phase_model (
     real edge_time = 25.5;
     real position;
     logic ph1;
+    logic hold_az = 1'b0;
 
     always @(s_pre, s_ota, s_az, s_col, s_ped, s_crclk, s_g4)
         if (pd === 1'b0)
@@ -32,17 +33,24 @@ module phase_model (
     // -------------------------------------------------------------------------
     // Gates
     // -------------------------------------------------------------------------
-    // The column switches follow the auto-zero switches one step later (the
-    // late phase), so the summing-node charge is frozen before they open.
+    // The auto-zero switches are held closed from the precharge until ph1 of
+    // the last AZ cycle (s_az), so they open once, on its fall. The column
+    // switches follow them one step later (the late phase), so the
+    // summing-node charge is frozen before they open.
     always @(posedge step) begin
         position = $realtime - edge_time;
         position = position - PERIOD * $floor(position / PERIOD);
         ph1      = position >= PH1_RISE && position < PH1_FALL && pd === 1'b0;
 
+        if (pd !== 1'b0 || (s_az && ph1))
+            hold_az = 1'b0;
+        else if (s_pre)
+            hold_az = 1'b1;
+
         pdsw <= pd !== 1'b0;
         pre  <= s_pre && pd === 1'b0;
         en   <= s_ota && pd === 1'b0;
-        az   <= (s_az && ph1) || (s_pre && pd === 1'b0);
+        az   <= (s_az && ph1) || (s_pre && pd === 1'b0) || hold_az;
         col  <= az || s_col;
         g1   <= !s_g4;
         ped  <= s_ped;

@@ -59,6 +59,11 @@ proc read::events {data threshold} {
     set rowfall [wave::edges $time [wave::column $data v(row)] $threshold fall]
     set colsig [wave::column $data v(col_sig)]
     set colref [wave::column $data v(col_ref)]
+    set witness [read::has_witness $data]
+    if {$witness} {
+        set witsig [wave::column $data v(wit_sig)]
+        set witref [wave::column $data v(wit_ref)]
+    }
     set end [lindex $time end]
 
     set reads {}
@@ -94,6 +99,16 @@ proc read::events {data threshold} {
         set stepsig [expr {[wave::at $time $colsig $reset] - [wave::at $time $colsig $az]}]
         set stepref [expr {[wave::at $time $colref $reset] - [wave::at $time $colref $az]}]
         dict set read input [expr {$stepsig - $stepref}]
+
+        # The same steps on the undisturbed columns, and what the PGA's
+        # switches and Cs leave on the column difference when it is sampled
+        if {$witness} {
+            set stepsig [expr {[wave::at $time $witsig $reset] - [wave::at $time $witsig $az]}]
+            set stepref [expr {[wave::at $time $witref $reset] - [wave::at $time $witref $az]}]
+            dict set read undisturbed [expr {$stepsig - $stepref}]
+            dict set read residue [expr {[wave::at $time $colref $az] - [wave::at $time $colsig $az]
+                                         - [wave::at $time $witref $az] + [wave::at $time $witsig $az]}]
+        }
 
         # output at the amplify edge, at three tail points, held and released
         dict set read outaz [wave::at $time $out [expr {$start - 1e-9}]]
@@ -180,8 +195,32 @@ proc read::cm_error {data t} {
     return [expr {($outp + $outn) / 2.0 - [wave::at $time [wave::column $data v(vcm)] $t]}]
 }
 
-proc read::slope {a b} {
-    set dx [expr {[dict get $b input] - [dict get $a input]}]
+# Whether the run carries the undisturbed columns; one of the two is an error.
+proc read::has_witness {data} {
+    set count [expr {[dict exists $data v(wit_sig)] + [dict exists $data v(wit_ref)]}]
+    if {$count == 1} {
+        error "only one of the undisturbed columns v(wit_sig) and v(wit_ref) is present"
+    }
+    return [expr {$count == 2}]
+}
+
+proc read::need_witness {data} {
+    if {![read::has_witness $data]} {
+        error "the undisturbed columns v(wit_sig) and v(wit_ref) are missing"
+    }
+}
+
+# Largest kick residue of the column difference at the sampling instant, either sign
+proc read::kick_residue {reads} {
+    set worst 0.0
+    foreach read $reads {
+        set worst [expr {max($worst, abs([dict get $read residue]))}]
+    }
+    return $worst
+}
+
+proc read::slope {a b {key input}} {
+    set dx [expr {[dict get $b $key] - [dict get $a $key]}]
     if {abs($dx) < 1e-3} {
         error "input steps differ by [format %.2g $dx] V, too little for a slope"
     }
@@ -216,18 +255,23 @@ proc read::hold_move {reads} {
 # Benches
 # ------------------------------------------------------------------------------
 # read_g4: dark, low, settle and full-scale reads at gain 4
+# Gain and read error are judged against the undisturbed columns; the gain
+# against the columns as sampled is printed beside it.
 proc read::read_g4 {data threshold} {
+    read::need_witness $data
     lassign [read::events $data $threshold] time out reads
     read::expect $reads 4
     lassign $reads dark low settle full
     read::check_step [dict get $settle step]
-    set gain [read::slope $low $full]
-    set expected [expr {4.0 * ([dict get $full input] - [dict get $dark input])}]
+    set gain [read::slope $low $full undisturbed]
+    set expected [expr {4.0 * ([dict get $full undisturbed] - [dict get $dark undisturbed])}]
     set error [expr {100.0 * abs(([dict get $full sample] - [dict get $dark sample]) / $expected - 1.0)}]
     set colmax [read::column_max $data]
     set move [read::hold_move $reads]
     read::say gain $gain
+    read::say gain_sampled [read::slope $low $full]
     read::say fs_error_pct $error
+    read::say kick_residue_mv [expr {[read::kick_residue $reads] * 1e3}]
     read::say settle_ns [expr {[dict get $settle settle] * 1e9}]
     read::say col_max_v $colmax
     read::say step_v [dict get $settle step]
@@ -240,10 +284,13 @@ proc read::read_g4 {data threshold} {
 
 # read_g1: a dark read on waking, then two lit reads at gain 1
 proc read::read_g1 {data threshold} {
+    read::need_witness $data
     lassign [read::events $data $threshold] time out reads
     read::expect $reads 3
     lassign $reads dark low high
-    read::say gain [read::slope $low $high]
+    read::say gain [read::slope $low $high undisturbed]
+    read::say gain_sampled [read::slope $low $high]
+    read::say kick_residue_mv [expr {[read::kick_residue $reads] * 1e3}]
     read::say settle_ns [expr {[dict get $high settle] * 1e9}]
     read::say sample_v [dict get $high sample]
 }

@@ -99,7 +99,7 @@ proc compare::window {} {
 }
 
 # A dict of one run: status (exit of signoff sim), figures (as
-# read::wake_reads_figures gives them) and failed (why the run counts as
+# read::wake_figures gives them) and failed (why the run counts as
 # failed, or empty).
 proc compare::read_run {folder log corner vdd stop} {
     variable bench
@@ -126,7 +126,7 @@ proc compare::read_run {folder log corner vdd stop} {
         dict set result failed "the run ends at [format %.1f [expr {$end * 1e9}]] ns, short of the deck's [format %.1f [expr {$stop * 1e9}]] ns"
         return $result
     }
-    if {[catch {read::wake_reads_figures $data [expr {$vdd / 2.0}]} figures]} {
+    if {[catch {read::wake_figures $data [expr {$vdd / 2.0}]} figures]} {
         dict set result failed $figures
         return $result
     }
@@ -179,16 +179,16 @@ proc compare::table {results corners} {
             set run [dict get $results $circuit $corner]
             lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s |" $corner $circuit \
                 [compare::reached $run cm_settle_ns cm_read] [compare::reached $run settle_ns settle_read] \
-                [compare::cell $run cm_first_error_mv %.2f] [compare::cell $run sample_first_error_mv %.3f] \
-                [compare::cell $run input_first_error_mv %.3f] \
-                [compare::cell $run cm_final_mv %.2f] [compare::cell $run sample_final_v %.4f]]
+                [compare::cell $run first_cm_error_mv %.2f] [compare::cell $run first_error_mv %.3f] \
+                [compare::cell $run first_input_error_mv %.3f] \
+                [compare::cell $run cm_final_mv %.2f] [compare::cell $run converged_v %.4f]]
             if {[dict get $run failed] ne {}} {
                 lappend notes "- The $circuit circuit at $corner failed: [dict get $run failed]."
                 set failed 1
                 continue
             }
             set cmchange [expr {max($cmchange, abs([dict get $run figures cm_last_change_mv]))}]
-            set change [expr {max($change, abs([dict get $run figures sample_last_change_mv]))}]
+            set change [expr {max($change, abs([dict get $run figures last_change_mv]))}]
         }
         lappend lines [format "| %s | ratio conventional / precharged | %s | %s | | | | | |" $corner \
             [compare::ratio [dict get $results conventional $corner] [dict get $results precharged $corner] cm_settle_ns] \

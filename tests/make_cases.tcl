@@ -90,6 +90,12 @@ close $channel
 # 1.45 and 1.30 V (sig_high), so each column holds the maximum in one case.
 # Their held samples move 10 ns after the pixel reset release, by -0.4 mV in
 # the first read and +0.15 mV in the last (ref_high), or the reverse.
+# The undisturbed columns v(wit_sig) and v(wit_ref) carry the reset level and,
+# on the signal column, a signal step 1% larger than the channel's column
+# shows at the sample, so the gain against them is 3.98 / 1.01 and each read's
+# kick residue is -1% of its step (-2.45 mV worst, in the last read). In the
+# ref_high case v(wit_ref) also lies 3 mV low through the first read's signal
+# level, so its worst residue is +3 mV, in the first read.
 set vdd 1.8
 set gain 3.98
 set inputs {0.0 0.06 0.2375 0.245}
@@ -97,17 +103,18 @@ set starts {}
 for {set k 0} {$k < 4} {incr k} {
     lappend starts [expr {1000e-9 + $k * 750e-9}]
 }
-foreach {name slow excursions peaks moves} {
-    read_g4_known.dat    30e-9 {0.3 0.0 -0.35}  {}           {0.0 0.0 0.0 0.0}
-    read_g4_frozen.dat   45e-9 {-0.3 0.0 0.35}  {}           {0.0 0.0 0.0 0.0}
-    read_g4_ref_high.dat 30e-9 {0.3 0.0 -0.35}  {1.30 1.45}  {-0.4e-3 0.0 0.0 0.15e-3}
-    read_g4_sig_high.dat 30e-9 {0.3 0.0 -0.35}  {1.45 1.30}  {0.15e-3 0.0 0.0 -0.4e-3}
+foreach {name slow excursions peaks moves refdip} {
+    read_g4_known.dat    30e-9 {0.3 0.0 -0.35}  {}           {0.0 0.0 0.0 0.0}         0.0
+    read_g4_frozen.dat   45e-9 {-0.3 0.0 0.35}  {}           {0.0 0.0 0.0 0.0}         0.0
+    read_g4_ref_high.dat 30e-9 {0.3 0.0 -0.35}  {1.30 1.45}  {-0.4e-3 0.0 0.0 0.15e-3} 3e-3
+    read_g4_sig_high.dat 30e-9 {0.3 0.0 -0.35}  {1.45 1.30}  {0.15e-3 0.0 0.0 -0.4e-3} 0.0
 } {
     set rows {}
     for {set i 0} {$i <= 2000} {incr i} {
         set t [expr {$i * 2e-9}]
         set az 0.0; set col 0.0; set rst 0.0; set valid 0.0; set azgate 0.0
         set colsig 1.2; set colref 1.2
+        set witsig 1.2; set witref 1.2
         set out 0.0
         set pd [expr {$t < 100e-9 ? $vdd : 0.0}]
         set row [expr {$t < 100e-9 ? $vdd : 0.0}]
@@ -128,6 +135,10 @@ foreach {name slow excursions peaks moves} {
             # signal column: signal level until the reset, reset level after
             if {$t >= $a - 200e-9 && $t < $next - 400e-9} {
                 set colsig [expr {$t < $a + 10e-9 ? 1.2 - $input : 1.2}]
+                set witsig [expr {$t < $a + 10e-9 ? 1.2 - 1.01 * $input : 1.2}]
+                if {$k == 0 && $t < $a + 10e-9} {
+                    set witref [expr {1.2 - $refdip}]
+                }
             }
             # the column switch's turn-off kick, after the sample is taken
             if {$t >= $a - 2e-9 && $t < $a + 10e-9} {
@@ -159,10 +170,10 @@ foreach {name slow excursions peaks moves} {
         }
         set outp [expr {0.9 + $out / 2.0}]
         set outn [expr {0.9 - $out / 2.0}]
-        lappend rows [list $t $outp $outn $colsig $colref 0.9 $valid $row $pd $az $col $rst 0.0 $azgate]
+        lappend rows [list $t $outp $outn $colsig $colref 0.9 $valid $row $pd $az $col $rst 0.0 $azgate $witsig $witref]
     }
     write_case [file join $cases $name] \
-        {time v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.az)} $rows
+        {time v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.az) v(wit_sig) v(wit_ref)} $rows
 }
 
 # ------------------------------------------------------------------------------
@@ -235,73 +246,6 @@ foreach {name sign} {cm_known.dat 1.0 cm_mirrored.dat -1.0} {
 }
 
 # ------------------------------------------------------------------------------
-# Wake reads: one gain-4 read from the PD release
-# ------------------------------------------------------------------------------
-# PD falls at 100 ns (read at 99 ns, between the 2 ns points) and the OTA is
-# enabled at 300 ns. Auto-zero runs from 500 to 600 ns (its switch gate to
-# 596 ns), RST to 700 ns, amplify to the hold at 1000 ns, and the pixel reset
-# is released at 1050 ns, so the sample is read at 1090 ns. The output steps
-# by 0.5 V with tau 30 ns from 700 ns, so it settles to 0.1% 807.2 ns after
-# the release; cmfb sits 0.8 mV below vbtail.
-# Output CM less vcm, in mV, from each listed time on:
-#   known     3 from 0, 9 from 400 ns, -17 from 650 ns. Within 1 mV of the
-#             -17 mV held value from 649.92 ns, 550.92 ns after the release.
-#   kicked    -30 from 0, 6.5 from 300 ns (already inside the band), 8.5 from
-#             1000 ns, 6 from 1010 ns. PD also rises at 20 ns, an edge that
-#             must not be taken for the release. Within 1 mV of the 6 mV held
-#             value from 1009.2 ns, 910.2 ns after the release.
-#   drifting  as known up to 1050 ns, then falling 20 mV/us, so it leaves
-#             1 mV of its held value at 1140 ns, before the run ends.
-proc wake_cm {name t} {
-    switch -- $name {
-        known {
-            return [expr {$t < 400e-9 ? 0.003 : ($t < 650e-9 ? 0.009 : -0.017)}]
-        }
-        kicked {
-            if {$t < 300e-9} {return -0.030}
-            if {$t < 1000e-9} {return 0.0065}
-            if {$t < 1010e-9} {return 0.0085}
-            return 0.006
-        }
-        drifting {
-            set cm [wake_cm known $t]
-            if {$t > 1050e-9} {
-                set cm [expr {$cm - 2e4 * ($t - 1050e-9)}]
-            }
-            return $cm
-        }
-    }
-}
-
-foreach name {known kicked drifting} {
-    set rows {}
-    for {set i 0} {$i <= 600} {incr i} {
-        set t [expr {$i * 2e-9}]
-        set pd [expr {$t < 100e-9 ? $vdd : 0.0}]
-        if {$name eq "kicked" && $t < 20e-9} {
-            set pd 0.0
-        }
-        set en [expr {$t >= 300e-9 ? $vdd : 0.0}]
-        set az [expr {$t >= 500e-9 && $t < 600e-9 ? $vdd : 0.0}]
-        set azgate [expr {$t >= 500e-9 && $t < 596e-9 ? $vdd : 0.0}]
-        set col [expr {$t >= 700e-9 && $t < 1000e-9 ? $vdd : 0.0}]
-        set rst [expr {$t >= 600e-9 && $t < 1050e-9 ? $vdd : 0.0}]
-        set valid [expr {$t >= 1000e-9 ? $vdd : 0.0}]
-        set row [expr {$t < 1010e-9 ? $vdd : 0.0}]
-        set out 0.0
-        if {$t >= 700e-9} {
-            set out [expr {0.5 * (1.0 - exp(-(min($t, 1000e-9) - 700e-9) / 30e-9))}]
-        }
-        set cm [wake_cm $name $t]
-        set outp [expr {0.9 + $cm + $out / 2.0}]
-        set outn [expr {0.9 + $cm - $out / 2.0}]
-        lappend rows [list $t $outp $outn 1.2 1.2 0.9 $valid $row $pd $az $col $rst $vdd $azgate $en 0.6192 0.62]
-    }
-    write_case [file join $cases wake_$name.dat] \
-        {time v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.az) v(xchan.en) v(xchan.cmfb) v(xchan.vbtail)} $rows
-}
-
-# ------------------------------------------------------------------------------
 # Repeated wake reads: five gain-4 reads from the PD release
 # ------------------------------------------------------------------------------
 # 4 ns points. PD falls at 100 ns (read at 98 ns) and the OTA is enabled at
@@ -328,11 +272,20 @@ foreach name {known kicked drifting} {
 #             where it was going, so the sample counts from read 3, settled
 #             2109.2 ns after the release.
 #   drifting  as known, with the last CM 0.5 mV above the fourth.
+#   wandering as known, with the last sample 0.0997 mV below the fourth,
+#             more than 0.01 % of it.
+# The converged sample is the last, and the band 0.1 % of that read's step
+# (0.49 mV). In the known case read 2 enters it at 1532.3 ns, 1434.3 ns after
+# the release, and its first read is 3 mV (0.616 % of its 0.487 V step) low.
+# In the slow case read 2's sample lies on the converged one, and it enters
+# the band at 1573.9 ns, 1475.9 ns after the release, although its own tail
+# is still rising.
 set period 700e-9
 set cases_reads {
-    known    {80 8 0.8 0.08 0.008}  {3 0.3 0.03 0.003 0.0003}  {30 30 30 30 30}  0.12
-    slow     {80 0.5 2 0.08 0.008}  {3 0.0 0.03 0.003 0.0003}  {30 45 30 30 30}  0.125
-    drifting {80 8 0.8 0.08 0.58}   {3 0.3 0.03 0.003 0.0003}  {30 30 30 30 30}  0.12
+    known     {80 8 0.8 0.08 0.008}  {3 0.3 0.03 0.003 0.0003}  {30 30 30 30 30}  0.12
+    slow      {80 0.5 2 0.08 0.008}  {3 0.0 0.03 0.003 0.0003}  {30 45 30 30 30}  0.125
+    drifting  {80 8 0.8 0.08 0.58}   {3 0.3 0.03 0.003 0.0003}  {30 30 30 30 30}  0.12
+    wandering {80 8 0.8 0.08 0.008}  {3 0.3 0.03 0.003 0.1}     {30 30 30 30 30}  0.12
 }
 foreach {name cmlist errors taus first} $cases_reads {
     set rows {}

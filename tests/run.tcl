@@ -62,7 +62,10 @@ proc post {bench file {vdd 1.8}} {
 # is removed when the run ends.
 proc edit_case {name column action} {
     global cases
-    set channel [open [file join $cases $name] r]
+    if {[file pathtype $name] ne "absolute"} {
+        set name [file join $cases $name]
+    }
+    set channel [open $name r]
     set lines [split [string trim [read $channel]] "\n"]
     close $channel
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
@@ -180,9 +183,13 @@ test missing_column {
 # Read bench figures
 # ------------------------------------------------------------------------------
 test read_g4_known_answer {
+    # gain and read error against the undisturbed columns, whose signal step
+    # is 1% larger than the sampled one
     set figures [post read_g4 [file join $::cases read_g4_known.dat]]
-    near [dict get $figures gain] 3.98 1e-3
-    near [dict get $figures fs_error_pct] 0.704 0.01
+    near [dict get $figures gain] [expr {3.98 / 1.01}] 2e-3
+    near [dict get $figures gain_sampled] 3.98 1e-3
+    near [dict get $figures fs_error_pct] 1.69 0.02
+    near [dict get $figures kick_residue_mv] 2.45 0.01
     near [dict get $figures settle_ns] 207.2 2.0
     near [dict get $figures step_v] 0.49525 1e-4
     near [dict get $figures col_max_v] 1.2 1e-6
@@ -195,6 +202,26 @@ test read_g4_frozen_tail {
     set figures [post read_g4 [file join $::cases read_g4_frozen.dat]]
     near [dict get $figures settle_ns] 310.8 2.0
     near [dict get $figures held_error_mv] -0.63 0.05
+}
+
+test read_g4_residue_picks {
+    # worst +3 mV in the first read (ref_high), -2.45 mV in the last (sig_high)
+    near [dict get [post read_g4 [file join $::cases read_g4_ref_high.dat]] kick_residue_mv] 3.0 0.01
+    near [dict get [post read_g4 [file join $::cases read_g4_sig_high.dat]] kick_residue_mv] 2.45 0.01
+}
+
+test read_g4_without_witness {
+    set path [edit_case read_g4_known.dat v(wit_sig) drop]
+    fails {post read_g4 [edit_case $path v(wit_ref) drop]} "*undisturbed columns*missing*"
+}
+
+test read_g4_one_witness {
+    fails {post read_g4 [edit_case read_g4_known.dat v(wit_ref) drop]} "*only one of the undisturbed columns*"
+}
+
+test read_g1_without_witness {
+    set path [edit_case read_g4_known.dat v(wit_sig) drop]
+    fails {post read_g1 [edit_case $path v(wit_ref) drop]} "*undisturbed columns*missing*"
 }
 
 test read_g4_without_vdd {
@@ -318,98 +345,82 @@ test cm_missing_file {
 }
 
 # ------------------------------------------------------------------------------
-# Wake figures
+# Wake figures, against the converged read
 # ------------------------------------------------------------------------------
 test wake_known_answer {
-    set figures [post wake [file join $::cases wake_known.dat]]
-    near [dict get $figures settle_ns] 807.2 2.0
-    near [dict get $figures step_v] 0.5 1e-3
-    near [dict get $figures cmfb_vbtail_mv] -0.8 0.01
-    near [dict get $figures cm_at_enable_mv] 3.0 0.01
-    near [dict get $figures cm_error_az_mv] 9.0 0.01
-    near [dict get $figures cm_at_rst_end_mv] -17.0 0.01
-    near [dict get $figures cm_settle_ns] 550.92 0.5
-    near [dict get $figures cm_final_mv] -17.0 0.01
-}
-
-test wake_cm_last_entry {
-    # inside the band early, kicked out in hold; PD also rises at 20 ns
-    set figures [post wake [file join $::cases wake_kicked.dat]]
-    near [dict get $figures settle_ns] 807.2 2.0
-    near [dict get $figures cm_settle_ns] 910.2 0.5
-    near [dict get $figures cm_final_mv] 6.0 0.01
-}
-
-test wake_cm_drifting {
-    fails {post wake [file join $::cases wake_drifting.dat]} "*not settled in the run*"
-}
-
-test wake_without_vcm {
-    fails {post wake [edit_case wake_known.dat v(vcm) drop]} "*v(vcm)*missing*"
-}
-
-test wake_without_enable {
-    fails {post wake [edit_case wake_known.dat v(xchan.en) drop]} "*v(xchan.en)*missing*"
-}
-
-test wake_never_enabled {
-    fails {post wake [edit_case wake_known.dat v(xchan.en) zero]} "*never enabled*"
-}
-
-test wake_garbled_file {
-    fails {post wake [file join $::cases garbled_number.dat]} "*not a number*"
-}
-
-# ------------------------------------------------------------------------------
-# Repeated wake reads
-# ------------------------------------------------------------------------------
-test wake_reads_known_answer {
-    set figures [post wake_reads [file join $::cases wake_reads_known.dat]]
+    set figures [post wake [file join $::cases wake_reads_known.dat]]
     near [dict get $figures reads] 5 0
+    near [dict get $figures settle_read] 2 0
+    near [dict get $figures settle_ns] 1434.3 1.0
     near [dict get $figures cm_read] 3 0
     near [dict get $figures cm_settle_ns] 2292.0 0.5
-    near [dict get $figures settle_read] 2 0
-    near [dict get $figures settle_ns] 1409.2 0.5
-    near [dict get $figures cm_first_error_mv] 79.992 0.01
-    near [dict get $figures sample_first_error_mv] -3.0 0.01
+    near [dict get $figures step_v] 0.487 1e-3
+    near [dict get $figures first_error_mv] -3.0 0.01
+    near [dict get $figures first_error_pct] 0.616 0.005
+    near [dict get $figures first_input_error_mv] -2.5 0.01
+    near [dict get $figures first_cm_error_mv] 79.992 0.01
+    near [dict get $figures converged_v] 0.49 1e-5
     near [dict get $figures cm_final_mv] -2.992 0.01
-    near [dict get $figures sample_final_v] 0.49 1e-5
     near [dict get $figures cm_last_change_mv] -0.072 0.01
-    near [dict get $figures input_first_error_mv] -2.5 0.01
+    near [dict get $figures cmfb_vbtail_mv] -0.8 0.01
+    near [dict get $figures cm_at_enable_mv] 77.0 0.01
 }
 
-test wake_reads_band_left_again {
-    # the CM of read 2 is inside, read 3 outside; read 2's sample is inside
-    # only because the hold cut its amplify phase short
-    set figures [post wake_reads [file join $::cases wake_reads_slow.dat]]
+test wake_accurate_before_settled {
+    # read 2 of the slow case is held on the converged sample before its own
+    # tail has settled; the CM of read 2 is inside, read 3 outside
+    set figures [post wake [file join $::cases wake_reads_slow.dat]]
+    near [dict get $figures settle_read] 2 0
+    near [dict get $figures settle_ns] 1475.9 1.0
     near [dict get $figures cm_read] 4 0
     near [dict get $figures cm_settle_ns] 2992.0 0.5
-    near [dict get $figures settle_read] 3 0
-    near [dict get $figures settle_ns] 2109.2 0.5
-    near [dict get $figures input_first_error_mv] 2.5 0.01
+    near [dict get $figures first_input_error_mv] 2.5 0.01
 }
 
-test wake_reads_first_within {
+test wake_reads_same_figures {
+    set wake [post wake [file join $::cases wake_reads_known.dat]]
+    set reads [post wake_reads [file join $::cases wake_reads_known.dat]]
+    near [dict get $reads settle_ns] [dict get $wake settle_ns] 1e-6
+    near [dict get $reads first_error_pct] [dict get $wake first_error_pct] 1e-9
+}
+
+test wake_first_within {
     if {[read::first_within {0 1 1}] != 1} {error "0 1 1"}
     if {[read::first_within {1 0 1}] != 2} {error "1 0 1"}
     if {[read::first_within {1 1 1}] != 0} {error "1 1 1"}
     fails {read::first_within {1 1 0}} "*outside its band*"
 }
 
-test wake_reads_not_converged {
-    fails {post wake_reads [file join $::cases wake_reads_drifting.dat]} "*0.500 mV between the last two reads, not converged*"
+test wake_cm_not_converged {
+    fails {post wake [file join $::cases wake_reads_drifting.dat]} "*0.500 mV between the last two reads, not converged*"
 }
 
-test wake_reads_one_read {
-    fails {post wake_reads [file join $::cases wake_known.dat]} "*found 1 reads, expected at least 3*"
+test wake_sample_not_converged {
+    fails {post wake [file join $::cases wake_reads_wandering.dat]} "*sample moves -0.0970 mV between the last two reads, not converged*"
 }
 
-test wake_reads_without_pd {
-    fails {post wake_reads [edit_case wake_reads_known.dat v(pd) drop]} "*v(pd)*missing*"
+test wake_two_reads {
+    fails {post wake [file join $::cases cm_known.dat]} "*found 2 reads, expected at least 3*"
 }
 
-test wake_reads_garbled_file {
-    fails {post wake_reads [file join $::cases garbled_number.dat]} "*not a number*"
+test wake_without_pd {
+    fails {post wake [edit_case wake_reads_known.dat v(pd) drop]} "*v(pd)*missing*"
+}
+
+test wake_without_vcm {
+    fails {post wake [edit_case wake_reads_known.dat v(vcm) drop]} "*v(vcm)*missing*"
+}
+
+test wake_without_enable {
+    fails {post wake [edit_case wake_reads_known.dat v(xchan.en) drop]} "*v(xchan.en)*missing*"
+}
+
+test wake_never_enabled {
+    fails {post wake [edit_case wake_reads_known.dat v(xchan.en) zero]} "*never enabled*"
+}
+
+test wake_garbled_file {
+    fails {post wake [file join $::cases garbled_number.dat]} "*not a number*"
 }
 
 # ------------------------------------------------------------------------------
@@ -560,8 +571,8 @@ set compare_runs 0
 
 proc compare_result {cm settle {failed {}}} {
     set figures [dict create reads 12 cm_settle_ns $cm cm_read 2 settle_ns $settle settle_read 1 \
-        cm_first_error_mv 70.0 sample_first_error_mv -5.0 input_first_error_mv -2.0 cm_final_mv -4.0 sample_final_v 0.49 \
-        cm_last_change_mv 0.001 sample_last_change_mv -0.002]
+        first_cm_error_mv 70.0 first_error_mv -5.0 first_input_error_mv -2.0 cm_final_mv -4.0 converged_v 0.49 \
+        cm_last_change_mv 0.001 last_change_mv -0.002]
     return [dict create status 0 figures $figures failed $failed]
 }
 
@@ -577,7 +588,7 @@ test compare_reads_run {
     set run [compare::read_run $folder $folder.log tt 1.8 3.8e-6]
     if {[dict get $run failed] ne {}} {error "failed: [dict get $run failed]"}
     near [dict get $run figures cm_settle_ns] 2292.0 0.5
-    near [dict get $run figures settle_ns] 1409.2 0.5
+    near [dict get $run figures settle_ns] 1434.3 1.0
     if {[dict get $run status] ne "0"} {error "run $run"}
 }
 
@@ -659,16 +670,16 @@ proc read_rows {path} {
 }
 
 test plots_wake_from_release {
-    # PD released at 99 ns; CM -17 mV at the end, 0.5 V out
+    # PD released at 98 ns; CM -2.992 mV at the end, 0.49 V out
     set target [file tempfile path]
     close $target
     ::lappend ::temporary $path
-    plots::wake [file join $::cases wake_known.dat] $path
+    plots::wake [file join $::cases wake_reads_known.dat] $path
     set rows [read_rows $path]
-    near [lindex $rows 0 0] 1.0 0.01
-    near [lindex $rows end 0] 1101.0 0.01
-    near [lindex $rows end 1] 0.5 1e-3
-    near [lindex $rows end 2] -17.0 0.01
+    near [lindex $rows 0 0] 2.0 0.01
+    near [lindex $rows end 0] 3742.0 0.01
+    near [lindex $rows end 1] 0.49 1e-3
+    near [lindex $rows end 2] -2.992 0.01
 }
 
 test plots_settling_read {
@@ -684,7 +695,7 @@ test plots_settling_read {
 }
 
 test plots_cm_needs_two_holds {
-    fails {plots::cm [file join $::cases wake_known.dat] {a b}} "*holds 1 holds, expected 2*"
+    fails {plots::cm [file join $::cases wake_reads_known.dat] {a b}} "*holds 5 holds, expected 2*"
 }
 
 # ------------------------------------------------------------------------------

@@ -61,6 +61,7 @@ module sequencer_tb;
     localparam int SYNC_EDGES  = 2;
     localparam int PRE_CYCLES  = 5;
     localparam int PRE_OTA_OFF = 2;    // first PRE cycles with the OTA off
+    localparam int PRE_RST     = 2;    // first PRE cycles with the pixel in reset
     localparam int SEL_CYCLES  = 2;
     localparam int AZ_CYCLES   = 2;
     localparam int RST_CYCLES  = 2;
@@ -117,10 +118,10 @@ module sequencer_tb;
     function automatic bit [9:0] expected();
         bit [9:0] out;
         case (mode)
-            M_PRE:         out = {2'b11, cycles >= PRE_OTA_OFF, 7'b000_0000};
+            M_PRE:         out = {2'b11, cycles >= PRE_OTA_OFF, 1'b0, cycles < PRE_RST, 5'b0_0000};
             M_IDLE:        out = 10'b11_1000_0000;
             M_SEL:         out = 10'b11_1001_0000;
-            M_AZ:          out = 10'b01_1100_0100;
+            M_AZ:          out = {3'b011, cycles == AZ_CYCLES - 1, 6'b00_0100};
             M_RST:         out = 10'b01_1010_0100;
             M_AMP:         out = 10'b01_1011_1000;
             M_HOLD:        out = {4'b0110, cycles == 0, 3'b010, 2'b00};
@@ -184,7 +185,8 @@ module sequencer_tb;
     // -------------------------------------------------------------------------
     // The row driver releases the pixel reset when s_rst falls or pd rises.
     function automatic bit pixel_reset();
-        return mode == M_RST || mode == M_AMP || (mode == M_HOLD && cycles == 0);
+        return mode == M_RST || mode == M_AMP || (mode == M_HOLD && cycles == 0) ||
+               (mode == M_PRE && cycles < PRE_RST);
     endfunction
 
     always @(posedge clk or posedge pd) begin
