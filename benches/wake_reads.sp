@@ -10,13 +10,13 @@ wake_reads -- PD release, then twelve lit gain-4 reads back to back
 * ------------------------------------------------------------------------------
 * Schedule, in ph2 rising edges t(n) = 25.5 ns + n x 50 ns
 * ------------------------------------------------------------------------------
-* The release and the first read are those of the wake bench. Each later read
-* is requested as soon as the previous hold starts: row falls 10 ns after
-* valid and rises one cycle later, so every read takes 14 cycles and the
-* holds fall at h1 + k x 700 ns. The run stops after the twelfth sample.
+* The release, the light and the reads are those of the wake bench, twelve
+* reads in place of three, so that a circuit that converges more slowly is
+* seen converged. The run stops after the twelfth sample.
 .param tc = 50n
 .param t0 = 25.5n
 .param trel = {t0 + 4*tc + 0.7n}
+.param tpre = {t0 + 7*tc}
 .param h1 = {t0 + 20*tc}
 .param period = {14*tc}
 .param tedge = 0.5n
@@ -33,11 +33,13 @@ vg4  g4_src  0 pwl(0 0 20n 0 {20n+tedge} {vdd})
 vrow     row_src row_on pulse({vdd} 0 {h1+10n} {tedge} {tedge} {50n-tedge} {period})
 vrowon   row_on  0      pwl(0 {-vdd} 20n {-vdd} {20n+tedge} 0)
 
-* Light during power-down for the first read, and for 80 ns after each pixel
-* reset release for the next, so every read sees the same column step.
-vlight   light    light_on pwl(0 -0.1 50n -0.1 {50n+tedge} {csettle} 200n {csettle} {200n+tedge} -0.1)
+* 80 ns from 10 ns after each pixel reset release: the PRE release for the
+* first read, the first hold cycle's for the next. The servo sets the first
+* window's charge and every later window repeats it.
+vlight   light    light_on pwl(0 -0.1 {tpre+10n} -0.1 {tpre+10n+tedge} {csettle} {tpre+90n} {csettle} {tpre+90n+tedge} -0.1)
 vlighton light_on 0        pulse(0 {csettle+0.1} {h1+60n} {tedge} {tedge} {80n-tedge} {period})
-xlight diode_sig diode_ref light vrst vddpix bench_light
+vfirst   first    0        pwl(0 0 {tpre+5n} 0 {tpre+5n+tedge} 1 {tpre+85n} 1 {tpre+85n+tedge} 0)
+xlight diode_sig diode_ref light first vrst vddpix bench_light_repeat
 
 * ------------------------------------------------------------------------------
 * Run

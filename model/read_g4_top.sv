@@ -120,8 +120,7 @@ module read_g4_top;
     // -------------------------------------------------------------------------
     // Waveform, as ngspice's wrdata writes it for scripts/read_post.tcl
     // -------------------------------------------------------------------------
-    // Logic is written as 0 or 1. az is the auto-zero gate: the early phase
-    // of s_az, or the precharge.
+    // Logic is written as 0 or 1. az is the phase model's auto-zero gate.
     function automatic real level(input logic value);
         return value === 1'b1 ? 1.0 : 0.0;
     endfunction
@@ -143,7 +142,7 @@ module read_g4_top;
                     col_sig, col_ref, VCM);
             $fwrite(file, " %.1f %.1f %.1f %.1f %.1f %.1f %.1f %.1f\n", level(valid), level(row),
                     level(pd), level(s_az), level(s_col), level(s_rst), level(s_g4),
-                    level((s_az && ph1) || (s_pre && pd === 1'b0)));
+                    level(channel.phase.az));
             #0.5;
         end
         $fclose(file);

@@ -66,12 +66,27 @@ proc read::events {data threshold} {
     }
     set end [lindex $time end]
 
+    set cuts [wave::edges $time [wave::column $data v(pd)] $threshold rise]
+
     set reads {}
+    set cut 0
     foreach start $amp {
         set read [dict create start $start]
         dict set read azend [read::before $azend $start "auto-zero end"]
         dict set read sampled [read::before $sampled [dict get $read azend] "auto-zero switch opening"]
         dict set read hold [read::after $hold $start "hold start"]
+
+        # a read whose amplify phase PD cuts gives no sample and is left out
+        set inside 0
+        foreach edge $cuts {
+            if {$edge > $start && $edge < [dict get $read hold] + 1e-9} {
+                set inside 1
+            }
+        }
+        if {$inside} {
+            incr cut
+            continue
+        }
         dict set read valid [read::after $valid $start "valid"]
         dict set read release [read::after $release [dict get $read hold] "pixel reset release"]
         set sample [expr {[dict get $read release] + 40e-9}]
@@ -129,7 +144,7 @@ proc read::events {data threshold} {
         dict set read settle [read::settle $time $out $start [dict get $read hold] $final $band $v1 $v2 $v3]
         lappend reads $read
     }
-    return [list $time $out $reads]
+    return [list $time $out $reads $cut]
 }
 
 # Settling time against the extrapolated final value. Where the output is not
@@ -420,6 +435,31 @@ proc read::wake_reads {data threshold} {
     }
 }
 
+# wake_history: the wake read and the next, a read cut by PD, the same read
+# after that wake and twice more, then a read from idle after the hold limit.
+# The read that PD cuts is left out by read::events. Each read's sample is judged
+# against the converged sample of the sixth read, with which the fifth must
+# agree within 0.01 %, in % of its own step.
+proc read::wake_history {data threshold} {
+    lassign [read::events $data $threshold] time out reads cut
+    if {$cut != 1} {
+        error "PD cuts $cut reads, expected 1"
+    }
+    read::expect $reads 6
+    lassign $reads first second resumed fifth converged idle
+    set final [dict get $converged sample]
+    if {abs([dict get $fifth sample] - $final) > 1e-4 * abs($final)} {
+        error "the sample moves [format %.4f [expr {([dict get $converged sample] - [dict get $fifth sample]) * 1e3}]] mV between the last two hold reads, not converged"
+    }
+    foreach name {first resumed idle} read [list $first $resumed $idle] {
+        set error [expr {[dict get $read sample] - $final}]
+        read::say ${name}_error_mv [expr {$error * 1e3}]
+        read::say ${name}_error_pct [expr {100.0 * abs($error) / abs([dict get $read step])}]
+        read::say ${name}_input_error_mv [expr {([dict get $read input] - [dict get $converged input]) * 1e3}]
+    }
+    read::say converged_v $final
+}
+
 # cm: a full-scale read at gain 1, then at gain 4, each held until valid falls
 proc read::cm {data threshold} {
     lassign [read::events $data $threshold] time out reads
@@ -453,8 +493,8 @@ proc read::cm {data threshold} {
 proc read::main {argv} {
     global env
     set bench [lindex $argv 0]
-    if {$bench ni {read_g4 read_g1 wake wake_reads cm}} {
-        error "usage: read_post.tcl read_g4|read_g1|wake|wake_reads|cm \[FILE\]"
+    if {$bench ni {read_g4 read_g1 wake wake_reads wake_history cm}} {
+        error "usage: read_post.tcl read_g4|read_g1|wake|wake_reads|wake_history|cm \[FILE\]"
     }
     if {[llength $argv] > 1} {
         set path [lindex $argv 1]
