@@ -14,7 +14,7 @@ wake_history -- a read cut by PD, the read again after the wake, and a read from
 * h2). The third read is cut by PD from 76 ns into its amplify phase for
 * 76 ns; row stays high, so the same read is taken again after the wake
 * (hold h4), then twice more (h5, h6). Row then stays low past the 40-cycle
-* hold limit, and a read is requested from idle (hold h7).
+* hold limit, and a read is requested on the first idle cycle.
 .param tc = 50n
 .param t0 = 25.5n
 .param tedge = 0.5n
@@ -69,7 +69,7 @@ xlight diode_sig diode_ref light first vrst vddpix bench_light_repeat
 .control
 set num_threads=1
 save v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.az) v(xlight.qwin)
-tran 0.5n 7.13u
+tran 0.5n 7.23u
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -90,9 +90,12 @@ module sequencer (
                           state_next = IDLE;
                       count_next = '0;
                   end
+            // A read from IDLE starts with SEL as a read from HOLD does, so
+            // a request on the first IDLE cycle leaves the columns as long
+            // to settle after the precharge closed the column switches.
             IDLE: begin
                       if (accept)
-                          state_next = AZ;
+                          state_next = SEL;
                       count_next = '0;
                   end
             SEL:  if (count == SEL_LAST) begin

@@ -93,7 +93,7 @@ module sequencer_tb;
 
     // First state of a read accepted in the given state
     function automatic mode_t read_entry(mode_t state);
-        return state == M_HOLD ? M_SEL : M_AZ;
+        return state == M_PRE ? M_AZ : M_SEL;
     endfunction
 
     // Edges from the first one that sees a held request in the given state
