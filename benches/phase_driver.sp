@@ -53,28 +53,120 @@ xdut ph1 ph2 pd s_pre s_ota s_az s_col s_ped s_crclk s_g4 clk pre pre_b en en_b
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
-* transmission-gate gates in pga_caps, cmfb and the OTA enable
-cg_pre    pre    0  30f
-cg_pre_b  pre_b  0  30f
-cg_en     en     0  30f
-cg_en_b   en_b   0  30f
-cg_az     az     0  30f
-cg_az_b   az_b   0  30f
-cg_col    col    0  30f
-cg_col_b  col_b  0  30f
-cg_g1     g1     0  30f
-cg_g1_b   g1_b   0  30f
-cg_ped    ped    0  30f
-cg_ped_b  ped_b  0  30f
-cg_crs    crs    0  30f
-cg_crs_b  crs_b  0  30f
-cg_crr    crr    0  30f
-cg_crr_b  crr_b  0  30f
-cg_pdsw   pdsw   0  30f
-cg_pdsw_b pdsw_b 0  30f
+* Every line drives the gates of the channel's switches at their own sizes,
+* pga_caps and cmfb through the project's tgate cell. Switched nodes sit at
+* their operating levels, so each gate sees its channel charge when on.
+vlvcm   lvcm    0  0.9
+vlvcol  lvcol   0  1.2
+vlvtail lvtail  0  0.65
 
-* synthesised sequencer clock pins, 25 flip-flops
-cg_clk    clk    0  50f
+* column switches
+xlcolp  lvcol  lvcol  col    col_b  vdd 0 tgate
+xlcoln  lvcol  lvcol  col    col_b  vdd 0 tgate
+
+* auto-zero switches
+xlazp   lvcm   lvcm   az     az_b   vdd 0 tgate
+xlazn   lvcm   lvcm   az     az_b   vdd 0 tgate
+
+* gain-1 section and its parking switches
+xlg1p   lvcm   lvcm   g1     g1_b   vdd 0 tgate
+xlg1n   lvcm   lvcm   g1     g1_b   vdd 0 tgate
+xlgpp   lvcm   lvcm   g1_b   g1     vdd 0 tgate
+xlgpn   lvcm   lvcm   g1_b   g1     vdd 0 tgate
+
+* pedestal switches
+xlqvp   lvcm   lvcm   ped_b  ped    vdd 0 tgate
+xlqvn   lvcm   lvcm   ped    ped_b  vdd 0 tgate
+xlqsp   0      ped    0      0      sky130_fd_pr__nfet_01v8
++ w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xlqsn   0      ped_b  0      0      sky130_fd_pr__nfet_01v8
++ w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* wake precharge
+xlpop   lvcm   lvcm   pre    pre_b  vdd 0 tgate
+xlpon   lvcm   lvcm   pre    pre_b  vdd 0 tgate
+xlpcm   lvtail pre    lvtail 0      sky130_fd_pr__nfet_01v8_lvt
++ w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xlpcmd  lvtail pre_b  lvtail 0      sky130_fd_pr__nfet_01v8_lvt
++ w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+
+* Cr sense, output side and cmfb side with its dummies
+xlsopn  lvcm   crs    lvcm   0      sky130_fd_pr__nfet_01v8_lvt
++ w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xlsonn  lvcm   crs    lvcm   0      sky130_fd_pr__nfet_01v8_lvt
++ w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xlsopp  lvcm   crs_b  lvcm   vdd    sky130_fd_pr__pfet_01v8_lvt
++ w=0.42  l=0.35  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xlsonp  lvcm   crs_b  lvcm   vdd    sky130_fd_pr__pfet_01v8_lvt
++ w=0.42  l=0.35  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xlscp   lvtail crs    lvtail 0      sky130_fd_pr__nfet_01v8_lvt
++ w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xlscn   lvtail crs    lvtail 0      sky130_fd_pr__nfet_01v8_lvt
++ w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xlscdp  lvtail crs_b  lvtail 0      sky130_fd_pr__nfet_01v8_lvt
++ w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xlscdn  lvtail crs_b  lvtail 0      sky130_fd_pr__nfet_01v8_lvt
++ w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+
+* Cr refresh, vcm side and vbtail side
+xlrvpn  lvcm   crr    lvcm   0      sky130_fd_pr__nfet_01v8_lvt
++ w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xlrvnn  lvcm   crr    lvcm   0      sky130_fd_pr__nfet_01v8_lvt
++ w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xlrvpp  lvcm   crr_b  lvcm   vdd    sky130_fd_pr__pfet_01v8_lvt
++ w=0.42  l=0.35  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xlrvnp  lvcm   crr_b  lvcm   vdd    sky130_fd_pr__pfet_01v8_lvt
++ w=0.42  l=0.35  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xlrbp   lvtail crr    lvtail 0      sky130_fd_pr__nfet_01v8_lvt
++ w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xlrbn   lvtail crr    lvtail 0      sky130_fd_pr__nfet_01v8_lvt
++ w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+
+* OTA enable, tail and sink switches on en, PMOS drain switches on en_b
+xltailg 0      en     0      0      sky130_fd_pr__nfet_01v8
++ w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   nf=1
+xltails 0      en     0      0      sky130_fd_pr__nfet_01v8
++ w=9     l=0.15  ad=2.61   as=2.61   pd=18.58  ps=18.58  nf=9
+xlswnn  0      en     0      0      sky130_fd_pr__nfet_01v8
++ w=5     l=0.15  ad=1.45   as=1.45   pd=10.58  ps=10.58  nf=5
+xlswnp  0      en     0      0      sky130_fd_pr__nfet_01v8
++ w=5     l=0.15  ad=1.45   as=1.45   pd=10.58  ps=10.58  nf=5
+xlswpn  vdd    en_b   vdd    vdd    sky130_fd_pr__pfet_01v8
++ w=20    l=0.15  ad=5.8    as=5.8    pd=40.58  ps=40.58  nf=10
+xlswpp  vdd    en_b   vdd    vdd    sky130_fd_pr__pfet_01v8
++ w=20    l=0.15  ad=5.8    as=5.8    pd=40.58  ps=40.58  nf=10
+
+* Power-down discharge, four in pga_caps and seven in cmfb. pdsw_b is
+* routed to both blocks but drives no gate in either.
+xldsp   0      pdsw   0      0      sky130_fd_pr__nfet_01v8
++ w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xldcp   0      pdsw   0      0      sky130_fd_pr__nfet_01v8
++ w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xldsn   0      pdsw   0      0      sky130_fd_pr__nfet_01v8
++ w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xldcn   0      pdsw   0      0      sky130_fd_pr__nfet_01v8
++ w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xldop   0      pdsw   0      0      sky130_fd_pr__nfet_01v8
++ w=1.3   l=0.15  ad=0.377  as=0.377  pd=3.18   ps=3.18
+xldon   0      pdsw   0      0      sky130_fd_pr__nfet_01v8
++ w=1.3   l=0.15  ad=0.377  as=0.377  pd=3.18   ps=3.18
+xldcm   0      pdsw   0      0      sky130_fd_pr__nfet_01v8
++ w=1.3   l=0.15  ad=0.377  as=0.377  pd=3.18   ps=3.18
+xldlp   0      pdsw   0      0      sky130_fd_pr__nfet_01v8
++ w=1.3   l=0.15  ad=0.377  as=0.377  pd=3.18   ps=3.18
+xldln   0      pdsw   0      0      sky130_fd_pr__nfet_01v8
++ w=1.3   l=0.15  ad=0.377  as=0.377  pd=3.18   ps=3.18
+xldtp   0      pdsw   0      0      sky130_fd_pr__nfet_01v8
++ w=1.3   l=0.15  ad=0.377  as=0.377  pd=3.18   ps=3.18
+xldtn   0      pdsw   0      0      sky130_fd_pr__nfet_01v8
++ w=1.3   l=0.15  ad=0.377  as=0.377  pd=3.18   ps=3.18
+
+* Sequencer clock, the input inverters of its 25 flip-flops at the
+* standard cell's sizes, one finger each
+xlclkn  clkin  clk    0      0      sky130_fd_pr__nfet_01v8
++ w=10.5  l=0.15  ad=3.045  as=3.045  pd=21.58  ps=21.58  nf=25
+xlclkp  clkin  clk    vdd    vdd    sky130_fd_pr__pfet_01v8_hvt
++ w=16    l=0.15  ad=4.64   as=4.64   pd=32.58  ps=32.58  nf=25
 
 * estimated wire, about 50 um of met1 to met2 across the channel
 cw_pre    pre    0  10f
