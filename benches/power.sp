@@ -42,6 +42,10 @@ iphref diode_ref 0 0
 * Power-down current is the mean over the last 200 ns of the 2 us, from both
 * supplies and from the vcm and vrst references. Active current is the mean
 * from both supplies over the two row periods h1 to h3 (2.825 to 4.225 us).
+* KLU factors the transistor-level sequencer's matrix in about two thirds of
+* the time of the default solver, with the same currents.
+.options klu
+
 .control
 set num_threads=1
 save i(vvdd) i(vvddpix) i(vvcm) i(vvrst) v(valid)
