@@ -37,11 +37,12 @@ xldref  col_ref vbncol 0 col_load
 ccolsig col_sig 0 1p
 ccolref col_ref 0 1p
 
-* Row select channel noise. The kit gives a fully-on nfet_g5v0d10v5 a wrong
-* channel thermal noise (low, or negative and NaN), so the select's own id
-* generator is taken out of the sum below and these resistors stand in for
-* it: each carries 4kT/R, with R set to 1/gds of its select after the
-* operating point, and is copied across the select by a CCCS.
+* row select channel noise
+* The kit gives a fully-on nfet_g5v0d10v5 a channel thermal noise that reads
+* low, or negative and NaN, so each select's own id generator is left out of
+* the sums below. A resistor set to 1/gds of its select after the operating
+* point stands in for it, copied across the select by a CCCS, which gives the
+* 4kT gds of a channel near Vds = 0 (the selects carry about 30 mV).
 rnsig   nsig 0 1k
 vnsig   nsig 0 0
 fnsig   xpixsig.mid col_sig vnsig 1
