@@ -43,7 +43,7 @@ The meaning of each internal control is given below.
 | `s_*` | sequencer | state outputs, registered on the rising edge of `clk` |
 | `pre` | phase driver | precharge: `outp`, `outn` and the Cr plates at `vcm`, `cmfb` at `vbtail` (`s_pre` and not `pd`) |
 | `en` | phase driver | OTA enabled (`s_ota` and not `pd`) |
-| `az` | phase driver | auto-zero switches `sp-outn`, `sn-outp` closed: `s_az` and ph1 (early phase), or `pre` |
+| `az` | phase driver | auto-zero switches `sp-outn`, `sn-outp` closed: `pre`, then held until ph1 of the last AZ cycle (`s_az`) falls (early phase) |
 | `col` | phase driver | column switches closed: `az` delayed (late phase), or `s_col` |
 | `g1` | phase driver | gain-1 section of Cf (3 Cu) connected to the summing node (`s_g4` low); parked on its own output when low |
 | `ped` | phase driver | pedestal stepped: sp-side quarter unit bottom plate at VSS, sn-side at `vcm` (low: the reverse) |
@@ -66,11 +66,11 @@ seen low). `g4` is latched at acceptance. The host holds `row` high until `valid
 
 | State | Cycles | Next | s_pre | s_sel | s_ota | s_az | s_rst | s_col | s_ped | s_crclk | valid |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| reset | sync | PRE | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| PRE | 5 | AZ if accepted, else IDLE | 1 | 1 | last 3 | 0 | 0 | 0 | 0 | 0 | 0 |
-| IDLE | until row | AZ | 1 | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| reset | sync | PRE | 1 | 1 | 0 | 0 | 1 | 0 | 0 | 0 | 0 |
+| PRE | 5 | AZ if accepted, else IDLE | 1 | 1 | last 3 | 0 | first 2 | 0 | 0 | 0 | 0 |
+| IDLE | until row | SEL | 1 | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
 | SEL | 2 | AZ | 1 | 1 | 1 | 0 | 0 | 1 | 0 | 0 | 0 |
-| AZ | 2 | RST | 0 | 1 | 1 | 1 | 0 | 0 | 0 | 1 | 0 |
+| AZ | 2 | RST | 0 | 1 | 1 | last only | 0 | 0 | 0 | 1 | 0 |
 | RST | 2 | AMP | 0 | 1 | 1 | 0 | 1 | 0 | 0 | 1 | 0 |
 | AMP | 6 | HOLD | 0 | 1 | 1 | 0 | 1 | 1 | 1 | 0 | 0 |
 | HOLD | up to 40 | SEL if accepted, IDLE at 40 | 0 | 1 | 1 | 0 | first cycle only | 0 | 1 | 0 | 1 |
@@ -78,7 +78,16 @@ seen low). `g4` is latched at acceptance. The host holds `row` high until `valid
 `s_g4` is the latched gain. `HOLD` ends after 40 cycles (2 us) without a new request: `valid`
 falls and the channel returns to precharge, so the common mode never drifts in an unlimited hold.
 `SEL` precharges as `IDLE` does while Cs follows the column down to the signal level, so the OTA
-never leaves its linear range between reads.
+never leaves its linear range between reads. Every read accepted in `IDLE` or `HOLD` starts with
+`SEL`, and the read accepted at the end of `PRE` follows five cycles in which the column switches
+have been closed.
+
+The pixel is held in reset from the release of `pd` through the first two `PRE` cycles, so the
+first read after a wake integrates from a reset release as every later read does, whatever
+power-down interrupted, and its column rises from the power-down level while the diode is held.
+`s_az` is high in the last `AZ` cycle only. The phase driver holds the auto-zero and column
+switches closed from the precharge through `AZ` and opens them once, on the fall of that cycle's
+ph1 and its late copy, so no switch acts on the columns in the 100 ns before the sample.
 
 ## 4. Bench clock
 
@@ -115,7 +124,7 @@ the table.
 | Module | Contents | Parameters |
 |---|---|---|
 | `channel_model` | top, row driver gating by raw `pd` | |
-| `phase_model` | precharge, OTA enable, auto-zero on ph1 or precharge, column switches one step after auto-zero or on `s_col`, Cr sense on ph1, gain and pedestal | |
+| `phase_model` | precharge, OTA enable, auto-zero held from the precharge to the fall of ph1 in the last AZ cycle, column switches one step after auto-zero or on `s_col`, Cr sense on ph1, gain and pedestal | |
 | `bias_model` | bias running `T_BIAS_START` after the release of `pd` | `T_BIAS_START` |
 | `pixel_model` | diode charge against C = `CD_RESET` + `CD_SLOPE` (vd - `VD_RESET`), held at `VRST` in reset and left at `VD_RESET` on release, the column's lag coupled back onto the diode, follower level | `VD_RESET`, `CD_RESET`, `CD_SLOPE`, `COL_RESET`, `COL_GAIN`, `COL_CURV`, `CGS_RATIO`, `VRST` |
 | `column_model` | column line and Cs bottom plate, charge shared as the column switch closes, square-law settling with `TAU_COL` and a fall limited to `SLEW_COL`, pulled down only with the bias running | `TAU_COL`, `SLEW_COL` |
