@@ -6,6 +6,7 @@ wake_history -- a read cut by PD, the read again after the wake, and a read from
 .include cells/channel.spice
 .include cells/sequencer_rtl.spice
 .include benches/include/harness.spice
+.include benches/include/witness.spice
 
 * ------------------------------------------------------------------------------
 * Schedule, in ph2 rising edges t(n) = 25.5 ns + n x 50 ns
@@ -68,11 +69,11 @@ xlight diode_sig diode_ref light first vrst vddpix bench_light_repeat
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.az) v(xlight.qwin)
+save v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.az) v(xlight.qwin) v(wit_sig) v(wit_ref)
 tran 0.5n 7.23u
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata wake_history.dat v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.az) v(xlight.qwin)
+wrdata wake_history.dat v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.az) v(xlight.qwin) v(wit_sig) v(wit_ref)
 .endc
 .end

@@ -436,26 +436,40 @@ proc read::wake_reads {data threshold} {
 }
 
 # wake_history: the wake read and the next, a read cut by PD, the same read
-# after that wake and twice more, then a read from idle after the hold limit.
-# The read that PD cuts is left out by read::events. Each read's sample is judged
-# against the converged sample of the sixth read, with which the fifth must
-# agree within 0.01 %, in % of its own step.
+# after that wake and twice more, then a read from idle after the hold limit,
+# all at gain 4. The read that PD cuts is left out by read::events. Each
+# read's sample is judged against the converged sample of the sixth read, with
+# which the fifth must agree within 0.01 %, in % of its own step. The channel
+# error takes out 4 times the change of the undisturbed column step, which
+# the pixel makes: the read from idle integrates the diodes' leakage for 2 us
+# longer than a read from hold.
 proc read::wake_history {data threshold} {
+    read::need_witness $data
     lassign [read::events $data $threshold] time out reads cut
     if {$cut != 1} {
         error "PD cuts $cut reads, expected 1"
     }
     read::expect $reads 6
+    set g4 [wave::column $data v(xchan.s_g4)]
+    foreach read $reads {
+        if {[wave::at $time $g4 [dict get $read start]] < $threshold} {
+            error "read at [format %.1f [expr {[dict get $read start] * 1e9}]] ns is not at gain 4"
+        }
+    }
     lassign $reads first second resumed fifth converged idle
     set final [dict get $converged sample]
     if {abs([dict get $fifth sample] - $final) > 1e-4 * abs($final)} {
-        error "the sample moves [format %.4f [expr {([dict get $converged sample] - [dict get $fifth sample]) * 1e3}]] mV between the last two hold reads, not converged"
+        error "the sample moves [format %.4f [expr {($final - [dict get $fifth sample]) * 1e3}]] mV between the last two hold reads, not converged"
     }
     foreach name {first resumed idle} read [list $first $resumed $idle] {
         set error [expr {[dict get $read sample] - $final}]
+        set pixel [expr {[dict get $read undisturbed] - [dict get $converged undisturbed]}]
+        set channel [expr {$error - 4.0 * $pixel}]
         read::say ${name}_error_mv [expr {$error * 1e3}]
         read::say ${name}_error_pct [expr {100.0 * abs($error) / abs([dict get $read step])}]
         read::say ${name}_input_error_mv [expr {([dict get $read input] - [dict get $converged input]) * 1e3}]
+        read::say ${name}_pixel_error_mv [expr {$pixel * 1e3}]
+        read::say ${name}_channel_error_pct [expr {100.0 * abs($channel) / abs([dict get $read step])}]
     }
     read::say converged_v $final
 }

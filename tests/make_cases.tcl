@@ -333,6 +333,65 @@ foreach {name cmlist errors taus first} $cases_reads {
 }
 
 # ------------------------------------------------------------------------------
+# Wake history: seven gain-4 reads, the third cut by PD
+# ------------------------------------------------------------------------------
+# 4 ns points, the reads on the schedule of the repeated wake reads. PD falls
+# at 100 ns and is high again from 76 ns into the third read's amplify phase
+# for 76 ns, where that read's column switches open. The signal column and
+# its undisturbed copy step by the listed inputs in V (each column's own),
+# and each read steps the output with tau 30 ns to the listed sample in V.
+# The sixth read (the fifth kept) is the converged one, 0.49 V on 0.1225 V;
+# the fifth lies 0.02 mV below it. Against it:
+#   first    +0.4 mV, undisturbed step +0.05 mV: channel error +0.2 mV
+#   resumed  -0.3 mV, undisturbed step unchanged: channel error -0.3 mV
+#   idle     -0.5 mV, undisturbed step -0.1 mV: channel error -0.1 mV,
+#            sampled step -0.12 mV
+# In % of each read's step (its sample): 0.0816, 0.0613 and 0.1021 % raw,
+# 0.0408, 0.0613 and 0.0204 % for the channel.
+set history_samples {0.4904 0.49 0.3 0.4897 0.48998 0.49 0.4895}
+set history_inputs  {0.1226 0.1225 0.1225 0.1225 0.1225 0.1225 0.12238}
+set history_witness {0.12255 0.1225 0.1225 0.1225 0.1225 0.1225 0.1224}
+# The uncut case runs the third read to its hold with PD low.
+foreach {name cut} {known 1 uncut 0} {
+set rows {}
+for {set i 0} {$i <= 1300} {incr i} {
+    set t [expr {$i * 4e-9}]
+    set cutstart [expr {$cut ? 500e-9 + 2 * $period + 176e-9 : 1.0}]
+    set pd [expr {$t < 100e-9 || ($t >= $cutstart && $t < $cutstart + 76e-9) ? $vdd : 0.0}]
+    set en [expr {$t >= 300e-9 ? $vdd : 0.0}]
+    set az 0.0; set azgate 0.0; set col 0.0; set rst 0.0; set valid 0.0
+    set row $vdd
+    set colsig 1.2; set witsig 1.2
+    set out 0.0
+    for {set k 0} {$k < 7} {incr k} {
+        set a [expr {500e-9 + $k * $period}]
+        set s [expr {$a + 100e-9}]
+        set h [expr {$a + 400e-9}]
+        set end [expr {$k == 2 ? min($cutstart, $h) : $h}]
+        set sample [lindex $history_samples $k]
+        if {$t >= $a - 100e-9 && $t < $a} {set az $vdd}
+        if {$t >= $a - 100e-9 && $t < $a - 6e-9} {set azgate $vdd}
+        if {$t >= $a - 200e-9 && $t < $a + 10e-9} {
+            set colsig [expr {1.2 - [lindex $history_inputs $k]}]
+            set witsig [expr {1.2 - [lindex $history_witness $k]}]
+        }
+        if {$t >= $s && $t < $end} {set col $vdd}
+        if {$t >= $a && $t < $h + 50e-9 && ($k != 2 || $t < $cutstart)} {set rst $vdd}
+        if {($k != 2 || !$cut) && $t >= $h && ($k == 6 || $t < $h + 200e-9)} {set valid $vdd}
+        if {$t >= $h + 10e-9 && $t < $h + 60e-9} {set row 0.0}
+        if {$t >= $s && $t < $end + 200e-9 && ($k == 6 || $t < $h + 200e-9)} {
+            set out [expr {$sample * (1.0 - exp(-(min($t, $end) - $s) / 30e-9))}]
+        }
+    }
+    set outp [expr {0.9 + $out / 2.0}]
+    set outn [expr {0.9 - $out / 2.0}]
+    lappend rows [list $t $outp $outn $colsig 1.2 0.9 $valid $row $pd $az $col $rst $vdd $azgate $witsig 1.2]
+}
+write_case [file join $cases wake_history_$name.dat] \
+    {time v(outp) v(outn) v(col_sig) v(col_ref) v(vcm) v(valid) v(row) v(pd) v(xchan.s_az) v(xchan.s_col) v(xchan.s_rst) v(xchan.s_g4) v(xchan.az) v(wit_sig) v(wit_ref)} $rows
+}
+
+# ------------------------------------------------------------------------------
 # Mismatch values as signoff writes them
 # ------------------------------------------------------------------------------
 # cm_g1_mismatch at ss: samples 12, 18 and 15 mV (mean 15, sigma 3, worst 18

@@ -424,6 +424,40 @@ test wake_garbled_file {
 }
 
 # ------------------------------------------------------------------------------
+# Wake history figures
+# ------------------------------------------------------------------------------
+test wake_history_known_answer {
+    set figures [post wake_history [file join $::cases wake_history_known.dat]]
+    near [dict get $figures first_error_mv] 0.4 0.005
+    near [dict get $figures first_pixel_error_mv] 0.05 0.001
+    near [dict get $figures first_channel_error_pct] 0.0408 0.001
+    near [dict get $figures resumed_error_mv] -0.3 0.005
+    near [dict get $figures resumed_channel_error_pct] 0.0613 0.001
+    near [dict get $figures idle_error_mv] -0.5 0.005
+    near [dict get $figures idle_error_pct] 0.1021 0.001
+    near [dict get $figures idle_input_error_mv] -0.12 0.001
+    near [dict get $figures idle_pixel_error_mv] -0.1 0.001
+    near [dict get $figures idle_channel_error_pct] 0.0204 0.001
+    near [dict get $figures converged_v] 0.49 1e-4
+}
+
+test wake_history_without_cut {
+    fails {post wake_history [file join $::cases wake_history_uncut.dat]} "*PD cuts 0 reads, expected 1*"
+}
+
+test wake_history_gain_1 {
+    fails {post wake_history [edit_case wake_history_known.dat v(xchan.s_g4) zero]} "*is not at gain 4*"
+}
+
+test wake_history_without_witness {
+    fails {post wake_history [edit_case wake_history_known.dat v(wit_ref) drop]} "*only one of the undisturbed columns*"
+}
+
+test wake_history_reads_counted {
+    fails {post wake_history [file join $::cases wake_reads_known.dat]} "*undisturbed columns*missing*"
+}
+
+# ------------------------------------------------------------------------------
 # Mismatch statistics
 # ------------------------------------------------------------------------------
 test mismatch_known_answer {
