@@ -356,3 +356,52 @@ quarter unit of the signal half out of `pga_caps`. The capacitor block run reads
 against 124.85 fF, the model's gain at gain 4 becomes 4.661 and fails the project row
 `model_gain_g4` (3.96 to 4.04), and `agree_mv` moves from 24.1 to 35.9 mV (on commit 87641d8,
 before fixes 42 and 43).
+
+## 13. Wake accuracy
+
+The wake row asks for a sample settled to 0.1 % within 1 us of the PD release. The `wake` bench
+now wakes the channel and repeats the same lit gain-4 read until the last two samples agree within
+0.01 %, and times the release to the first sample within 0.1 % of the converged one. The same
+light is the same photocharge: the bench light's servo sets the first window's charge and every
+later window delivers exactly that charge again (`bench_light_repeat` in
+`benches/include/harness.spice`). Each figure below is a `signoff sim` run on the extracted core.
+
+| # | Failure | Cause | Fix |
+|---|---|---|---|
+| 44 | First read after the release 8.66 mV (1.69 % of its step) from the converged read at tt and 12.30 mV (2.38 %) at ff, its column step 2.35 and 3.35 mV short, so the first accurate sample came at the second read, 1394 and 1386 ns after the release (the circuits of 1e0719a on this section's `wake` bench) | The first read was the only one not preceded by a pixel reset. Its diodes started from the bench's 2.5 V, and the columns rising from their power-down level when the row was selected coupled them 37 mV lower through the followers' gate-source capacitance, while every later read starts from the 2.56 V that the reset's release leaves. A wake_reads run at tt on 1e0719a put the dark diode at 2.463 V at the sample against 2.560 V in the later reads. At 0.1 V less reverse bias the diode's capacitance is about 1.2 % larger, so the same light moved it less | The sequencer holds the pixel in reset from the release of `pd` through the first two PRE cycles (ff61b00). The column comes up and the bias starts while the diode is held, and the first read integrates from a reset release 248 ns before its sample, as every read from HOLD does. The first read is then 0.004 % from the converged one at tt, ss and ff, and the wake figure is 693, 715 and 685 ns |
+| 45 | With the reset in PRE but the servo light of the earlier benches, the first sample was 5.96 mV (1.2 %) high at tt | The servo stops on the bench replicas' column difference. During the first read's light the channel's column carries Cs, during a later read's it does not for the first 40 ns, so the column lags differently and the diode's coupling to it takes another charge to reach the same replica difference: 5.707 against 5.671 fC | The light repeats the first window's photocharge (commit ff61b00), which is what one light does; the servo still sets that charge, so the wake step stays 0.5 V at every corner |
+
+`wake_history` shows the same on two other reads at tt, ss and ff: the read taken again after PD
+cut a read 76 ns into its amplify phase for 76 ns, and a read requested on the first idle cycle
+after the 40-cycle hold limit. The first read after the interrupted wake lies 0.018 to 0.023 mV
+(0.004 %) from the converged read, against 14.6 mV (3 %) above it before the reset in PRE in a run
+outside the project. A read accepted in idle found two causes.
+
+| # | Failure | Cause | Fix |
+|---|---|---|---|
+| 46 | Read from idle 0.50 mV (0.097 %) from the converged read at ss, 0.46 mV at ff (commit 1669574) | Requested on the first idle cycle, the read went straight to AZ 50 ns after the precharge had closed the column switches onto Cs, which still held the reset level, so the columns had 148 ns to settle against the 198 ns of a read from HOLD. The columns' residue at the sample was -0.088 mV against -0.025 mV | A read accepted in IDLE starts with SEL, as a read from HOLD does (b11e5fa): 0.14 mV at ss |
+
+What stays of the read from idle is the pixel's. At ff its undisturbed column step is 0.113 mV
+smaller than the converged read's and the diodes' difference 0.147 mV smaller, while the columns'
+residue at the sample is the same -0.034 mV in both reads (a private run at ff with the diodes
+and the undisturbed columns saved): the diodes integrate their leakage for 2.1 us longer. The
+bench therefore prints each read's error against the converged read and the channel's part of
+it, with four times the change of the undisturbed column step taken out, and the project rows
+`wake_resumed_error` and `idle_read_error` hold the channel's part to 0.1 % of the step.
+
+## 14. Reads at the pixel
+
+`read_g4` and `read_g1` judge gain and read error against the column difference that the pixels
+drive before the PGA's switches and Cs act on it. Two copies of the pixel, whose gates copy the
+two diodes, drive column loads of their own on a copy of `vbncol` and 1 pF of wire each
+(`benches/include/witness.spice`). The residue of the PGA's switches is the channel's column
+difference at the sampling instant less that of the copies. The runs on the circuits of 1e0719a
+with this measure gave 3.9960 at tt and 3.9935 at ss against the undisturbed column, where the
+sampled column gave 3.9989 and 3.9951, and a residue of 0.196 and 0.112 mV.
+
+| # | Failure | Cause | Fix |
+|---|---|---|---|
+| 47 | Residue 0.196 mV at tt, gain 3.9960 against the undisturbed column, full-scale error 0.107 % (0.303 % in the review's reading before the last auto-zero close) | The auto-zero and column switches opened on each ph2 of AZ and closed again on the last ph1, 22 ns before the sample. While open, the summing nodes took the auto-zero switches' charge and moved 15 to 20 mV, and the bottom plates with them, so the columns were kicked by a few mV at the close and still recovering from it, with about 20 ns, at the sample | A latch in the phase driver, set by the precharge and cleared by ph1 of the last AZ cycle, holds both switch groups closed from the precharge through AZ (7536c87). `s_az` marks that cycle alone. The switches open once, on the fall of its ph1 and the late copy, and no switch acts on the columns for 100 ns before the sample. Residue 0.0078, 0.025 and 0.0057 mV and gain 3.9991, 3.9979 and 3.9995 at tt, ss and ff; at gain 1, 0.013, 0.039 and 0.0086 mV and 1.0002, 1.0001 and 1.0003 |
+
+The model bench's `agree_mv` fell from 1.60 to 0.76 mV at tt with this change, because the
+model has no kick term (section 12).
