@@ -373,9 +373,10 @@ later window delivers exactly that charge again (`bench_light_repeat` in
 
 `wake_history` shows the same on two other reads at tt, ss and ff: the read taken again after PD
 cut a read 76 ns into its amplify phase for 76 ns, and a read requested on the first idle cycle
-after the 40-cycle hold limit. The first read after the interrupted wake lies 0.018 to 0.023 mV
-(0.004 %) from the converged read, against 14.6 mV (3 %) above it before the reset in PRE in a run
-outside the project. A read accepted in idle found two causes.
+after the 40-cycle hold limit. The first read after the interrupted wake lies 0.014 to 0.023 mV
+(0.005 % or less) from the converged read. On the circuits of 1e0719a the same bench put it
+0.43 mV (0.082 %) low at tt and 0.36 mV at ff, its integration then starting where PD released
+the pixel's reset at the cut. A read accepted in idle found two causes.
 
 | # | Failure | Cause | Fix |
 |---|---|---|---|
