@@ -59,6 +59,8 @@ xoffp  vbp    pdb    vdd    vdd  sky130_fd_pr__pfet_01v8
 + w=0.42 l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42
 xoffcp vbcp   pdb    vdd    vdd  sky130_fd_pr__pfet_01v8
 + w=0.42 l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42
+xofftf tfold  pdb    vdd    vdd  sky130_fd_pr__pfet_01v8
++ w=0.42 l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42
 
 * ------------------------------------------------------------------------------
 * OTA references
@@ -122,12 +124,29 @@ xcpd   vbcp   vbcp   vcpr   vdd  sky130_fd_pr__pfet_01v8
 * ------------------------------------------------------------------------------
 
 * vbtail, 25 uA
+* A copy of one OTA side on vbp, eleven source fingers (55 uA) with their
+* switch and cascode, feeds six sink fingers on vbn (30 uA) at its folding
+* node, as the OTA's 20 source fingers feed 11 sink and fixed tail fingers.
+* The 25 uA left for the diode follows the OTA sources and sinks, so the
+* errors of the vbp and vbn references reach the replica as they reach the
+* tail, and at sf and fs the two skew apart in both alike.
+xtpp   tps    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8
++ w=55   l=0.5   ad=15.95 as=15.95 pd=110.58 ps=110.58 nf=11
+xtps   tfold  pd     tps    vdd  sky130_fd_pr__pfet_01v8
++ w=22   l=0.15  ad=6.38  as=6.38  pd=44.58  ps=44.58  nf=11
+xtpc   vbtail vbcp   tfold  vdd  sky130_fd_pr__pfet_01v8
++ w=80   l=1     ad=23.2  as=23.2  pd=160.58 ps=160.58 nf=10
+xtnc   tfold  vbcn   tsink  vss  sky130_fd_pr__nfet_01v8
++ w=24   l=1     ad=6.96  as=6.96  pd=48.58  ps=48.58  nf=6
+xtnn   tsink  vbn    tsw    vss  sky130_fd_pr__nfet_01v8
++ w=24   l=1     ad=6.96  as=6.96  pd=48.58  ps=48.58  nf=6
+xtns   tsw    pdb    vss    vss  sky130_fd_pr__nfet_01v8
++ w=6    l=0.15  ad=1.74  as=1.74  pd=12.58  ps=12.58  nf=6
+
 * Five of the nine fingers of the OTA controlled tail and its enable switch.
 * At one fifth of the old 25 uA tail the OTA enable in PRE pulled vbtail out
 * of 1% for 150 ns through the precharge switch. vmeas reads the replica
 * drain current for the start-up testbench.
-xtp    vbtail pg     vdd    vdd  sky130_fd_pr__pfet_01v8
-+ w=50   l=1     ad=14.5  as=14.5  pd=100.58 ps=100.58 nf=5
 vmeas  vbtail rd     0
 * xtn and xts are drawn as fingers of xtailc and xtails, junctions included
 xtn    rd     vbtail ts     vss  sky130_fd_pr__nfet_01v8
