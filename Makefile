@@ -82,11 +82,12 @@ model-params: all
 	cp $(MODEL_RUN)/spec/model/tt/model_params.svh model/model_params.svh
 
 # ------------------------------------------------------------------------------
-# Sweeps outside sign-off: cm under mismatch at ss and ff, and the channel
-# benches at crossings of the corners (sweeps/crossings.toml)
+# Sweeps outside sign-off: cm under mismatch at ss, ff and the skewed corners
+# (sweeps/mismatch.toml), and the channel benches at crossings of the corners
+# (sweeps/crossings.toml)
 # ------------------------------------------------------------------------------
 # SWEEP_OPTIONS=-schematic simulates the schematics in place of the layout.
-MISMATCH_JOBS ?= 4
+MISMATCH_JOBS ?= 3
 CROSSING_JOBS ?= 3
 SWEEP_OPTIONS ?=
 

@@ -2,14 +2,15 @@
 # mismatch.tcl -- output common mode spread over mismatch samples
 # ==============================================================================
 # Usage: tclsh scripts/mismatch.tcl [-j JOBS] [-samples N] [-out DIR] [-schematic]
-#        [-corners "ss ff"] [-report]
+#        [-corners "ss sf_low_cold"] [-report]
 # -report writes the table again from the last runs.
 
 source [file join [file dirname [info script]] crossings.tcl]
 
 namespace eval mismatch {
     variable root    [file normalize [file join [file dirname [info script]] ..]]
-    variable corners {ss ff}
+    variable config  sweeps/mismatch.toml
+    variable corners {ss ff sf_low_cold fs_low_cold}
     variable figures {cm.error_g1_mv cm.error_g4_mv}
     variable limit   40.0
 }
@@ -48,6 +49,46 @@ proc mismatch::stats {samples} {
 # ------------------------------------------------------------------------------
 # Reading a run
 # ------------------------------------------------------------------------------
+# A configuration and every file that it includes, in the order read. Paths
+# are relative to the project's root.
+proc mismatch::configuration_files {path {root .}} {
+    set full [file join $root $path]
+    if {![file readable $full]} {
+        error "configuration $path is missing"
+    }
+    set channel [open $full r]
+    set text [read $channel]
+    close $channel
+    set included {}
+    foreach line [split $text "\n"] {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} break
+        if {[regexp {^include\s*=\s*(.*?)\s*(#[^"]*)?$} $line -> value]} {
+            if {![regexp {^\[(.*)\]$} $value -> value]} {
+                set value [list $value]
+            } else {
+                set value [split $value ","]
+            }
+            foreach item $value {
+                set item [string trim $item]
+                if {![regexp {^"([^"]+)"$} $item -> name]} {
+                    error "$path: include entry '$item' is not a quoted path"
+                }
+                lappend included $name
+            }
+        }
+    }
+    set files [list $path]
+    foreach name $included {
+        foreach file [mismatch::configuration_files $name $root] {
+            if {$file ni $files} {
+                lappend files $file
+            }
+        }
+    }
+    return $files
+}
+
 # Rows of the configuration that draw samples of a figure.
 proc mismatch::sampled_rows {paths figure} {
     set rows {}
@@ -124,6 +165,7 @@ proc mismatch::table {results limit} {
 # ------------------------------------------------------------------------------
 proc mismatch::main {argv} {
     variable root
+    variable config
     variable corners
     variable figures
     variable limit
@@ -168,7 +210,7 @@ proc mismatch::main {argv} {
         file delete -force $out/$corner $out/$corner.run
         set log $out/$corner.log
         set start [clock seconds]
-        set status [catch {exec signoff sim signoff/oricol.toml cm --corner $corner \
+        set status [catch {exec signoff sim $config cm --corner $corner \
             --samples $count -j $jobs --out $out/$corner {*}$netlist >& $log}]
         puts "mismatch: cm at $corner with $count samples, exit $status, log $log"
         set commit [exec git rev-parse --short HEAD]
@@ -180,7 +222,7 @@ proc mismatch::main {argv} {
         close $channel
     }
 
-    set paths {signoff/oricol.toml signoff/oricol.limits.toml}
+    set paths [mismatch::configuration_files $config]
     set results {}
     set notes {}
     foreach corner $corners {

@@ -381,6 +381,64 @@ test mismatch_verdict_at_limit {
     if {!$verdict} {error "a figure without samples passed"}
 }
 
+test mismatch_corners {
+    if {$mismatch::corners ne {ss ff sf_low_cold fs_low_cold}} {
+        error "corners $mismatch::corners"
+    }
+    fails {mismatch::main {-corners "ss sf"}} "*corner sf is not one of*"
+    fails {mismatch::main {-j 0}} "*positive count*"
+}
+
+test mismatch_configuration_files {
+    set files [mismatch::configuration_files configs/sweep.toml $::cases]
+    if {$files ne {configs/sweep.toml configs/channel.toml configs/limits.toml}} {
+        error "files $files"
+    }
+    set rows [mismatch::sampled_rows [lmap file $files {file join $::cases $file}] cm.error_g1_mv]
+    if {$rows ne {cm_g1_skew cm_g1_mismatch}} {error "rows $rows"}
+}
+
+test mismatch_configuration_of_sweep {
+    set files [mismatch::configuration_files $mismatch::config $::root]
+    if {$files ne {sweeps/mismatch.toml signoff/oricol.toml signoff/oricol.limits.toml}} {
+        error "files $files"
+    }
+}
+
+test mismatch_configuration_broken {
+    fails {mismatch::configuration_files configs/missing.toml $::cases} "*no_such.toml is missing*"
+    fails {mismatch::configuration_files configs/unquoted.toml $::cases} "*not a quoted path*"
+}
+
+test mismatch_values_skewed_corner {
+    set path [file join $::cases values_skewed.csv]
+    set samples [mismatch::samples $path cm_g1_mismatch sf_low_cold]
+    if {[dict keys $samples] ne {1 2}} {error "samples [dict keys $samples], expected 1 2"}
+    set stats [mismatch::stats $samples]
+    near [dict get $stats mean] 25.0 1e-9
+    near [dict get $stats worst] 30.0 1e-9
+    set samples [mismatch::samples $path cm_g1_mismatch fs_low_cold]
+    if {[dict get $samples 1] != -7.0} {error "fs_low_cold sample 1 is [dict get $samples 1]"}
+}
+
+test mismatch_table_four_corners {
+    set results {}
+    set value 10.0
+    foreach corner $mismatch::corners {
+        foreach figure $mismatch::figures {
+            lappend results [list $figure $corner] \
+                [dict create count 30 mean $value sigma 2.0 worst [expr {$value + 5}] sample 3 high [expr {$value + 6}]]
+            set value [expr {$value + 1}]
+        }
+    }
+    lassign [mismatch::table $results 40.0] table verdict
+    if {$verdict} {error "every corner under the limit failed"}
+    if {[llength $table] != 10} {error "[llength $table] lines, expected 10"}
+    if {![string match "| `cm.error_g4_mv` | fs_low_cold | 30 | 17.00 | 2.00 | 22.00 | 3 | 23.00 | met |" [lindex $table end]]} {
+        error "last line [lindex $table end]"
+    }
+}
+
 # ------------------------------------------------------------------------------
 # Crossing runs
 # ------------------------------------------------------------------------------

@@ -1,0 +1,1 @@
+include = ["configs/limits.toml", "configs/no_such.toml"]
