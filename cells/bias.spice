@@ -140,8 +140,20 @@ xtnc   tfold  vbcn   tsink  vss  sky130_fd_pr__nfet_01v8
 + w=24   l=1     ad=6.96  as=6.96  pd=48.58  ps=48.58  nf=6
 xtnn   tsink  vbn    tsw    vss  sky130_fd_pr__nfet_01v8
 + w=24   l=1     ad=6.96  as=6.96  pd=48.58  ps=48.58  nf=6
-xtns   tsw    pdb    vss    vss  sky130_fd_pr__nfet_01v8
-+ w=6    l=0.15  ad=1.74  as=1.74  pd=12.58  ps=12.58  nf=6
+* The switch is six single-finger devices because one w=6 nf=6 device made
+* the operating point of the bias fail in ngspice's default mode.
+xtns1  tsw    pdb    vss    vss  sky130_fd_pr__nfet_01v8
++ w=1    l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58
+xtns2  tsw    pdb    vss    vss  sky130_fd_pr__nfet_01v8
++ w=1    l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58
+xtns3  tsw    pdb    vss    vss  sky130_fd_pr__nfet_01v8
++ w=1    l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58
+xtns4  tsw    pdb    vss    vss  sky130_fd_pr__nfet_01v8
++ w=1    l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58
+xtns5  tsw    pdb    vss    vss  sky130_fd_pr__nfet_01v8
++ w=1    l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58
+xtns6  tsw    pdb    vss    vss  sky130_fd_pr__nfet_01v8
++ w=1    l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58
 
 * Five of the nine fingers of the OTA controlled tail and its enable switch.
 * At one fifth of the old 25 uA tail the OTA enable in PRE pulled vbtail out
