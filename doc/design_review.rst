@@ -9,8 +9,10 @@ The architecture was reviewed before design work by reading it against the
 specification, and each finding was fixed in the plan (R1 to R8). The first
 transistor-level channel was then reviewed from its netlists and waveforms
 (C1 to C4, D1 to D6), and the plan of the drawn core and the model from its
-sections on matching, routing and the model (L1 to L4). The table gives each failing case, its
-severity, the fix and the test or run that covers it.
+sections on matching, routing and the model (L1 to L4). The built channel with
+its drawn core, model, sequencer flow and datasheet was reviewed last (V1 to
+V10). The table gives each failing case, its severity, the fix and the test or
+run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -242,8 +244,100 @@ severity, the fix and the test or run that covers it.
        precharges (D3), the precharge closes the column switches there
        through auto-zero, so ``s_col`` in ``sel`` changes no sample and the
        planted fault that drops it is caught by the cycle compare alone.
-     - ``seq`` bench (row ``seq_bench``); the planted faults
-       ``sel_without_col`` and ``g4_not_latched`` must fail it. Private
+     - ``seq`` bench (row ``seq_bench``); the planted fault
+       ``g4_not_latched`` must fail it (``sel_without_col`` was replaced
+       by ``hold_limit_first``, see V8). Private
        variants that clocked Cr in ``amp`` or dropped ``s_col`` from ``amp``
        failed the sample check (7 reads off by 6 to 7.6 mV, and 7 reads off
        with a hung case); they are not kept as faults.
+   * - V1
+     - The ``wake`` figure timed the first read settling to its own final
+       value. Against the converged read of the same light the first sample
+       was 8.7 mV (1.7 %) off at tt and 12.3 mV (2.4 %) at ff, and the first
+       accurate sample came at the second read, 1.39 us after the release.
+     - high
+     - The pixel is held in reset from the release of ``pd`` through the
+       first two ``pre`` cycles, so the first read integrates from a reset
+       release as every later read does (design note 44). The bench light
+       repeats one photocharge (note 45).
+     - ``wake`` repeats the read until two samples agree within 0.01 % and
+       times the first within 0.1 % of the converged one (locked row
+       ``wake``); project row ``wake_first_error``; ``wake_history`` for a
+       read cut by PD and a read from ``idle`` (rows ``wake_resumed_error``,
+       ``idle_read_error``); ``make wake-compare`` on the same measure.
+   * - V2
+     - The datasheet stopped after its timing section, repeated section 5,
+       and gave 1 V full scale at gain 1.
+     - high
+     - Sections 7 on were rebuilt from the CI run, with full scale given a
+       gain.
+     - the datasheet's section list, read from top to bottom.
+   * - V3
+     - The reads' input was taken on columns still carrying the auto-zero
+       switches' kick from their close on the last ph1 of ``az``.
+     - medium
+     - The auto-zero and column switches are held closed from the
+       precharge through ``az`` and open once, on the last ph1 fall (note
+       47). Gain and read error are judged against undisturbed copies of the
+       two columns.
+     - ``read_g4`` and ``read_g1`` print ``kick_residue_mv`` and the gain
+       against the undisturbed columns at every corner (project rows
+       ``kick_residue_g4``, ``kick_residue_g1``, ``gain_g4_aim``,
+       ``gain_g1_aim``); known-answer tests ``read_g4_known_answer`` and
+       ``read_g4_residue_picks``.
+   * - V4
+     - The noise figure drove the column from an ideal source, so the
+       followers, the loads and the reference column added nothing.
+     - medium
+     - ``noise`` holds both pixels with their selects, the column loads on
+       ``vbncol`` and the reference column, the diodes held noiselessly so
+       that only the reset noise stays out, and prints each part's share.
+     - ``noise`` at every corner; the estimate exceeds the 250 uV stretch
+       limit (design notes section 15).
+   * - V5
+     - The output CM under mismatch was not run at sf and fs, where a
+       16-sample run gave mean + 3 sigma of 40.9 mV at gain 1.
+     - high
+     - The ``vbtail`` replica is fed by a copy of one OTA side on ``vbp``
+       less sink copies on ``vbn``, so it tracks the PMOS sources as well
+       as the NMOS tail (note 48).
+     - ``make mismatch`` at ss, ff, sf and fs, 30 samples each (design notes
+       section 8).
+   * - V6
+     - The ``phase_driver`` bench loaded every line with 30 fF.
+     - low
+     - Each line drives the gates that it drives in the channel, at their
+       own sizes, and 10 fF of wire.
+     - ``phase_driver`` at every corner (rows ``early_late``,
+       ``cr_overlap``).
+   * - V7
+     - The capacitor array and its switches stay schematic with estimated
+       wire loads.
+     - medium
+     - Open: the array is to be drawn once it holds every gain section.
+     - None yet; ``gain_g4`` and ``gain_g1`` run on the schematic array
+       with its estimated wire loads.
+   * - V8
+     - A slip that tests the hold limit before the request loses a request
+       made on the last ``hold`` cycle, and the sequencer bench passed it.
+     - high
+     - The bench makes a held request on every ``hold`` and ``pre`` cycle
+       and on the first ``idle`` cycle after each, against its reference
+       model's length table.
+     - ``seq`` bench; the planted fault ``hold_limit_first`` replaces
+       ``sel_without_col``, which changed no behaviour.
+   * - V9
+     - ``read::cm`` had no test, so dropping its ``abs()`` or swapping the
+       gain order passed.
+     - medium
+     - Two-hold cases with the worst error of either sign in either hold,
+       a gain-order test and missing or garbled signals.
+     - ``cm_known_answer``, ``cm_mirrored``, ``cm_gain_order`` and the
+       missing-signal tests of ``make test``.
+   * - V10
+     - The worst-of picks of ``col_max_v`` and ``hold_move`` were untested.
+     - medium
+     - Cases with the maximum on either column and a hold move of either
+       sign in the first or the last read.
+     - ``read_g4_column_max_on_ref``, ``read_g4_column_max_on_sig`` and the
+       ``read_g4_hold_move`` tests of ``make test``.
