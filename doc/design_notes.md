@@ -406,3 +406,58 @@ sampled column gave 3.9989 and 3.9951, and a residue of 0.196 and 0.112 mV.
 
 The model bench's `agree_mv` fell from 1.60 to 0.76 mV at tt with this change, because the
 model has no kick term (section 12).
+
+## 15. Noise of the whole column
+
+`noise` holds both pixels with their row selects, the column loads on `vbncol` and the dark
+reference column with 1 pF of wire each. The diodes are held at 2.5 V by ideal sources, which make
+no noise, so that only the pixel reset noise stays out. The figure is an estimate from `.noise`
+plus kT/C: the amplify-phase noise from 1 kHz to 1 GHz counted twice, because auto-zero samples
+the same noise onto Cs, and the kT/C charge of each summing node. `cds_input_uv` weights the same
+spectra by the CDS response over the 400 ns from the end of auto-zero to the hold instead. The run
+is `signoff sim signoff/oricol.toml noise --corner tt,ss,ff` on commit 0038abb, schematic, in uV
+rms referred to the signal column.
+
+| Share | tt | ss | ff |
+|---|---|---|---|
+| OTA (`ota_uv`) | 104.58 | 93.41 | 122.30 |
+| Followers (`follower_uv`) | 299.43 | 262.76 | 337.68 |
+| Column loads (`load_uv`) | 77.44 | 69.52 | 88.17 |
+| Row selects (`select_uv`) | 26.37 | 24.46 | 29.77 |
+| Followers, loads and selects (`column_uv`) | 310.52 | 273.11 | 350.38 |
+| kT/C (`ktc_uv`) | 152.88 | 140.40 | 167.00 |
+| Total (`input_uv`) | 487.95 | 431.67 | 550.75 |
+| Total, CDS-weighted (`cds_input_uv`) | 381.18 | 335.29 | 431.92 |
+
+With the column driven from an ideal 100 ohm source (commit 1e0719a) the total was 218.04 uV at
+tt. The estimate now exceeds the 250 uV stretch limit, which gates nothing. The followers' flicker
+noise is the cause: in a run of each device alone at tt it was 839 of the 846 uV that each
+follower gives at the output, and the column's thermal part is about 79 uV at the input. With the
+OTA and kT/C as they are, the column would have to come below about 92 uV (139 uV CDS-weighted).
+CDS removes flicker noise only below about 1/T, 2.5 MHz. A larger follower gate area, which costs
+column range and adds diode capacitance, a narrower noise bandwidth or a shorter CDS interval would
+bring it down. None of them was run.
+
+| # | Block | Failure | Cause | Fix |
+|---|---|---|---|---|
+| 49 | `noise` | The row selects gave 20.07 uV at tt, against 26.37 uV for 4kT gds at their operating point | The kit gives a fully-on `nfet_g5v0d10v5` a wrong channel thermal noise, low here (low or NaN in general) | The select's own generator is left out of the sums, and a resistor at 1/gds, copied across each select by a current-controlled source, stands in for it; both figures are printed (`select_kit_uv`, `select_uv`) |
+
+## 16. Benches as loaded, and CI time
+
+The `phase_driver` bench loads each line with the gates that it drives in the channel, at their
+own sizes, and 10 fF of wire, in place of 30 fF a line: the `tgate` cells of `pga_caps` and `cmfb`
+with their switched nodes held at mid-range levels, the NMOS-only switches, the OTA enable switches
+and the eleven discharge switches as kit devices, and the input inverters of the 25 flip-flops on
+`clk`. Before and after, on commit 0038abb (schematic), `early_late_ns` went from 0.849 to 0.742 at
+tt, 1.367 to 1.224 at ss and 0.638 to 0.553 at ff, and `crs_crr_gap_ns` from 2.26 to 2.23, 2.14
+to 2.06 and 2.32 to 2.29, so the driver needed no change. With the auto-zero latch of note 47 the
+figures were 0.742, 1.223 and 0.553 ns and 2.23, 2.06 and 2.29 ns.
+
+`ota_gain` found the ends of the read's swing with a 7000-point DC sweep, which ngspice's
+HSPICE-compatible mode restarts from gmin stepping at every point (256 s at tt, 383 s at ss). A
+101-point sweep now finds the balance point, Newton steps on the input reach each output level to
+within 10 uV, and `tf` gives the gain there: 4 and 6 s, with every figure the same to the printed
+digits at tt, ss, ff and both hot low-supply crossings. `power` runs its transistor-level
+sequencer with KLU: 348 s at tt against 544 s, both currents within 0.2 %. A 2 ns step limit, a
+reltol of 1e-3 and Gear integration were tried and not kept, because each moved the nanoamps of
+power-down current by 20 to 60 %.
