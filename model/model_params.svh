@@ -7,30 +7,30 @@
 // -----------------------------------------------------------------------------
 // Bias
 // -----------------------------------------------------------------------------
-localparam real T_BIAS_START = 1.6696278e-07;  // PD release to bias currents within 1%, s
+localparam real T_BIAS_START = 2.2086198e-07;  // PD release to bias currents within 1%, s
 
 // -----------------------------------------------------------------------------
 // Pixel and column load
 // -----------------------------------------------------------------------------
 localparam real VD_RESET     = 2.5603498;  // diode after the reset release, column settled, V
 localparam real CD_RESET     = 1.95319378e-14;  // diode node capacitance at VD_RESET, F
-localparam real CD_SLOPE     = -2.70662883e-15;  // its slope against the diode voltage, F/V
+localparam real CD_SLOPE     = -2.70662867e-15;  // its slope against the diode voltage, F/V
 localparam real COL_RESET    = 1.31291439;  // column with the diode at VD_RESET, V
 localparam real COL_GAIN     = 0.822111563;  // column against the diode swing
 localparam real COL_CURV     = -0.0103149;  // column curvature, 1/V
 localparam real REP_GAIN     = 0.826650917;  // replica column against the diode swing
 localparam real REP_CURV     = -0.00909418795;  // replica column curvature, 1/V
-localparam real TAU_COL      = 1.69065761e-08;  // column with Cs on it, s
-localparam real SLEW_COL     = 6982077.07;  // column's fastest fall with Cs on it, V/s
-localparam real CGS_RATIO    = 0.0551331996;  // diode move per volt of its column's move
+localparam real TAU_COL      = 1.69065757e-08;  // column with Cs on it, s
+localparam real SLEW_COL     = 6982076.61;  // column's fastest fall with Cs on it, V/s
+localparam real CGS_RATIO    = 0.0551331998;  // diode move per volt of its column's move
 
 // -----------------------------------------------------------------------------
 // OTA with its capacitors
 // -----------------------------------------------------------------------------
-localparam real A0           = 5608.55112;  // open-loop gain to the read's output
-localparam real GM           = 0.000442090364;  // differential transconductance, S
-localparam real I_SLEW       = 2.18115547e-05;  // mean of source and sink current, A
-localparam real C_LOAD       = 1.35504e-12;  // load on each output in amplify, F
+localparam real A0           = 5615.72436;  // open-loop gain to the read's output
+localparam real GM           = 0.000454522515;  // differential transconductance, S
+localparam real I_SLEW       = 2.25053699e-05;  // mean of source and sink current, A
+localparam real C_LOAD       = 1.355e-12;  // load on each output in amplify, F
 
 // -----------------------------------------------------------------------------
 // Capacitor network
@@ -38,14 +38,14 @@ localparam real C_LOAD       = 1.35504e-12;  // load on each output in amplify, 
 localparam real CS_P         = 4.99271e-13;  // sampling capacitor, signal half, F
 localparam real CS_N         = 4.99271e-13;  // sampling capacitor, reference half, F
 localparam real CF_P         = 1.24843e-13;  // fixed feedback capacitor, signal half, F
-localparam real CF_N         = 1.24843e-13;  // fixed feedback capacitor, reference half, F
-localparam real CG_P         = 3.74457e-13;  // gain-1 section, signal half, F
-localparam real CG_N         = 3.74458e-13;  // gain-1 section, reference half, F
+localparam real CF_N         = 1.24844e-13;  // fixed feedback capacitor, reference half, F
+localparam real CG_P         = 3.74458e-13;  // gain-1 section, signal half, F
+localparam real CG_N         = 3.74457e-13;  // gain-1 section, reference half, F
 localparam real CPED_P       = 3.1205e-14;  // pedestal capacitor, signal half, F
 localparam real CPED_N       = 3.1205e-14;  // pedestal capacitor, reference half, F
-localparam real CX_P         = 1.13183e-13;  // other summing-node capacitance, signal half, F
-localparam real CX_N         = 1.15057e-13;  // other summing-node capacitance, reference half, F
-localparam real CC           = 1.045855e-13;  // CMFB sense capacitor, each side, F
+localparam real CX_P         = 1.13169e-13;  // other summing-node capacitance, signal half, F
+localparam real CX_N         = 1.15042e-13;  // other summing-node capacitance, reference half, F
+localparam real CC           = 1.045885e-13;  // CMFB sense capacitor, each side, F
 localparam real CR           = 5.7703e-14;  // CMFB refresh capacitor, each side, F
 
 // -----------------------------------------------------------------------------

@@ -137,7 +137,7 @@ The drawn core is built by `make layout` (part of `make all`) into `build/layout
 The sweeps that take too long for CI are make targets that write their tables under `build/`:
 
 ```
-make mismatch      # cm with 30 mismatch samples at ss and ff
+make mismatch      # cm with 30 mismatch samples at ss, ff, and sf and fs at 1.62 V, -20 C
 make crossings     # block benches, read_g4, wake and cm at seven crossings
 make wake-compare  # wake and repeated reads with and without the CMFB precharge at tt, ss and ff
 make plots         # the datasheet's plots in doc/, installing gnuplot where missing
@@ -177,10 +177,10 @@ The source files are arranged as the table shows.
 | `layout/` | Magic script of the drawn core `pga_core`, and the KLayout script of its PNG |
 | `rtl/sequencer.sv` | row sequencer |
 | `model/` | real-number SystemVerilog model of the channel, one module a file, and its parameters |
-| `benches/` | ngspice decks, one a bench, the shared channel harness, and the model's linearity testbench in `benches/model/` |
+| `benches/` | ngspice decks, one a bench, the shared channel harness with its repeated-photocharge light, the undisturbed copies of the columns (`include/witness.spice`), and the model's linearity testbench in `benches/model/` |
 | `scripts/` | read measurement, mismatch and crossing sweeps, wake comparison, plots, linearity records, synthesis and flow scripts |
 | `doc/plots/` | gnuplot scripts of the datasheet's plots |
 | `flow/` | OpenROAD flow configuration for the sequencer |
 | `signoff/` | sign-off configurations of the channel and the drawn core, the locked limits and the pending list |
-| `sweeps/` | configurations of the crossings, the linearity reads and the repeated wake reads, outside `signoff/` |
+| `sweeps/` | configurations of the crossings, the mismatch corners, the linearity reads and the repeated wake reads, outside `signoff/` |
 | `tests/` | tests of the measurement scripts, the sequencer testbench and their cases, planted faults, and the conventional CMFB of the wake comparison (`tests/compare/`) |
