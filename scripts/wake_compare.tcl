@@ -291,8 +291,9 @@ proc compare::main {argv} {
         circuit is the same project with `$patch` applied, whose CMFB precharge switches are held open." ""
     lappend text "Final values are those of the last read's held sample. Times run from the PD release to the\
         held sample of the first read whose output CM stays within 1 mV of the final CM in every later read,\
-        and to the settling point of the first read whose sample stays within 0.1% of the final sample and\
-        which settled to 0.1% of its step inside its own amplify phase. The first read's errors are taken\
+        and to the point where the first read whose sample stays within 0.1% of the final sample, as every\
+        later read's does, settled into that band around the final sample inside its own amplify phase.\
+        The band is 0.1% of the last read's step. The first read's errors are taken\
         against the final values, and its column step error is the differential column step that it\
         sampled less the last read's." ""
     lassign $changes cmchange change
