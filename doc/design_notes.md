@@ -224,55 +224,46 @@ equal charge. With three times the largest sigma of section 8 added, the worst i
 the channel and once on a copy with `tests/compare/conventional_cmfb.patch` applied. The patch
 holds the CMFB's precharge switches open, so Cc, `cmfb` and the outputs start from the power-down
 discharge as in the conventional switched-capacitor CMFB, and it changes nothing else.
-`wake_reads` wakes as `wake` does and then repeats the same lit gain-4 read back to back, each
-requested as soon as the previous valid rises, twelve reads in 8.85 us. Cr is clocked for four
-periods a read, in AZ and RST, and each period leaves Cc / (Cc + Cr) = 2/3 of the CM error, so a
-fifth of it is left after each read and the 0.53 to 0.56 V at the OTA enable falls below 1 mV in
-four to five reads. The last two reads of every run differ by at most 0.003 mV in CM and 0.007 mV in the
-sample, which is taken as converged.
+`wake_reads` wakes as `wake` does, with the same repeated photocharge (section 13), and repeats the
+read back to back, twelve reads in 8.85 us, so that the conventional circuit is seen converged.
+Cr is clocked for four periods a read, in AZ and RST, and each period leaves Cc / (Cc + Cr) = 2/3
+of the CM error.
 
 The final values are the output CM and the differential sample at the held sample of the last
-read. The CM time runs from the PD release to the held sample of the first read from which every
-read's CM stays within 1 mV of the final CM. The sample time runs to the settling point of the
-first read from which every sample stays within 0.1% of the final sample, and that read must also
-have settled to 0.1% of its step within its own amplify phase. The first read's errors are taken
-against the final values, and its column step error is the differential column step that it
-sampled less the last read's. The run on commit 9f0d75e (826 s on 2 jobs) gave the figures below.
+read, and the last two reads of every run differ by at most 0.007 mV in CM and 0.001 mV in the
+sample. The CM time runs from the PD release to the held sample of the first read from which every
+read's CM stays within 1 mV of the final CM. The sample time runs to the point where the first read
+from which every sample lies within 0.1 % of the last read's step of the final sample settled into
+that band inside its own amplify phase, as the `wake` bench measures it. The first read's errors are
+taken against the final values. The run on commit 265027a (1121 s on 2 jobs) gave the figures
+below.
 
 | Corner | Circuit | CM within 1 mV (ns) | Sample within 0.1% (ns) | First read CM error (mV) | First read sample error (mV) | First read column step error (mV) | Final CM less vcm (mV) | Final sample (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | precharged | 1590.0 (read 2) | 1381.1 (read 2) | -3.97 | -8.917 | -2.415 | -0.47 | 0.4980 |
-| tt | conventional | 2990.0 (read 4) | 1380.9 (read 2) | 73.46 | -12.218 | -3.191 | -1.07 | 0.4980 |
-| tt | ratio conventional / precharged | 1.881 | 1.000 | | | | | |
-| ss | precharged | 1590.1 (read 2) | 1410.8 (read 2) | -2.72 | -6.321 | -1.735 | 2.70 | 0.5006 |
-| ss | conventional | 2990.1 (read 4) | 2110.8 (read 3) | 63.99 | 2.074 | -2.477 | 0.89 | 0.5004 |
-| ss | ratio conventional / precharged | 1.880 | 1.496 | | | | | |
-| ff | precharged | 1589.9 (read 2) | 1357.9 (read 2) | -5.83 | -10.812 | -2.981 | -2.19 | 0.4979 |
-| ff | conventional | 2989.9 (read 4) | 2057.9 (read 3) | 92.08 | -14.861 | -3.705 | -1.94 | 0.4979 |
-| ff | ratio conventional / precharged | 1.881 | 1.515 | | | | | |
+| tt | precharged | 890.0 (read 1) | 692.9 (read 1) | 0.00 | 0.019 | 0.005 | -0.41 | 0.4965 |
+| tt | conventional | 2990.0 (read 4) | 1439.3 (read 2) | 77.31 | -1.467 | -0.567 | -1.03 | 0.4972 |
+| tt | ratio conventional / precharged | 3.360 | 2.077 | | | | | |
+| ss | precharged | 890.1 (read 1) | 714.9 (read 1) | -0.01 | 0.025 | 0.007 | 1.53 | 0.4991 |
+| ss | conventional | 2990.1 (read 4) | 2107.9 (read 3) | 66.15 | 3.772 | -0.692 | -0.01 | 0.4998 |
+| ss | ratio conventional / precharged | 3.359 | 2.948 | | | | | |
+| ff | precharged | 889.9 (read 1) | 685.1 (read 1) | 0.00 | 0.016 | 0.004 | -0.91 | 0.4956 |
+| ff | conventional | 2989.9 (read 4) | 2139.1 (read 3) | 97.39 | -3.210 | -0.596 | -0.89 | 0.4964 |
+| ff | ratio conventional / precharged | 3.360 | 3.123 | | | | | |
 
-With the precharge the output CM is within 1 mV of its final value from the second read at every
-corner, and without it from the fourth, 1.4 us later. The conventional circuit's first read holds
-its CM 64 to 92 mV from the final value, against 2.7 to 5.8 mV with the precharge. Without the
-precharge the OTA is enabled with `cmfb` 0.46 to 0.50 V below `vbtail` and the output CM 0.53 to
-0.56 V below vcm, and the four Cr periods of each read take four fifths of the error away: 73, 15,
-3.0 and then 0.6 mV from the final value at tt.
+With the precharge the first read's output CM and sample are already within 1 mV and 0.1 % of the
+converged read at every corner, 0.69 to 0.71 us after the release. Without it the OTA is enabled
+with `cmfb` about 0.5 V below `vbtail` and the output CM 0.5 V below vcm. The first read then holds
+its CM 66 to 97 mV from the final value, the CM comes within 1 mV only at the fourth read, 2.99 us
+after the release, and the sample within 0.1 % at the second read at tt and the third at ss and ff.
+The unconverged CM moves the first read's sample by 1.5 to 3.8 mV, and its column step is 0.6 to
+0.7 mV short, because the summing nodes and the Cs bottom plates settle from another state. The
+precharge makes the first accurate sample 2.1 to 3.1 times sooner and the converged CM 3.4 times
+sooner. The final CM differs between the circuits by up to 1.5 mV (ss), because the precharged
+circuit is precharged again in SEL of every read, so each read's CM is set by four Cr periods from
+the precharge and not by the CMFB's own fixed point.
 
-Neither circuit's first sample is within 0.1% of its final value. With the precharge the first
-read's differential column step is 1.7 to 3.0 mV smaller than the later reads', although the light
-is the same, and four times that step error accounts for the first sample's error to within
-1.1 mV. The cause was not isolated. The pixel wakes from the diodes' initial condition rather than
-from a reset, so the first read is not quite the later reads' read, whichever CMFB is used. The first read's light also falls in power-down, where the columns do not follow the diodes, so the follower's coupling of the column's lag back onto the diode (section 12) adds nothing to its step, while it adds to every later read's. That would explain a step a few millivolts short, but it was not checked by a run of its own. Without
-the precharge the first column step is a further 0.7 to 0.8 mV smaller and the second still 0.16 to
-0.23 mV smaller, and at ss the unconverged CM moves the gain as well: the first sample is 2.1 mV
-high although its column step is 2.5 mV short. At ss and ff the conventional sample comes within
-0.1% only at the third read, ratios of 1.50 and 1.52, and at tt both circuits reach it at the
-second.
-
-The final CM differs between the circuits by up to 1.8 mV (ss). The precharged circuit is
-precharged again in SEL of every read, so each read's CM is set by four Cr periods from the
-precharge and not by the CMFB's own fixed point. `wake_reads` has no sign-off row, and the `wake`
-bench is unchanged.
+The run on commit 9f0d75e, before the pixel reset in PRE and the repeated photocharge, had found
+neither circuit's first sample within 0.1 % of its final value (section 13).
 
 ## 11. Linearity of the model
 
