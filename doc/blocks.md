@@ -54,7 +54,10 @@ The meaning of each internal control is given below.
 
 The OTA tail is split: a fixed 5 uA on `vbn` and a controlled 45 uA whose gate is `cmfb`. A higher
 `cmfb` lowers the output common mode. The bias block makes `vbtail` on a diode-connected replica of
-the controlled part at its current density, so `cmfb = vbtail` is the converged state.
+the controlled part at its current density. The replica's current is what a copy of one OTA side
+leaves: 11 source fingers on `vbp`, with their switch and cascode, less 6 cascoded sink fingers on
+`vbn` at its folding node, so `cmfb = vbtail` is the balanced state whatever the `vbp` and `vbn`
+references do.
 
 ## 3. Sequencer states
 

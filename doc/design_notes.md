@@ -210,9 +210,7 @@ Two cases were found and kept as project rows of `signoff/oricol.toml`:
   mismatch 17.9 mV worst (was 19.8 mV).
 
 The skewed processes move the output CM most: 21.8 mV at sf and 17.5 mV at fs, against 10 mV or
-less at the three corners, because the lvt NMOS and PMOS of the CMFB switches no longer inject
-equal charge. With three times the largest sigma of section 8 added, the worst is
-21.8 + 3 x 5.6 = 38.5 mV, inside 40 mV but with little margin.
+less at the three corners. Section 8 gives what a later run found to set it.
 
 | # | Block | Failure | Cause | Fix |
 |---|---|---|---|---|
