@@ -132,10 +132,6 @@ module sequencer (
     // so select is a constant; the row driver gates it with raw pd.
     assign s_sel = 1'b1;
 
-    // s_az marks the last AZ cycle alone: the phase driver keeps the auto-zero
-    // and column switches closed from the precharge on and opens them on that
-    // cycle's ph1 fall, so no switch acts on the columns while they settle.
-
     // -------------------------------------------------------------------------
     // State, request and output registers
     // -------------------------------------------------------------------------
@@ -170,6 +166,10 @@ module sequencer (
             // range while Cs follows the column down to the signal level.
             s_pre   <= state_next == PRE || state_next == IDLE || state_next == SEL;
             s_ota   <= !(state_next == PRE && count_next < OTA_FIRST);
+            // s_az marks the last AZ cycle alone. The phase driver holds the
+            // auto-zero and column switches closed from the precharge and
+            // opens them on that cycle's ph1 fall, so no switch acts on the
+            // columns while they settle.
             s_az    <= state_next == AZ && count_next == AZ_LAST;
             s_rst   <= state_next == RST || state_next == AMP ||
                        (state_next == HOLD && count_next == '0) ||
