@@ -429,7 +429,7 @@ bring it down. None of them was run.
 
 | # | Block | Failure | Cause | Fix |
 |---|---|---|---|---|
-| 49 | `noise` | The row selects gave 20.07 uV at tt, against 26.37 uV for 4kT gds at their operating point | The kit gives a fully-on `nfet_g5v0d10v5` a wrong channel thermal noise, low here (low or NaN in general) | The select's own generator is left out of the sums, and a resistor at 1/gds, copied across each select by a current-controlled source, stands in for it; both figures are printed (`select_kit_uv`, `select_uv`) |
+| 50 | `noise` | The row selects gave 20.07 uV at tt, against 26.37 uV for 4kT gds at their operating point | The kit gives a fully-on `nfet_g5v0d10v5` a wrong channel thermal noise, low here (low or NaN in general) | The select's own generator is left out of the sums, and a resistor at 1/gds, copied across each select by a current-controlled source, stands in for it; both figures are printed (`select_kit_uv`, `select_uv`) |
 
 ## 16. Benches as loaded, and CI time
 
