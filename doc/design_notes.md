@@ -110,23 +110,39 @@ on the column after the sample, which a reading at the column edge turns into a 
 
 ## 8. Output common mode under mismatch
 
-`make mismatch` runs `cm` with 30 mismatch samples at ss and at ff on the extracted core. The run
-on commit 862828b (ss 2050 s and ff 1681 s on 3 jobs), whose circuits are those of 11fb4ab with
-the `vbcp` diode of note 41, gave the figures below, every sample within 40 mV.
+`make mismatch` runs `cm` with 30 mismatch samples at ss, at ff, and at sf and fs at 1.62 V and
+-20 C (`sweeps/mismatch.toml`, the corners of the crossings sf_low_cold and fs_low_cold), on the
+extracted core. It was run with the replica of note 48 and the sequence of sections 13 and 14, on
+commits e4cf6a6 to d535e5e, whose cells, sequencer and `cm` bench are those of 78ade23, in two
+halves of 3 jobs each (ss then ff, sf then fs, about 4000 s each). The figures are given below,
+and every sample lies within 40 mV.
 
 | Figure | Corner | Mean (mV) | Sigma (mV) | Worst (mV) | Mean + 3 sigma (mV) |
 |---|---|---|---|---|---|
-| `cm.error_g1_mv` | ss | 7.16 | 4.71 | 17.08 | 21.28 |
-| `cm.error_g4_mv` | ss | 7.55 | 5.02 | 20.45 | 22.60 |
-| `cm.error_g1_mv` | ff | 10.49 | 5.55 | 23.15 | 27.14 |
-| `cm.error_g4_mv` | ff | 8.53 | 4.52 | 17.67 | 22.10 |
+| `cm.error_g1_mv` | ss | 5.17 | 2.80 | 13.13 | 13.56 |
+| `cm.error_g4_mv` | ss | 6.03 | 3.15 | 14.83 | 15.47 |
+| `cm.error_g1_mv` | ff | 5.98 | 2.92 | 12.46 | 14.73 |
+| `cm.error_g4_mv` | ff | 7.05 | 2.85 | 14.92 | 15.58 |
+| `cm.error_g1_mv` | sf, 1.62 V, -20 C | 14.97 | 5.03 | 24.42 | 30.05 |
+| `cm.error_g4_mv` | sf, 1.62 V, -20 C | 12.86 | 5.04 | 22.46 | 27.97 |
+| `cm.error_g1_mv` | fs, 1.62 V, -20 C | 14.91 | 4.86 | 23.94 | 29.49 |
+| `cm.error_g4_mv` | fs, 1.62 V, -20 C | 16.80 | 4.88 | 25.73 | 31.44 |
 
-The run before note 41, on commit 17b07ec, had given mean + 3 sigma of 21.06 to 26.93 mV.
+The run on commit 862828b, with the replica fed from the beta multiplier, had given mean + 3
+sigma of 21.28 to 27.14 mV at ss and ff, and a 16-sample run of other seeds at sf had given
+40.9 mV at gain 1 (mean 23.6 mV, sigma 5.8 mV).
 
-Before the repairs of section 5, a 16-sample run of other seeds at ff had given 14 to 16 mV of
-sigma and a worst of 50.7 mV. A run on a mixed state (cells resized and the core redrawn during
-it, commits 6e860bb to add38da) gave mean + 3 sigma of 46.6 to 53.7 mV, most of it the drawing's
-finger widths of note 27.
+| # | Block | Failure | Cause | Fix |
+|---|---|---|---|---|
+| 48 | `bias` | Output CM in hold 21.8 mV (g1) and 17.2 mV (g4) at sf, 1.62 V, -20 C, and 13.6 and 17.5 mV at fs, against 4.9 and 2.2 mV at tt (commit 1e0719a, `signoff sim sweeps/mismatch.toml cm --corner sf_low_cold`) | The `vbtail` replica, a diode fed from the beta multiplier, did not follow the mismatch of the `vbp` and `vbn` references, which the tail must balance: in a DC run of bias, OTA, CMFB and capacitors under the loop benches' closure, the output CM sigma was 5.26 mV at sf over 30 samples. It did not set the nominal error, though: under that closure it balanced the tail within 0.55 mV at sf and 4.84 mV at fs | The replica's current is a copy of one OTA side on `vbp` (11 source fingers with their switch and cascode) less 6 cascoded sink fingers on `vbn` at its folding node (bbbb48b): DC sigma 2.98 mV at sf, nominal `cm` 19.2/14.6 mV at sf and 11.5/15.5 mV at fs. It costs 28 uA (`i_active` 232.5 uA at tt against 204.3 uA) and 34 ns of `bias_start` at ss (235.6 ns) |
+| 49 | `bias` | The model bench's OTA block run found no operating point at tt, ss and ff with fix 48 (bbbb48b), and 1 of 30 DC samples at sf had none | The replica's sink switch as one w = 6 um, nf = 6 device; the same switch as five fingers, twelve um wide or six single fingers converges, and the cause inside the kit's model was not found | Six single-finger switches (f20a3a2) |
+
+The systematic part at sf and fs is set elsewhere. In the `cm` hold at sf on 1e0719a, `cmfb` sat
+9.1 mV below `vbtail`, which is the OTA's balance with its summing nodes at 1.008 V rather than the
+0.9 V of auto-zero, because the columns' common step reaches them through Cs. The charge held on
+Cc made the other 12.6 mV, and the sign turns between sf (-21.7 mV) and fs (+10.9 mV), as a
+mismatch of the CMFB's NMOS and PMOS switch charge would. Both lie in the drawn core, which was not
+redrawn, so the systematic part stays; the population meets the row with the margin above.
 
 ## 9. Crossings
 
