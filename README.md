@@ -2,12 +2,13 @@
 
 oricol is a column readout channel for a 3T CMOS image sensor on SKY130. It reads one pixel
 column and a dark reference column through a fully differential switched-capacitor PGA with
-correlated double sampling, at gain 1 or 4 by pin, and delivers a differential sample of 1 V full
-scale into 1 pF per side. The switched-capacitor common-mode feedback is precharged between the
-common-mode reference and the bias generator's own tail-gate voltage while the bias starts after
-power-down, and the OTA is enabled only once that precharge holds, so the first auto-zero starts
-converged. A beta-multiplier bias, a SystemVerilog row sequencer and a transistor-level phase
-driver complete the channel.
+correlated double sampling, at gain 1 or 4 by pin, and delivers a differential sample into 1 pF
+per side, 1 V full scale at gain 4 and 0.5 V at gain 1. The switched-capacitor common-mode
+feedback is precharged between the common-mode reference and the bias generator's own tail-gate
+voltage while the bias starts after power-down, and the OTA is enabled only once that precharge
+holds, so the first auto-zero starts converged. The pixel is held in reset while the bias starts,
+so the first read after a wake is as accurate as every later one. A beta-multiplier bias, a
+SystemVerilog row sequencer and a transistor-level phase driver complete the channel.
 
 ## 1. Block diagram
 
@@ -31,90 +32,109 @@ are in `doc/design_notes.md`.
 
 ## 2. Results
 
-The figures come from one whole CI run, `bash .ci/run` on a clean clone of commit 11fb4ab with an
-empty HOME (1423 s on 8 cores), typed in from its reports. The CI run on commit 862828b, whose
-circuits and benches are the same, gave the same figures (1534 s). `signoff run signoff/oricol_core.toml`
+The figures come from one whole CI run, `bash .ci/run` on a clean clone of commit d535e5e with an
+empty HOME (1430 s on 8 cores), read from its reports. `signoff run signoff/oricol_core.toml`
 ended SIGNOFF PASS. In `signoff run signoff/oricol.toml` the channel benches (`read_g4`, `read_g1`,
-`wake`, `cm`, `power`, `bias_start`) and the model bench's transistor read simulate the
-**extracted** `pga_core` (capacitance only) in a schematic channel; the loop, noise, switch, phase
-driver and OTA benches instantiate their blocks by themselves and are **schematic**. The model
+`wake`, `wake_history`, `cm`, `power`, `bias_start`) and the model bench's transistor read simulate
+the **extracted** `pga_core` (capacitance only) in a schematic channel. The loop, noise, switch,
+phase driver and OTA benches instantiate their blocks by themselves and are **schematic**. The model
 column holds what the `model` bench computes from its block runs at the same corner (**model**).
 Corners are tt (1.8 V, 27 C), ss (1.62 V, -20 C, resistors and capacitors high) and ff (1.98 V,
-85 C, resistors and capacitors low).
+85 C, resistors and capacitors low). Gain and read error are judged against the column difference
+that the pixels drive before the PGA's switches and Cs act on it, taken from undisturbed copies of
+the two columns, and the wake figures against the converged read of the same photocharge.
 
 | Row | Limit | tt | ss | ff | Model (tt / ss / ff) | Bench |
 |---|---|---|---|---|---|---|
-| `read_tt`, `read` full-scale read error | at most 1 % | 0.105 % | 0.177 % | 0.132 % | | `read_g4` |
-| `column_range` highest column voltage | at most 1.62 V | 1.318 V | 1.227 V | 1.406 V | | `read_g4` |
+| `read_tt`, `read` full-scale read error | at most 1 % | 0.023 % | 0.057 % | 0.013 % | | `read_g4` |
+| `column_range` highest column voltage | at most 1.62 V | 1.318 V | 1.227 V | 1.405 V | | `read_g4` |
 | `settle_g4` 0.5 V step to 0.1 % | at most 300 ns | 181.3 ns | 210.9 ns | 158.2 ns | | `read_g4` |
-| `gain_g1` | 0.99 to 1.01 | 1.00003 | 0.99958 | 1.00018 | 0.99953 / 0.99956 / 0.99945 | `read_g1`, `model` |
-| `gain_g4` | 3.96 to 4.04 | 3.9989 | 3.9951 | 3.9993 | 3.9948 / 3.9943 / 3.9935 | `read_g4`, `model` |
-| `model_gain_g4` gain from the block runs | 3.96 to 4.04 | | | | 3.9948 / 3.9943 / 3.9935 | `model` |
-| `model_agree` settled gain-4 sample, model against transistors | at most 3 mV (tt) | 1.60 mV | 0.74 mV | 3.30 mV | 0.47965 / 0.48275 / 0.47986 V | `model` |
-| `wake` PD release to a settled sample | at most 1000 ns | 680.6 ns | 710.3 ns | 657.4 ns | | `wake` |
-| `bias_start` tail current within 1 % | at most 300 ns | 184.5 ns | 201.9 ns | 163.7 ns | 167.0 / 200.4 / 162.5 ns | `bias_start`, `model` |
-| `cm_g1` output CM error in hold | at most 40 mV | 4.9 mV | 0.8 mV | 8.1 mV | | `cm` |
-| `cm_g4` output CM error in hold | at most 40 mV | 2.2 mV | 4.0 mV | 2.5 mV | | `cm` |
-| `cm_g1_mismatch`, `cm_g4_mismatch`, 8 samples a corner | at most 40 mV | | | 17.8, 12.4 mV (sample 6) | | `cm` |
-| `i_active` readout and pixel supplies | at most 260 uA (tt) | 204.3 uA | | | | `power` |
-| `i_pd` power-down, with vcm and vrst | at most 1 uA (ff) | | | 0.077 uA | | `power` |
-| `settle_step`, `wake_step` output steps | 0.475 to 0.525 V | 0.494, 0.502 V | 0.495, 0.506 V | 0.495, 0.499 V | | `read_g4`, `wake` |
-| `hold_move` at pixel reset release | at most 0.5 mV | 0.0001 mV | 0.0001 mV | 0.0002 mV | | `read_g4` |
+| `gain_g1` | 0.99 to 1.01 | 1.00018 | 1.00006 | 1.00028 | 0.99953 / 0.99956 / 0.99946 | `read_g1`, `model` |
+| `gain_g4` | 3.96 to 4.04 | 3.9991 | 3.9978 | 3.9994 | 3.9948 / 3.9943 / 3.9936 | `read_g4`, `model` |
+| `gain_g1_aim`, `gain_g4_aim` within 0.5 % | 0.995 to 1.005, 3.98 to 4.02 | as above | as above | as above | | `read_g1`, `read_g4` |
+| `kick_residue_g4` switch residue on the column difference at the sample, gain 4 | at most 0.1 mV | 0.0079 mV | 0.0237 mV | 0.0063 mV | | `read_g4` |
+| `kick_residue_g1` the same at gain 1 | at most 0.1 mV | 0.0129 mV | 0.0367 mV | 0.0096 mV | | `read_g1` |
+| `model_gain_g4` gain from the block runs | 3.96 to 4.04 | | | | 3.9948 / 3.9943 / 3.9936 | `model` |
+| `model_agree` settled gain-4 sample, model against transistors | at most 3 mV (tt) | 0.76 mV | 0.28 mV | 2.14 mV | 0.47967 / 0.48279 / 0.47987 V | `model` |
+| `wake` PD release to the first sample within 0.1 % of the converged one | at most 1000 ns | 693.5 ns | 715.3 ns | 686.0 ns | | `wake` |
+| `wake_first_error` first read against the converged read | at most 0.1 % | 0.0022 % | 0.0038 % | 0.0019 % | | `wake` |
+| `wake_resumed_error` first read after a wake that cut a read | at most 0.1 % | 0.0007 % | 0.0025 % | 0.0003 % | | `wake_history` |
+| `idle_read_error` read from idle after the hold limit | at most 0.1 % | 0.0017 % | 0.0058 % | 0.0045 % | | `wake_history` |
+| `bias_start` tail current within 1 % | at most 300 ns | 221.1 ns | 235.6 ns | 208.9 ns | 220.9 / 234.7 / 208.7 ns | `bias_start`, `model` |
+| `cm_g1` output CM error in hold | at most 40 mV | 2.5 mV | 1.0 mV | 3.4 mV | | `cm` |
+| `cm_g4` output CM error in hold | at most 40 mV | 2.3 mV | 2.9 mV | 3.3 mV | | `cm` |
+| `cm_g1_mismatch`, `cm_g4_mismatch`, 8 samples a corner, worst | at most 40 mV | 11.6, 13.5 mV (samples 2, 2) | 13.1, 14.8 mV (samples 2, 2) | 12.5, 14.9 mV (samples 2, 2) | | `cm` |
+| `i_active` readout and pixel supplies | at most 260 uA (tt) | 232.5 uA | | | | `power` |
+| `i_pd` power-down, with vcm and vrst | at most 1 uA (ff) | | | 0.079 uA | | `power` |
+| `settle_step`, `wake_step` output steps | 0.475 to 0.525 V | 0.495, 0.512 V | 0.496, 0.512 V | 0.496, 0.514 V | | `read_g4`, `wake` |
+| `hold_move` at pixel reset release | at most 0.5 mV | 0.0002 mV | 0.0001 mV | 0.0002 mV | | `read_g4` |
 | `between_reads` output between reads | at most 1 V | 0.017 V | 0.014 V | 0.020 V | | `read_g4` |
-| `hold_g1_length`, `hold_g4_length` | 1.95 to 2.05 us | 2 us | 2 us | 2 us | | `cm` |
+| `hold_g1_length`, `hold_g4_length` | 1.95 to 2.05 us | 2.00 us | 2.00 us | 2.00 us | | `cm` |
 | `pm_dm` differential phase margin | at least 60 deg | 83.3 deg | 82.3 deg | 82.0 deg | | `loop_dm` |
-| `pm_cm` CM phase margin | at least 50 deg | 71.5 deg | 71.5 deg | 71.9 deg | | `loop_cm` |
-| `noise` input-referred, estimate | at most 250 uV (tt, stretch) | 218.0 uV | | | | `noise` |
+| `pm_cm` CM phase margin | at least 50 deg | 71.2 deg | 71.4 deg | 71.4 deg | | `loop_cm` |
+| `noise` input-referred, estimate | at most 250 uV (tt, stretch) | **488.0 uV** | | | | `noise`, stretch, not met |
 | `switch_ron` over 0.4 to 1.5 V | at most 5 kohm | 2.46 kohm | 4.38 kohm | 1.98 kohm | | `switch` |
 | `switch_ron_hot` at ss, 85 C | at most 5 kohm | | 3.81 kohm | | | `switch` |
-| `early_late` auto-zero to column gate | 0.3 to 2 ns | 0.85 ns | 1.37 ns | 0.64 ns | | `phase_driver` |
-| `cr_overlap` Cr sense to refresh gap | at least 0.1 ns | 2.26 ns | 2.14 ns | 2.32 ns | | `phase_driver` |
+| `early_late` auto-zero to column gate | 0.3 to 2 ns | 0.74 ns | 1.22 ns | 0.55 ns | | `phase_driver` |
+| `cr_overlap` Cr sense to refresh gap | at least 0.1 ns | 2.23 ns | 2.06 ns | 2.29 ns | | `phase_driver` |
 | `ota_gain_swing` at the swing ends | at least 66 dB | 73.1 dB | 70.2 dB | 72.9 dB | | `ota_gain` |
-| `ota_gain_swing_hot` at 1.62 V, 85 C | at least 66 dB | | 66.8 dB | **64.6 dB** | | `ota_gain`, out of reach |
+| `ota_gain_swing_hot` at 1.62 V, 85 C | at least 66 dB | | 66.9 dB | **64.5 dB** | | `ota_gain`, out of reach |
 | `seq_gl_match` gate level against RTL | 0 | 0 | 0 | 0 | | `seq_gl` |
 | `seq_bench` failures, `seq_reset` unknown outputs | 0 | 0, 0 | | | | `seq` (RTL and model) |
 | `flow_violations` | 0 | 0 | | | | `flow` (routed sequencer) |
-| `flow_setup`, `flow_hold` slack | at least 0 ns | | 35.84 ns (slow) | 0.138 ns (fast) | | `flow` (routed sequencer) |
+| `flow_setup`, `flow_hold` slack | at least 0 ns | | 36.57 ns (slow) | 0.113 ns (fast) | | `flow` (routed sequencer) |
 
 The drawn core `pga_core` (51.7 x 132.4 um, 6670 um2, `doc/pga_core.png`) has zero DRC errors in
 the kit's KLayout deck and in Magic's full rules and matches its schematic in LVS, and
-`oricol_core`'s `settle_g4` on its extraction holds at tt, ss and ff. That run ends SIGNOFF PASS.
+`oricol_core`'s `settle_g4` on its extraction holds at tt, ss and ff.
 
 The planted faults are caught in the same run: `g4_not_latched` (the gain pin sampled every clock)
-by `seq_bench` with 658 failures, `sel_without_col` (`s_col` dropped from SEL) by `seq_bench` with
-21 failures, `tgate_standard_vt` (standard-Vt switches) by `switch_ron` at 1911.5 kohm (ss),
+by `seq_bench` with 686 failures, `hold_limit_first` (the hold limit tested ahead of a request
+on the last hold cycle, which is then lost) by `seq_bench` with 105 failures,
+`tgate_standard_vt` (standard-Vt switches) by `switch_ron` at 1911.5 kohm (ss),
 `cf_quarter_short` (one Cf quarter unit of the signal half left out) by the model bench's
 `model_gain_g4` at 4.660 (tt), and the layout fault `cc_both_outp` (the outn sense capacitor
 drawn onto outp) by LVS in `oricol_core`.
 
 `signoff/oricol.toml` ends SIGNOFF OPEN on one row, `ota_gain_swing_hot`, the OTA's gain at the
-upper end of the read's swing at 1.62 V and 85 C. It is missed at ff by 1.4 dB after three recorded
-attempts (`doc/attempts/`, design notes 39 to 41), stands in `signoff/pending` with its best figure
-and carries the attempts as its `out_of_reach` records. The read's gain at that crossing stays
-within 0.2 % (section 9 of `doc/design_notes.md`).
+upper end of the read's swing at 1.62 V and 85 C. It is missed at ff by about 1.5 dB after three
+recorded attempts (`doc/attempts/`, design notes 39 to 41), stands in `signoff/pending` with its
+best figure and carries the attempts as its `out_of_reach` records. The read's gain at that
+crossing stays within 0.2 % (section 9 of `doc/design_notes.md`). The noise estimate of the whole
+column, 488 uV at tt, exceeds the specification's 250 uV stretch limit, which gates nothing:
+the pixel followers' flicker noise sets it (section 15 of `doc/design_notes.md`).
 
-`make mismatch` on commit 862828b (section 8 of `doc/design_notes.md`), 30 samples of `cm` at ss
-and ff on the extracted core, gives mean + 3 sigma of 21.3 to 27.1 mV against 40 mV, and every
-sample within 40 mV. `make crossings` on commit c417267 (section 9) runs the channel and block
-benches at seven crossings of process, supply, temperature and passives: every locked row that
-they print holds at all seven, and only `ota_gain_swing_hot` misses, at ff_low_hot (64.6 dB).
+The first read after a PD release is as accurate as the later ones. Before the pixel was held in
+reset through the first PRE cycles, the same `wake` bench put the first sample 8.66 mV (1.69 %)
+from the converged read at tt and 12.30 mV (2.38 %) at ff, and the first accurate sample came
+1.39 us after the release (section 13 of `doc/design_notes.md`). Before the auto-zero and column
+switches were held closed through AZ, the gain against the undisturbed columns was 3.9960 at tt and
+3.9935 at ss, with a residue of 0.196 and 0.112 mV at the sample (section 14).
 
-Without the wake precharge (`make wake-compare` on commit 9f0d75e, section 10 of
-`doc/design_notes.md`), on the extracted core at tt, ss and ff, the output common mode of the
-first read after wake-up lies 64 to 92 mV from its converged value, against 2.7 to 5.8 mV with it,
-and comes within 1 mV of that value at the fourth read instead of the second, 1.88 times as long
-after the PD release (2990 ns against 1590 ns). The sample comes within 0.1% of its converged value
-at the second read with the precharge, and at the third without it at ss and ff (ratios 1.50 and
-1.52; 1.00 at tt).
+`make wake-compare` on commit 265027a (section 10 of `doc/design_notes.md`), on the extracted core
+at tt, ss and ff, finds the first sample within 0.1 % of the converged read at the first read with
+the precharge (0.69 to 0.71 us after the release) and at the second (tt) or third (ss, ff) read
+without it, 2.1 to 3.1 times as late. The output CM is within 1 mV of its converged value from the
+first read with the precharge and from the fourth without it, 3.4 times as late (2990 ns against
+890 ns), and the conventional circuit's first read holds it 66 to 97 mV away.
 
-The model's transfer over 64 light levels a gain (`make linearity`, section 11 of
-`doc/design_notes.md`) deviates from its fitted line by at most 2.79 mV at gain 4 and 2.74 mV at
-gain 1 (0.28 % of full scale, a bow from the diode's capacitance), and follows the transistors
+`make mismatch` on commits e4cf6a6 to d535e5e (section 8 of `doc/design_notes.md`), 30 samples of
+`cm` at ss, ff, and sf and fs at 1.62 V and -20 C on the extracted core, gives mean + 3 sigma of
+13.6 to 15.6 mV at ss and ff and 28.0 to 31.4 mV at sf and fs against 40 mV, and every sample
+within 40 mV. The systematic part at sf and fs, about 15 mV, lies in the drawn core's CMFB and OTA
+and is not removed. `make crossings` on commit c417267 (section 9) runs the channel and block
+benches at seven crossings of process, supply, temperature and passives, before this release's
+sequence and bias changes: every locked row that they print holds at all seven, and only
+`ota_gain_swing_hot` misses, at ff_low_hot (64.6 dB).
+
+The model's transfer over 64 light levels a gain (`make linearity` on commit 347d231, section 11
+of `doc/design_notes.md`) deviates from its fitted line by at most 2.79 mV at gain 4 and 2.74 mV
+at gain 1 (0.28 % of full scale, a bow from the diode's capacitance), and follows the transistors
 (extracted core, tt) within 0.4 mV at five gain-4 levels and 1.5 mV at three gain-1 levels.
 
 The plots below are drawn by `make plots` from `signoff sim` runs that the target makes itself,
 and each names its gnuplot script and its run in its lower left corner. The reads, the wake and
-the hold simulate the extracted core; the loop benches are schematic only.
+the hold simulate the extracted core, and the loop benches are schematic only.
 
 | Plot | Contents |
 |---|---|

@@ -4,8 +4,9 @@
 
 oricol reads one column of a 3T CMOS image sensor and a dark reference column through a fully
 differential switched-capacitor PGA with correlated double sampling, at gain 1 or 4 selected by
-pin, on SKY130. It delivers a differential sample of 1 V full scale into 1 pF per side, settled to
-0.1% within 1 us of leaving power-down. The switched-capacitor common-mode feedback is precharged
+pin, on SKY130. It delivers a differential sample into 1 pF per side, 1 V full scale at gain 4 and
+0.5 V at gain 1 for the 0.5 V column swing, and the first sample after leaving power-down lies
+within 0.1% of the converged read of the same light within 1 us. The switched-capacitor common-mode feedback is precharged
 between the common-mode reference and the bias generator's own tail-gate voltage while the bias
 starts, and the OTA is enabled only once that precharge holds, so the first auto-zero starts with
 the output common mode converged. A beta-multiplier bias with start-up and power-down, a
@@ -45,7 +46,7 @@ The channel's pins are listed in the table.
 | `g4` | input | vdd | gain select (high: gain 4), latched when a read is accepted |
 | `vcm` | input | | common-mode reference, 0.9 V |
 | `vrst` | input | | pixel reset level, 2.5 V |
-| `outp`, `outn` | output | vdd | differential sample, 1 V full scale, to the ADC's sampling network |
+| `outp`, `outn` | output | vdd | differential sample to the ADC's sampling network, 1 V full scale at gain 4, 0.5 V at gain 1 |
 | `valid` | output | vdd | sample held on `outp`, `outn` |
 | `diode_sig`, `diode_ref` | analog | vddpix | photodiodes of the pixel and of the dark reference pixel |
 | `col_sig`, `col_ref` | analog | vddpix | column lines, each with 1 pF of wire |
@@ -72,43 +73,49 @@ devices and low resistors and capacitors.
 | Load on each output | | 1 | | pF |
 | Column signal swing, gain 4 | | | 0.25 | V |
 | Column signal swing, gain 1 | | | 0.5 | V |
+| Output full scale, gain 4 | | 1 | | V |
+| Output full scale, gain 1 | | 0.5 | | V |
 
 ## 5. Electrical characteristics
 
 The characteristics below come from one CI run, `bash .ci/run` on a clean clone of commit
-11fb4ab (`signoff run signoff/oricol.toml`), at the three corners of section 4, unless a row says
-otherwise. The CI run on commit 862828b, with the same circuits and benches, gave the same
-figures. The column Source says which netlist made each figure: extracted means the channel's
+d535e5e (`signoff run signoff/oricol.toml`), at the three corners of section 4, unless a row says
+otherwise. The column Source says which netlist made each figure: extracted means the channel's
 schematic with the extracted `pga_core`, schematic means the block's schematic alone, and model
 means the real-number model with the parameters that the `model` bench's block runs gave at the
-same corner. Min and max are taken over the corners, and typ is tt.
+same corner. Min and max are taken over the corners, and typ is tt. Gain and read error are taken
+against the column difference that the pixels drive before the PGA's switches and Cs act on it.
 
 | Parameter | Condition | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| Gain, gain 4 | slope between two reads | 3.9951 | 3.9989 | 3.9993 | 3.96 to 4.04 | V/V | extracted |
-| Gain, gain 1 | slope between two reads | 0.99958 | 1.00003 | 1.00018 | 0.99 to 1.01 | V/V | extracted |
-| Gain, gain 4 | (Cs/Cf)/(1 + 1/(A0 beta)) from block runs | 3.9935 | 3.9948 | 3.9948 | 3.96 to 4.04 | V/V | model |
-| Gain, gain 1 | as above | 0.99945 | 0.99953 | 0.99956 | | V/V | model |
-| Full-scale read error | gain 4, against 4 x the column difference | 0.105 | 0.105 | 0.177 | at most 1 | % | extracted |
+| Gain, gain 4 | slope between two reads | 3.9978 | 3.9991 | 3.9994 | 3.96 to 4.04 | V/V | extracted |
+| Gain, gain 1 | slope between two reads | 1.00006 | 1.00018 | 1.00028 | 0.99 to 1.01 | V/V | extracted |
+| Gain, gain 4 | (Cs/Cf)/(1 + 1/(A0 beta)) from block runs | 3.9936 | 3.9948 | 3.9948 | 3.96 to 4.04 | V/V | model |
+| Gain, gain 1 | as above | 0.99946 | 0.99953 | 0.99956 | | V/V | model |
+| Full-scale read error | gain 4, against 4 x the column difference | 0.013 | 0.023 | 0.057 | at most 1 | % | extracted |
+| Switch residue on the column difference | at the sample, gain 4 | 0.0063 | 0.0079 | 0.0237 | at most 0.1 | mV | extracted |
+| Switch residue on the column difference | at the sample, gain 1 | 0.0096 | 0.0129 | 0.0367 | at most 0.1 | mV | extracted |
 | Output step settling to 0.1 % | gain 4, 0.5 V step | 158.2 | 181.3 | 210.9 | at most 300 | ns | extracted |
 | Output step settling to 0.1 % | gain 1, 0.5 V column step | 110.9 | 124.1 | 141.5 | | ns | extracted |
-| Wake, PD release to a settled sample | gain 4, 0.5 V step | 657.4 | 680.6 | 710.3 | at most 1000 | ns | extracted |
-| Bias start, PD release to the tail current within 1 % | in the channel | 163.7 | 184.5 | 201.9 | at most 300 | ns | extracted |
-| Output CM less vcm in a 2 us hold | gain 1 | 0.8 | 4.9 | 8.1 | at most 40 | mV | extracted |
-| Output CM less vcm in a 2 us hold | gain 4 | 2.2 | 2.2 | 4.0 | at most 40 | mV | extracted |
-| Output CM less vcm in a 2 us hold | 8 mismatch samples a corner, both gains | | | 17.8 | at most 40 | mV | extracted |
-| Highest column-line voltage | | 1.227 | 1.318 | 1.406 | at most 1.62 | V | extracted |
-| Held sample movement | at the pixel reset release | | 0.0001 | 0.0002 | at most 0.5 | mV | extracted |
+| Wake, PD release to the first sample within 0.1 % of the converged read | gain 4, 0.5 V step | 686.0 | 693.5 | 715.3 | at most 1000 | ns | extracted |
+| First read after PD release against the converged read | in % of its step | 0.0019 | 0.0022 | 0.0038 | at most 0.1 | % | extracted |
+| Bias start, PD release to the tail current within 1 % | in the channel | 208.9 | 221.1 | 235.6 | at most 300 | ns | extracted |
+| Output CM less vcm in a 2 us hold | gain 1 | 1.0 | 2.5 | 3.4 | at most 40 | mV | extracted |
+| Output CM less vcm in a 2 us hold | gain 4 | 2.3 | 2.3 | 3.3 | at most 40 | mV | extracted |
+| Output CM less vcm in a 2 us hold | 8 mismatch samples a corner, both gains | | | 14.9 | at most 40 | mV | extracted |
+| Highest column-line voltage | | 1.227 | 1.318 | 1.405 | at most 1.62 | V | extracted |
+| Held sample movement | at the pixel reset release | | 0.0002 | 0.0002 | at most 0.5 | mV | extracted |
 | Largest output between reads | outside amplify and hold | 0.014 | 0.017 | 0.020 | at most 1 | V | extracted |
 | Differential loop phase margin | gain 1, loop break | 82.0 | 83.3 | 83.3 | at least 60 | deg | schematic |
 | Differential loop unity-gain frequency | gain 1 | 23.5 | 27.8 | 32.4 | | MHz | schematic |
-| CM loop phase margin | CMFB in amplify, loop break | 71.5 | 71.5 | 71.9 | at least 50 | deg | schematic |
-| CM loop unity-gain frequency | | 30.0 | 34.3 | 39.3 | | MHz | schematic |
+| CM loop phase margin | CMFB in amplify, loop break | 71.2 | 71.2 | 71.4 | at least 50 | deg | schematic |
+| CM loop unity-gain frequency | | 29.3 | 33.8 | 38.7 | | MHz | schematic |
 | OTA open-loop gain | at the ends of the read's swing | 70.2 | 73.1 | 73.1 | at least 66 | dB | schematic |
-| OTA open-loop gain | ends of the swing, 1.62 V, 85 C, ss and ff | 64.6 | | 66.8 | at least 66 | dB | schematic, missed at ff |
+| OTA open-loop gain | ends of the swing, 1.62 V, 85 C, ss and ff | 64.5 | | 66.9 | at least 66 | dB | schematic, missed at ff |
 | Switch on-resistance | 0.4 to 1.5 V, worst switch | 1.98 | 2.46 | 4.38 | at most 5 | kohm | schematic |
-| Input-referred noise | gain 4, from the column line, estimate | | 218.0 | | at most 250 (stretch) | uV rms | schematic |
-| Model against transistors | settled gain-4 sample | 0.74 | 1.60 | 3.30 | at most 3 at tt | mV | model and extracted |
+| Auto-zero to column gate fall | at the switch gates, as loaded | 0.55 | 0.74 | 1.22 | 0.3 to 2 | ns | schematic |
+| Cr sense to refresh gap | as loaded | 2.06 | 2.23 | 2.29 | at least 0.1 | ns | schematic |
+| Model against transistors | settled gain-4 sample | 0.28 | 0.76 | 2.14 | at most 3 at tt | mV | model and extracted |
 
 ## 6. Timing
 
@@ -143,4 +150,141 @@ release as every later read does, whatever power-down interrupted. The OTA is en
 the end of PRE, without SEL, and `valid` rises 17 `ph2` edges after a release just before an
 edge, or 16 after a release while `ph2` is high.
 
-@@REST@@
+## 7. Power
+
+The active current is the mean from both supplies over two row periods of back-to-back gain-4
+reads, with the synthesised sequencer at transistor level (`power`, extracted core, same CI run at
+tt and ff, the corners of its rows).
+The bias block's share is the sum of its branches from `vdd`, and the rest of `vdd` feeds the OTA,
+the CMFB, the phase driver, the row driver and the sequencer. The currents at each corner are
+given in the table.
+
+| Current | tt | ff | Limit | Unit |
+|---|---|---|---|---|
+| `vdd`, bias block | 101.6 | 136.5 | | uA |
+| `vdd`, OTA, CMFB and logic | 108.6 | 144.7 | | uA |
+| `vdd`, total | 210.3 | 281.2 | | uA |
+| `vddpix`, two pixels and column loads | 22.2 | 29.0 | | uA |
+| Both supplies | 232.5 | 310.2 | at most 260 at tt | uA |
+
+At tt the channel draws 452 uW from the two supplies.
+
+## 8. Power-down
+
+`pd` stops the bias, gates the clock off from the sequencer, releases the pixel and opens every
+switch but the discharge switches, which hold the summing nodes, the bottom plates, the outputs
+and the Cr plates at VSS. Nothing is held, and the first read after the release starts from the
+precharge and a pixel reset. The power-down current is the mean of the last 200 ns of 2 us of
+power-down with the clock running, from both supplies and from the `vcm` and `vrst` references.
+
+| Current | tt | ff | Limit | Unit |
+|---|---|---|---|---|
+| `vdd` | 0.0070 | 0.0751 | | uA |
+| `vcm` and `vrst` | 6.2e-06 | 0.0028 | | uA |
+| All, `vddpix` included | 0.0072 | 0.0788 | at most 1 at ff | uA |
+
+## 9. Noise
+
+The noise is an estimate from `.noise` plus kT/C, because ngspice has no periodic noise analysis.
+The amplify-phase noise of the OTA, the two pixel followers with their row selects, the column
+loads and the dark reference column, from 1 kHz to 1 GHz, is counted twice, because auto-zero
+samples the same noise onto Cs, and the kT/C charge of each summing node is added. The pixel reset
+noise is left out. Every share is referred to the signal column at gain 4 (`noise`, schematic, same
+CI run, at tt, where the row is judged), in uV rms. The ss and ff figures of a run on commit
+0038abb, before the replica bias, are given in `doc/design_notes.md` section 15.
+
+| Share | tt |
+|---|---|
+| OTA | 104.6 |
+| Pixel followers | 299.4 |
+| Column loads | 77.4 |
+| Row selects | 26.4 |
+| kT/C | 152.9 |
+| Total | 488.0 |
+| Total, CDS-weighted over 400 ns | 381.2 |
+
+The estimate exceeds the specification's 250 uV stretch limit at tt. The followers' flicker noise
+sets it, and CDS removes flicker noise only well below 2.5 MHz. A larger follower gate area, a
+narrower noise bandwidth or a shorter CDS interval would bring it down; none of them is built
+(`doc/design_notes.md` section 15).
+
+## 10. Wake
+
+The `wake` bench wakes the channel and repeats one lit gain-4 read, of the same photocharge each
+time, until the last two samples agree within 0.01 %. The wake time runs from the PD release to the
+point where the first read whose sample lies within 0.1 % of its step of the converged sample
+entered that band (section 5). The `wake_history` bench takes the same read again after PD cut a
+read 76 ns into its amplify phase for 76 ns, and a read requested on the first idle cycle after
+the hold limit, and gives each read's error against the converged read with the pixel's own change
+of column step taken out (same CI run, extracted).
+
+| Figure | tt | ss | ff | Limit | Unit |
+|---|---|---|---|---|---|
+| PD release to the first accurate sample | 693.5 | 715.3 | 686.0 | at most 1000 | ns |
+| First read against the converged read | 0.011 | 0.019 | 0.010 | | mV |
+| First read's column step against the converged read's | 0.0028 | 0.0052 | 0.0025 | | mV |
+| First read's output CM against the converged read's | 0.003 | -0.010 | -0.002 | | mV |
+| Read after a wake that cut a read, channel's error | 0.0007 | 0.0025 | 0.0003 | at most 0.1 | % |
+| Read from idle, channel's error | 0.0017 | 0.0058 | 0.0045 | at most 0.1 | % |
+| Read from idle, whole error | 0.0369 | 0.0272 | 0.0833 | | % |
+
+A read from idle integrates the diodes' leakage for about 2 us longer than a read from hold, which
+its undisturbed column step shows (-0.113 mV at ff).
+
+Without the CMFB precharge, on the same channel (`make wake-compare` on commit 265027a, extracted),
+the first accurate sample comes later and the output CM converges only after four reads, as the
+table shows.
+
+| Corner | Precharged: first accurate sample | Conventional: first accurate sample | Ratio | Precharged: CM within 1 mV | Conventional: CM within 1 mV | Ratio |
+|---|---|---|---|---|---|---|
+| tt | 692.9 ns (read 1) | 1439.3 ns (read 2) | 2.08 | 890.0 ns (read 1) | 2990.0 ns (read 4) | 3.36 |
+| ss | 714.9 ns (read 1) | 2107.9 ns (read 3) | 2.95 | 890.1 ns (read 1) | 2990.1 ns (read 4) | 3.36 |
+| ff | 685.1 ns (read 1) | 2139.1 ns (read 3) | 3.12 | 889.9 ns (read 1) | 2989.9 ns (read 4) | 3.36 |
+
+## 11. Model
+
+The real-number SystemVerilog model in `model/` follows the channel's equations (`doc/blocks.md`
+section 5). The `model` bench makes four block runs at the corner it is called at, writes the
+parameters, runs the model through `read_g4`'s schedule and light, and compares its settled
+gain-4 sample with the same read on transistors. The main parameters at each corner of the same CI
+run are given in the table, and `model/model_params.svh` holds the set at tt.
+
+| Parameter | Block run | tt | ss | ff | Unit |
+|---|---|---|---|---|---|
+| `T_BIAS_START` | bias | 2.209e-07 | 2.347e-07 | 2.087e-07 | s |
+| `VD_RESET` | pixel | 2.5604 | 2.5482 | 2.5779 | V |
+| `CD_RESET` | pixel | 1.953e-14 | 2.202e-14 | 1.665e-14 | F |
+| `COL_GAIN` | pixel | 0.8221 | 0.8041 | 0.8275 | V/V |
+| `TAU_COL` | pixel | 1.691e-08 | 1.823e-08 | 1.578e-08 | s |
+| `CGS_RATIO` | pixel | 0.0551 | 0.0489 | 0.0651 | |
+| `A0` | OTA | 5616 | 4857 | 4914 | V/V |
+| `GM` | OTA | 0.0004545 | 0.0003958 | 0.0004381 | S |
+| `CS_P` | capacitors | 4.993e-13 | 5.838e-13 | 4.232e-13 | F |
+| `CF_P` | capacitors | 1.248e-13 | 1.46e-13 | 1.058e-13 | F |
+| Model gain, gain 4 | | 3.9948 | 3.9943 | 3.9936 | V/V |
+| Model against transistors | | 0.76 | 0.28 | 2.14 | mV |
+
+The model agrees with the transistors within the specification's 3 mV at tt, where the row is
+judged. Its transfer over 64 light levels a gain, from `make linearity` on commit 347d231, bows by
+at most 0.28 % of full scale from its fitted line (`doc/design_notes.md` section 11).
+
+## 12. Plots
+
+The plots are drawn by `make plots` from `signoff sim` runs, each naming its gnuplot script and its
+run in its lower left corner.
+
+| Plot | Contents |
+|---|---|
+| `doc/read_g4_settle.png` | `outp - outn` of the settling read in amplify at tt, ss and ff, extracted core |
+| `doc/wake.png` | `outp - outn` and the output CM from the PD release through twelve reads at tt, with and without the precharge, extracted core |
+| `doc/cm_hold.png` | output CM less vcm through the two full-scale holds of `cm` at tt, extracted core |
+| `doc/loop_gain.png` | magnitude and phase of the differential and CM loop gains at tt, schematic |
+
+## 13. Layout
+
+The OTA and the CMFB are drawn as the leaf `pga_core` by `layout/pga_core.tcl` from the kit's
+device generators, 51.7 x 132.4 um (6670 um2, `doc/pga_core.png`). It has zero DRC errors in the
+kit's KLayout deck and in Magic's full rules and matches its schematic in LVS
+(`signoff run signoff/oricol_core.toml` in the same CI run, SIGNOFF PASS), and the channel
+simulates its capacitance-only extraction. The capacitor array, the switches, the bias, the phase
+driver and the pixels are schematic, with estimated wire loads.

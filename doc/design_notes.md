@@ -466,3 +466,9 @@ digits at tt, ss, ff and both hot low-supply crossings. `power` runs its transis
 sequencer with KLU: 348 s at tt against 544 s, both currents within 0.2 %. A 2 ns step limit, a
 reltol of 1e-3 and Gear integration were tried and not kept, because each moved the nanoamps of
 power-down current by 20 to 60 %.
+
+The whole CI run on a clean clone of commit d535e5e, with this release's benches added
+(`wake_history`, the repeated wake reads, the undisturbed columns and the loaded phase driver),
+took 1430 s on 8 cores with nothing else running, against 1868 s for the landed main before. Its
+longest phases were the spec runs of `signoff run signoff/oricol.toml` (1077 s) and its faults
+(224 s).
