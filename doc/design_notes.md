@@ -469,6 +469,8 @@ power-down current by 20 to 60 %.
 
 The whole CI run on a clean clone of commit d535e5e, with this release's benches added
 (`wake_history`, the repeated wake reads, the undisturbed columns and the loaded phase driver),
-took 1430 s on 8 cores with nothing else running, against 1868 s for the landed main before. Its
+took 1430 s on 8 cores with nothing else running, against 1423 and 1534 s recorded for the runs on
+commits 11fb4ab and 862828b, which had neither the new benches nor the shorter `power` and
+`ota_gain`. Its
 longest phases were the spec runs of `signoff run signoff/oricol.toml` (1077 s) and its faults
 (224 s).
