@@ -5,13 +5,14 @@
 oricol reads one column of a 3T CMOS image sensor and a dark reference column through a fully
 differential switched-capacitor PGA with correlated double sampling, at gain 1 or 4 selected by
 pin, on SKY130. It delivers a differential sample into 1 pF per side, 1 V full scale at gain 4 and
-0.5 V at gain 1 for the 0.5 V column swing, and the first sample after leaving power-down lies
-within 0.1% of the converged read of the same light within 1 us. The switched-capacitor common-mode feedback is precharged
-between the common-mode reference and the bias generator's own tail-gate voltage while the bias
-starts, and the OTA is enabled only once that precharge holds, so the first auto-zero starts with
-the output common mode converged. A beta-multiplier bias with start-up and power-down, a
-synthesised row sequencer and a phase driver complete the channel. Power-down draws no bias
-current and holds no state.
+0.5 V at gain 1 for the 0.5 V column swing. The first sample after leaving power-down lies within
+0.1% of the converged read of the same light within 1 us. The switched-capacitor common-mode
+feedback is precharged between the common-mode reference and the bias generator's own tail-gate
+voltage while the bias starts, and the OTA is enabled only once that precharge holds, so the first
+auto-zero starts with the output common mode converged. The pixel is held in reset meanwhile, so
+the first read integrates from a reset as every later one does. A beta-multiplier bias with
+start-up and power-down, a synthesised row sequencer and a phase driver complete the channel.
+Power-down draws no bias current and holds no state.
 
 A real-number SystemVerilog model of the channel, whose parameters come from block simulations at
 the same corner, stands in for the transistors in system simulation.
@@ -265,7 +266,7 @@ run are given in the table, and `model/model_params.svh` holds the set at tt.
 | Model against transistors | | 0.76 | 0.28 | 2.14 | mV |
 
 The model agrees with the transistors within the specification's 3 mV at tt, where the row is
-judged. Its transfer over 64 light levels a gain, from `make linearity` on commit 347d231, bows by
+judged, and within it at ss and ff as well in this run. Its transfer over 64 light levels a gain, from `make linearity` on commit 347d231, bows by
 at most 0.28 % of full scale from its fitted line (`doc/design_notes.md` section 11).
 
 ## 12. Plots
