@@ -373,7 +373,7 @@ later window delivers exactly that charge again (`bench_light_repeat` in
 
 | # | Failure | Cause | Fix |
 |---|---|---|---|
-| 44 | First read after the release 8.66 mV (1.69 % of its step) from the converged read at tt and 12.30 mV (2.38 %) at ff, its column step 2.35 and 3.35 mV short, so the first accurate sample came at the second read, 1394 and 1386 ns after the release (the circuits of 1e0719a on this section's `wake` bench) | The first read was the only one not preceded by a pixel reset. Its diodes started from the bench's 2.5 V, and the columns rising from their power-down level when the row was selected coupled them 37 mV lower through the followers' gate-source capacitance, while every later read starts from the 2.56 V that the reset's release leaves. A wake_reads run at tt on 1e0719a put the dark diode at 2.463 V at the sample against 2.560 V in the later reads. At 0.1 V less reverse bias the diode's capacitance is about 1.2 % larger, so the same light moved it less | The sequencer holds the pixel in reset from the release of `pd` through the first two PRE cycles (ff61b00). The column comes up and the bias starts while the diode is held, and the first read integrates from a reset release 248 ns before its sample, as every read from HOLD does. The first read is then 0.004 % from the converged one at tt, ss and ff, and the wake figure is 693, 715 and 685 ns |
+| 44 | First read after the release 8.66 mV (1.69 % of its step) from the converged read at tt and 12.30 mV (2.38 %) at ff, its column step 2.35 and 3.35 mV short, so the first accurate sample came at the second read, 1394 and 1386 ns after the release (the circuits of 1e0719a on this section's `wake` bench) | The first read was the only one not preceded by a pixel reset. Its diodes started from the bench's 2.5 V, and the columns rising from their power-down level when the row was selected coupled them 37 mV lower through the followers' gate-source capacitance, while every later read starts from the 2.56 V that the reset's release leaves. A wake_reads run at tt on 1e0719a put the dark diode at 2.463 V at the sample against 2.560 V in the later reads. At 0.1 V less reverse bias the diode's capacitance is about 1.2 % larger, so the same light moved it less | The sequencer holds the pixel in reset from the release of `pd` through the first two PRE cycles (ff61b00). The column comes up and the bias starts while the diode is held, and the first read integrates from a reset release 248 ns before its sample, as every read from HOLD does. The first read is then 0.004 % or less from the converged one at tt, ss and ff, and the wake figure 693, 715 and 685 ns, before the replica bias of note 48 |
 | 45 | With the reset in PRE but the servo light of the earlier benches, the first sample was 5.96 mV (1.2 %) high at tt | The servo stops on the bench replicas' column difference. During the first read's light the channel's column carries Cs, during a later read's it does not for the first 40 ns, so the column lags differently and the diode's coupling to it takes another charge to reach the same replica difference: 5.707 against 5.671 fC | The light repeats the first window's photocharge (commit ff61b00), which is what one light does; the servo still sets that charge, so the wake step stays 0.5 V at every corner |
 
 `wake_history` shows the same on two other reads at tt, ss and ff: the read taken again after PD
@@ -407,7 +407,7 @@ sampled column gave 3.9989 and 3.9951, and a residue of 0.196 and 0.112 mV.
 
 | # | Failure | Cause | Fix |
 |---|---|---|---|
-| 47 | Residue 0.196 mV at tt, gain 3.9960 against the undisturbed column, full-scale error 0.107 % (0.303 % in the review's reading before the last auto-zero close) | The auto-zero and column switches opened on each ph2 of AZ and closed again on the last ph1, 22 ns before the sample. While open, the summing nodes took the auto-zero switches' charge and moved 15 to 20 mV, and the bottom plates with them, so the columns were kicked by a few mV at the close and still recovering from it, with about 20 ns, at the sample | A latch in the phase driver, set by the precharge and cleared by ph1 of the last AZ cycle, holds both switch groups closed from the precharge through AZ (7536c87). `s_az` marks that cycle alone. The switches open once, on the fall of its ph1 and the late copy, and no switch acts on the columns for 100 ns before the sample. Residue 0.0078, 0.025 and 0.0057 mV and gain 3.9991, 3.9979 and 3.9995 at tt, ss and ff; at gain 1, 0.013, 0.039 and 0.0086 mV and 1.0002, 1.0001 and 1.0003 |
+| 47 | Residue 0.196 mV at tt, gain 3.9960 against the undisturbed column, full-scale error 0.107 % | The auto-zero and column switches opened on each ph2 of AZ and closed again on the last ph1, 22 ns before the sample. While open, the summing nodes took the auto-zero switches' charge and moved 15 to 20 mV, and the bottom plates with them, so the columns were kicked by a few mV at the close and still recovering from it, with about 20 ns, at the sample | A latch in the phase driver, set by the precharge and cleared by ph1 of the last AZ cycle, holds both switch groups closed from the precharge through AZ (7536c87). `s_az` marks that cycle alone. The switches open once, on the fall of its ph1 and the late copy, and no switch acts on the columns for 100 ns before the sample. Residue 0.0078, 0.025 and 0.0057 mV and gain 3.9991, 3.9979 and 3.9995 at tt, ss and ff; at gain 1, 0.013, 0.039 and 0.0086 mV and 1.0002, 1.0001 and 1.0003 |
 
 The model bench's `agree_mv` fell from 1.60 to 0.76 mV at tt with this change, because the
 model has no kick term (section 12).
@@ -467,10 +467,8 @@ sequencer with KLU: 348 s at tt against 544 s, both currents within 0.2 %. A 2 n
 reltol of 1e-3 and Gear integration were tried and not kept, because each moved the nanoamps of
 power-down current by 20 to 60 %.
 
-The whole CI run on a clean clone of commit d535e5e, with this release's benches added
-(`wake_history`, the repeated wake reads, the undisturbed columns and the loaded phase driver),
-took 1430 s on 8 cores with nothing else running, against 1423 and 1534 s recorded for the runs on
-commits 11fb4ab and 862828b, which had neither the new benches nor the shorter `power` and
-`ota_gain`. Its
-longest phases were the spec runs of `signoff run signoff/oricol.toml` (1077 s) and its faults
-(224 s).
+The whole CI run on a clean clone of commit d535e5e, with `wake_history`, the repeated reads of
+`wake`, the undisturbed columns and the loaded phase driver added, took 1430 s on 8 cores with
+nothing else running, against 1423 and 1534 s recorded for the runs on commits 11fb4ab and 862828b,
+which had neither the new benches nor the shorter `power` and `ota_gain`. Its longest phases were
+the spec runs of `signoff run signoff/oricol.toml` (1077 s) and its faults (224 s).
