@@ -300,9 +300,11 @@ run that covers it.
      - high
      - The ``vbtail`` replica is fed by a copy of one OTA side on ``vbp``
        less sink copies on ``vbn``, so it tracks the PMOS sources as well
-       as the NMOS tail (note 48).
+       as the NMOS tail (note 48). That lowered the spread, not the
+       systematic part, which runs showed to lie in the drawn core's CMFB
+       and OTA; it stays until the core is redrawn.
      - ``make mismatch`` at ss, ff, sf and fs, 30 samples each (design notes
-       section 8).
+       section 8): mean + 3 sigma at most 31.4 mV, at fs.
    * - V6
      - The ``phase_driver`` bench loaded every line with 30 fF.
      - low
