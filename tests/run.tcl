@@ -458,6 +458,49 @@ test wake_history_reads_counted {
 }
 
 # ------------------------------------------------------------------------------
+# OTA gain search, on amplifiers of known gain
+# ------------------------------------------------------------------------------
+# Runs a case deck through ngspice from the project root, with the bench's own
+# measure included, and returns its "name = value" figures, or the error.
+proc ota_measure {name} {
+    set deck [file join $::cases $name]
+    if {[catch {exec sh -c "cd [list $::root] && ngspice -b [list $deck] 2>&1"} output]} {
+        set lines [lsearch -all -inline [split $output "\n"] "ERROR:*"]
+        error [expr {[llength $lines] ? [join $lines "; "] : "ngspice failed: $output"}]
+    }
+    set figures [dict create]
+    foreach line [split $output "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> key value]} {
+            dict set figures $key $value
+        }
+    }
+    return $figures
+}
+
+test ota_gain_known_answer {
+    # g (1 - (vod/A)^2) with g = 2000 and A = 1 V: 64.06 dB at -0.45 V,
+    # 66.02 dB at 0, 62.89 dB at +0.55 V, the least at the upper end
+    set figures [ota_measure ota_gain_sym.sp]
+    near [dict get $figures low_db] 64.055 0.01
+    near [dict get $figures mid_db] 66.021 0.01
+    near [dict get $figures high_db] 62.892 0.01
+    near [dict get $figures min_db] 62.892 0.01
+}
+
+test ota_gain_low_end_worse {
+    # A = 0.6 V below zero: 58.84 dB at -0.45 V is now the least
+    near [dict get [ota_measure ota_gain_lowworse.sp] min_db] 58.84 0.01
+}
+
+test ota_gain_swing_short {
+    fails {ota_measure ota_gain_short.sp} "*never reaches 0.55 V*"
+}
+
+test ota_gain_never_balanced {
+    fails {ota_measure ota_gain_offset.sp} "*never balance*"
+}
+
+# ------------------------------------------------------------------------------
 # Mismatch statistics
 # ------------------------------------------------------------------------------
 test mismatch_known_answer {
