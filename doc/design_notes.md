@@ -378,8 +378,8 @@ later window delivers exactly that charge again (`bench_light_repeat` in
 
 `wake_history` shows the same on two other reads at tt, ss and ff: the read taken again after PD
 cut a read 76 ns into its amplify phase for 76 ns, and a read requested on the first idle cycle
-after the 40-cycle hold limit. The first read after the interrupted wake lies 0.014 to 0.023 mV
-(0.005 % or less) from the converged read. On the circuits of 1e0719a the same bench put it
+after the 40-cycle hold limit. In the CI run on d535e5e the first read after the interrupted wake
+lies 0.009 to 0.019 mV (0.004 % or less) from the converged read. On the circuits of 1e0719a the same bench put it
 0.43 mV (0.082 %) low at tt and 0.36 mV at ff, its integration then starting where PD released
 the pixel's reset at the cut. A read accepted in idle found two causes.
 
