@@ -292,8 +292,8 @@ run that covers it.
      - ``noise`` holds both pixels with their selects, the column loads on
        ``vbncol`` and the reference column, the diodes held noiselessly so
        that only the reset noise stays out, and prints each part's share.
-     - ``noise`` at every corner; the estimate exceeds the 250 uV stretch
-       limit (design notes section 15).
+     - ``noise`` at tt in CI, and at ss and ff in the run of design notes
+       section 15; the estimate exceeds the 250 uV stretch limit.
    * - V5
      - The output CM under mismatch was not run at sf and fs, where a
        16-sample run gave mean + 3 sigma of 40.9 mV at gain 1.
