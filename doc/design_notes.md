@@ -107,6 +107,8 @@ falls, where bottom-plate sampling freezes the charge. On the same waveforms thi
 3.9954, 3.9936 and 3.9947 at gain 4 and 0.99942, 0.99911 and 0.99941 at gain 1 (tt, ss, ff),
 inside the 0.5% aim. The measurement's known-answer test carries a kick of a tenth of the step
 on the column after the sample, which a reading at the column edge turns into a gain of 4.42.
+Section 14 now judges the reads against undisturbed copies of the columns instead, and removes
+the kick that the columns still carried at the sample.
 
 ## 8. Output common mode under mismatch
 
