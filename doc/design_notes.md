@@ -347,7 +347,8 @@ until the column switches close, after which it is gone. The dark read, which sh
 zero-signal difference, agrees within 0.55 mV. What remains at tt and ff is the auto-zero switches'
 kick on the columns (-4.9 mV on the reference column, -2.3 mV on the signal column at the last
 auto-zero close at tt), from which the columns have not fully recovered 20 ns later when auto-zero
-opens. The model has no such term.
+opens. The model has no such term. With the switches held closed through AZ (note 47) that kick
+is gone, and the CI run on d535e5e gives 0.76, 0.28 and 2.14 mV at tt, ss and ff.
 
 The OTA block run (`benches/model/ota.sp`) is simulated in ngspice's default compatibility mode,
 from a start-up file of its own in the run folder, while every other block run and the transistor
