@@ -283,8 +283,8 @@ run that covers it.
      - ``read_g4`` and ``read_g1`` print ``kick_residue_mv`` and the gain
        against the undisturbed columns at every corner (project rows
        ``kick_residue_g4``, ``kick_residue_g1``, ``gain_g4_aim``,
-       ``gain_g1_aim``); known-answer tests ``read_g4_known_answer`` and
-       ``read_g4_residue_picks``.
+       ``gain_g1_aim``); known-answer tests ``read_g4_known_answer``,
+       ``read_g4_worst_first_on_ref`` and ``read_g4_worst_last_on_sig``.
    * - V4
      - The noise figure drove the column from an ideal source, so the
        followers, the loads and the reference column added nothing.
@@ -341,5 +341,6 @@ run that covers it.
      - medium
      - Cases with the maximum on either column and a hold move of either
        sign in the first or the last read.
-     - ``read_g4_column_max_on_ref``, ``read_g4_column_max_on_sig`` and the
-       ``read_g4_hold_move`` tests of ``make test``.
+     - ``read_g4_worst_first_on_ref``, ``read_g4_worst_last_on_sig``,
+       ``read_g4_hold_move_picks`` and ``read_g4_column_max_without_ref`` of
+       ``make test``.

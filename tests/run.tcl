@@ -190,6 +190,8 @@ test read_g4_known_answer {
     near [dict get $figures gain_sampled] 3.98 1e-3
     near [dict get $figures fs_error_pct] 1.69 0.02
     near [dict get $figures kick_residue_mv] 2.45 0.01
+    # +0.3 V then -0.35 V between reads, while holds reach 0.525 V
+    near [dict get $figures between_max_v] 0.35 1e-6
     near [dict get $figures settle_ns] 207.2 2.0
     near [dict get $figures step_v] 0.49525 1e-4
     near [dict get $figures col_max_v] 1.2 1e-6
@@ -202,12 +204,8 @@ test read_g4_frozen_tail {
     set figures [post read_g4 [file join $::cases read_g4_frozen.dat]]
     near [dict get $figures settle_ns] 310.8 2.0
     near [dict get $figures held_error_mv] -0.63 0.05
-}
-
-test read_g4_residue_picks {
-    # worst +3 mV in the first read (ref_high), -2.45 mV in the last (sig_high)
-    near [dict get [post read_g4 [file join $::cases read_g4_ref_high.dat]] kick_residue_mv] 3.0 0.01
-    near [dict get [post read_g4 [file join $::cases read_g4_sig_high.dat]] kick_residue_mv] 2.45 0.01
+    # -0.3 V then +0.35 V between reads
+    near [dict get $figures between_max_v] 0.35 1e-6
 }
 
 test read_g4_without_witness {
@@ -240,18 +238,6 @@ test read_g4_garbled_file {
     fails {post read_g4 [file join $::cases garbled_number.dat]} "*not a number*"
 }
 
-test read_g4_between_reads {
-    # +0.3 V then -0.35 V between reads, while holds reach 0.525 V
-    set figures [post read_g4 [file join $::cases read_g4_known.dat]]
-    near [dict get $figures between_max_v] 0.35 1e-6
-}
-
-test read_g4_between_reads_reversed {
-    # -0.3 V then +0.35 V
-    set figures [post read_g4 [file join $::cases read_g4_frozen.dat]]
-    near [dict get $figures between_max_v] 0.35 1e-6
-}
-
 test read_g4_between_one_read {
     set data [wave::load [file join $::cases read_g4_known.dat]]
     lassign [read::events $data 0.9] time out reads
@@ -262,33 +248,27 @@ test read_g4_without_valid {
     fails {post read_g4 [edit_case read_g4_known.dat v(valid) drop]} "*v(valid)*missing*"
 }
 
-test read_g4_column_max_on_ref {
-    # 1.45 V on col_ref, 1.30 V on col_sig
+# Each worst-of pick with its worst in the first read on col_ref, then in the
+# last read on col_sig: column maximum 1.45 V against 1.30 V on the other
+# column, hold move -0.4 mV against +0.15 mV, kick residue +3 mV (ref_high)
+# and -2.45 mV (sig_high).
+test read_g4_worst_first_on_ref {
     set figures [post read_g4 [file join $::cases read_g4_ref_high.dat]]
     near [dict get $figures col_max_v] 1.45 1e-6
+    near [dict get $figures hold_move_mv] 0.4 0.01
+    near [dict get $figures kick_residue_mv] 3.0 0.01
 }
 
-test read_g4_column_max_on_sig {
-    # 1.45 V on col_sig, 1.30 V on col_ref
+test read_g4_worst_last_on_sig {
     set figures [post read_g4 [file join $::cases read_g4_sig_high.dat]]
     near [dict get $figures col_max_v] 1.45 1e-6
+    near [dict get $figures hold_move_mv] 0.4 0.01
+    near [dict get $figures kick_residue_mv] 2.45 0.01
 }
 
 test read_g4_column_max_without_ref {
     set data [wave::load [edit_case read_g4_known.dat v(col_ref) drop]]
     fails {read::column_max $data} "*v(col_ref)*missing*"
-}
-
-test read_g4_hold_move_negative_first {
-    # -0.4 mV in the first read, +0.15 mV in the last
-    set figures [post read_g4 [file join $::cases read_g4_ref_high.dat]]
-    near [dict get $figures hold_move_mv] 0.4 0.01
-}
-
-test read_g4_hold_move_negative_last {
-    # +0.15 mV in the first read, -0.4 mV in the last
-    set figures [post read_g4 [file join $::cases read_g4_sig_high.dat]]
-    near [dict get $figures hold_move_mv] 0.4 0.01
 }
 
 test read_g4_hold_move_picks {
