@@ -34,8 +34,10 @@ are in `doc/design_notes.md`.
 
 The figures come from one whole CI run, `bash .ci/run` on a clean clone of commit d535e5e with an
 empty HOME (1430 s on 8 cores), read from its reports. The commits after it change documents and
-tests, and move the OTA gain bench's measure into `benches/include/ota_gain_measure.spice`, which
-`signoff sim` at tt, ss, ff and both hot crossings showed to give the same figures.
+tests, move the OTA gain bench's measure into `benches/include/ota_gain_measure.spice`, which
+`signoff sim` at tt, ss, ff and both hot crossings showed to give the same figures, and move the
+schedule that `wake` and `wake_reads` share into `benches/include/wake_schedule.spice`, which gave
+the same figures at tt.
 `signoff run signoff/oricol_core.toml` ended SIGNOFF PASS. In `signoff run signoff/oricol.toml` the channel benches (`read_g4`, `read_g1`,
 `wake`, `wake_history`, `cm`, `power`, `bias_start`) and the model bench's transistor read simulate
 the **extracted** `pga_core` (capacitance only) in a schematic channel. The loop, noise, switch,
