@@ -290,6 +290,25 @@ proc model::deck {text} {
         [lrange $lines 1 end]] "\n"]
 }
 
+# ngspice folds the case of a d_cosim path, so a project folder with capitals
+# leaves the co-simulator without its input and the read never ends. Each
+# sim_args path is replaced by a lower-case link in the run folder, as
+# signoff does for its own decks.
+proc model::cosim_links {text dir} {
+    set out {}
+    set count 0
+    foreach line [split $text "\n"] {
+        if {[regexp {sim_args=\["([^"]+)"\]} $line -> target]} {
+            incr count
+            set link [file join $dir cosim$count.vvp]
+            exec ln -sfn $target $link
+            regsub {sim_args=\["[^"]+"\]} $line "sim_args=\[\"./cosim$count.vvp\"\]" line
+        }
+        lappend out $line
+    }
+    return [join $out "\n"]
+}
+
 proc model::write {path text} {
     set channel [open $path w]
     puts $channel $text
@@ -633,7 +652,7 @@ proc model::main {} {
 
     # the transistor read runs beside the block runs
     set deck [file join $dir read_g4.sp]
-    model::write $deck [model::deck [model::expand benches/read_g4.sp $root]]
+    model::write $deck [model::cosim_links [model::deck [model::expand benches/read_g4.sp $root]] $dir]
     set transistors [open "|sh -c {cd '$dir' && exec ngspice -b read_g4.sp > read_g4.log 2>&1}" r]
 
     # block runs

@@ -481,6 +481,25 @@ test ota_gain_never_balanced {
 }
 
 # ------------------------------------------------------------------------------
+# Model bench's co-simulation links
+# ------------------------------------------------------------------------------
+test model_cosim_links {
+    # two d_cosim paths under a folder with capitals, one line without
+    close [file tempfile probe]
+    set dir [file join [file dirname $probe] CosimLinks_[pid]]
+    file delete -force $dir
+    file mkdir $dir
+    ::lappend ::temporary $probe $dir
+    set text "a sim_args=\[\"/Up/A.vvp\"\] delay=0.2n\nr1 a b 1k\nb sim_args=\[\"/Up/B.vvp\"\]"
+    set lines [split [model::cosim_links $text $dir] "\n"]
+    if {[lindex $lines 0] ne "a sim_args=\[\"./cosim1.vvp\"\] delay=0.2n"} {error "first line: [lindex $lines 0]"}
+    if {[lindex $lines 1] ne "r1 a b 1k"} {error "second line: [lindex $lines 1]"}
+    if {[lindex $lines 2] ne "b sim_args=\[\"./cosim2.vvp\"\]"} {error "third line: [lindex $lines 2]"}
+    if {[file readlink [file join $dir cosim1.vvp]] ne "/Up/A.vvp"} {error "first link"}
+    if {[file readlink [file join $dir cosim2.vvp]] ne "/Up/B.vvp"} {error "second link"}
+}
+
+# ------------------------------------------------------------------------------
 # Mismatch statistics
 # ------------------------------------------------------------------------------
 test mismatch_known_answer {

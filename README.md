@@ -37,7 +37,9 @@ empty HOME (1430 s on 8 cores), read from its reports. The commits after it chan
 tests, move the OTA gain bench's measure into `benches/include/ota_gain_measure.spice`, which
 `signoff sim` at tt, ss, ff and both hot crossings showed to give the same figures, and move the
 schedule that `wake` and `wake_reads` share into `benches/include/wake_schedule.spice`, which gave
-the same figures at tt.
+the same figures at tt. The model bench now points its transistor read's co-simulator at a
+lower-case link, because a clone under a folder with capitals had left it without its sequencer
+(design note 51); it gave the same figures at tt.
 `signoff run signoff/oricol_core.toml` ended SIGNOFF PASS. In `signoff run signoff/oricol.toml` the channel benches (`read_g4`, `read_g1`,
 `wake`, `wake_history`, `cm`, `power`, `bias_start`) and the model bench's transistor read simulate
 the **extracted** `pga_core` (capacitance only) in a schematic channel. The loop, noise, switch,

@@ -350,6 +350,10 @@ auto-zero close at tt), from which the columns have not fully recovered 20 ns la
 opens. The model has no such term. With the switches held closed through AZ (note 47) that kick
 is gone, and the CI run on d535e5e gives 0.76, 0.28 and 2.14 mV at tt, ss and ff.
 
+| # | Failure | Cause | Fix |
+|---|---|---|---|
+| 51 | A CI run from a clone under `/tmp/tmp.6J1uopcLFG` stopped the `model` bench at tt after its 10 minutes, so `model_agree` and `model_gain_g4` gave no value and the fault `cf_quarter_short` could not be judged; the same commit had passed from `/work/ci-run` | ngspice folds the case of the d_cosim path that the bench writes into its transistor read, so the sequencer's co-simulator could not open `build/sequencer.vvp` ("Unable to open input file") and the read never ended. signoff's own decks point d_cosim at a lower-case link in the run folder | The bench does the same (`model::cosim_links`, with a test): from a copy under `/tmp/UpperCase` the bench finished at tt in 2 min with `agree_mv` 0.763 mV, as before |
+
 The OTA block run (`benches/model/ota.sp`) is simulated in ngspice's default compatibility mode,
 from a start-up file of its own in the run folder, while every other block run and the transistor
 read use the HSPICE-compatible mode of signoff's start-up file. In that mode each point of the
