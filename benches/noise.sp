@@ -1,4 +1,4 @@
-noise -- input-referred noise from the column line at gain 4
+noise -- input-referred noise from the column line at gain 4, CDS-weighted
 * ==============================================================================
 * noise.sp -- input-referred channel noise estimate, gain 4
 * ==============================================================================
@@ -13,11 +13,13 @@ vvrst   vrst_src 0  2.5
 rvcm    vcm_src  vcm   50
 rvrst   vrst_src vrst  50
 
-* amplify at gain 4, row selected and pixels in reset
+* row selected, pixels in reset, gain 4; az is altered between the two samples
 vhi     hi   0  {vdd}
 vlo     lo   0  0
 vsel    sel  0  {vddpix}
 vrstb   rstb 0  0
+vaz     az   0  0
+vazb    az_b 0  {vdd}
 
 * ------------------------------------------------------------------------------
 * Pixel and dark reference columns
@@ -40,7 +42,7 @@ ccolref col_ref 0 1p
 * row select channel noise
 * The kit gives a fully-on nfet_g5v0d10v5 a channel thermal noise that reads
 * low, or negative and NaN, so each select's own id generator is left out of
-* the sums below. A resistor set to 1/gds of its select after the operating
+* the shares. A resistor set to 1/gds of its select after the operating
 * point stands in for it, copied across the select by a CCCS, which gives the
 * 4kT gds of a channel near Vds = 0 (the selects carry about 30 mV).
 rnsig   nsig 0 1k
@@ -55,7 +57,7 @@ fnref   xpixref.mid col_ref vnref 1
 * ------------------------------------------------------------------------------
 xbias lo vbn vbp vbcn vbcp vbtail vbncol vdd 0 bias
 xota  sp sn outp outn cmfb hi lo vbn vbp vbcn vbcp vdd 0 ota
-xcaps col_sig col_ref sp sn outp outn vcm lo hi hi lo lo hi hi lo lo hi vdd 0
+xcaps col_sig col_ref sp sn outp outn vcm az az_b hi lo lo hi hi lo lo hi vdd 0
 +     pga_caps
 xcmfb outp outn cmfbs vcm vbtail lo hi lo hi hi lo lo hi vdd 0 cmfb
 
@@ -87,30 +89,84 @@ lcmfb cmfbd cmfb  1g
 lcms  cmfbd cmfbs 1g
 
 * ------------------------------------------------------------------------------
-* Estimate
+* Auto-zero sample as Cs keeps it
 * ------------------------------------------------------------------------------
-* ngspice has no periodic noise analysis, so the figure is an estimate from
-* .noise plus kT/C. The amplify-phase noise is counted twice, because the
-* auto-zero phase samples the same OTA and column noise onto Cs, and the
-* kT/C charge sampled on each summing node (Cs + Cf + OTA input, about
-* 705 fF) is referred through Cs. cds_input_uv weights the same spectra by
-* the CDS response 2 - 2 cos(2 pi f T) over the 400 ns from the end of
-* auto-zero to the hold instead, which is the same for white noise and
-* removes most of the flicker noise.
+* When az opens, each summing node keeps Cs (vsp - vcol) + Cp vsp, with Cf
+* shorted. Referred to the column through Cs, that is the column difference
+* less k = (Ctot - Cf) / Cs times the summing-node difference; eazs takes
+* its gain from the capacitor copy below.
+eazc  azc   0    col_sig col_ref 1
+eazs  azout azc  sp      sn      -1.3
+
+* ------------------------------------------------------------------------------
+* Capacitor copy with held nodes
+* ------------------------------------------------------------------------------
+* The same network and OTA at the amplify levels, every node held by a
+* source, give Cs, Cf and the summing-node total of this corner from 1 MHz
+* AC currents. Their devices' noise flows into the held sources.
+vcs_c  col_c  0  1.2
+vsp_c  sp_c   0  0.9
+vsn_c  sn_c   0  0.9
+vop_c  outp_c 0  0.9
+von_c  outn_c 0  0.9
+vcm_c  vcm_c  0  0.9
+ecm_c  cmfb_c 0  vbtail 0 1
+xota_c  sp_c sn_c outp_c outn_c cmfb_c hi lo vbn vbp vbcn vbcp vdd 0 ota
+xcaps_c col_c col_c sp_c sn_c outp_c outn_c vcm_c lo hi hi lo lo hi hi lo lo hi
++       vdd 0 pga_caps
+
 btemp tempc 0 v='temper'
 
 .control
 set num_threads=1
+set filetype=ascii
+let w = 2 * pi * 1meg
 
-op
-let op_cm_error_mv = 1000 * abs(v(outp) - v(vcm))
-let errn = 1000 * abs(v(outn) - v(vcm))
-if errn > op_cm_error_mv
-  let op_cm_error_mv = errn
+* ------------------------------------------------------------------------------
+* Capacitors of the corner
+* ------------------------------------------------------------------------------
+* Each value is kept as a variable, because every analysis makes a new plot.
+alter @vcs_c[acmag] = 1
+ac lin 1 1meg 1meg
+let cs_ff = 1e15 * imag(i(vsp_c)) / (2 * pi * 1meg)
+set cs_ff = "$&cs_ff"
+alter @vcs_c[acmag] = 0
+alter @von_c[acmag] = 1
+ac lin 1 1meg 1meg
+let cf_ff = 1e15 * imag(i(vsp_c)) / (2 * pi * 1meg)
+set cf_ff = "$&cf_ff"
+alter @von_c[acmag] = 0
+alter @vsp_c[acmag] = 1
+alter @vsn_c[acmag] = 1
+alter @vsn_c[acphase] = 180
+ac lin 1 1meg 1meg
+let ctot_ff = -1e15 * imag(i(vsp_c)) / (2 * pi * 1meg)
+set ctot_ff = "$&ctot_ff"
+let cs_ff = $cs_ff
+let cf_ff = $cf_ff
+if cs_ff < 100 | cf_ff < 20 | ctot_ff < cs_ff + cf_ff
+  echo "ERROR: the capacitor copy reads Cs $cs_ff, Cf $cf_ff, total $ctot_ff fF"
+  quit 1
 end
+let k_az = (ctot_ff - cf_ff) / cs_ff
+set k_az = "$&k_az"
+let eazs_gain = -k_az
+alter eazs gain = eazs_gain
+
+* ------------------------------------------------------------------------------
+* Amplify sample
+* ------------------------------------------------------------------------------
+op
+let cm_error_mv = 1000 * max(abs(v(outp) - v(vcm)), abs(v(outn) - v(vcm)))
+set op_cm_error_mv = "$&cm_error_mv"
 let tkelvin = v(tempc) + 273.15
-echo "op_cm_error_mv = $&op_cm_error_mv"
-if op_cm_error_mv > 40
+set tkelvin = "$&tkelvin"
+let column_v = v(col_sig)
+set column_v = "$&column_v"
+let high = v(hi)
+set high = "$&high"
+if cm_error_mv > 40
+  echo "ERROR: the amplify operating point is $op_cm_error_mv mV off vcm"
   quit 1
 end
 
@@ -123,98 +179,56 @@ if gds_sig le 0 | gds_ref le 0
 end
 let rsel_sig = 1 / gds_sig
 let rsel_ref = 1 / gds_ref
-alter rnsig $&rsel_sig
-alter rnref $&rsel_ref
-let column_v = v(col_sig)
-echo "column_v = $&column_v"
+alter rnsig = rsel_sig
+alter rnref = rsel_ref
 
 * mid-band gain from the signal column
 ac lin 1 100k 100k
 let gain = abs(v(outp) - v(outn)) / abs(v(col_sig))
-echo "gain = $&gain"
+set gain = "$&gain"
 
-* amplify-phase output noise, with every device's share
 noise v(outp,outn) vdsig dec 50 1k 1g 1
+let total = onoise_total
+set amp_total = "$&total"
+setplot previous
+write noise_amp.raw
 
 * ------------------------------------------------------------------------------
-* Shares from the integrated noise
+* Auto-zero sample, OTA in unity feedback
 * ------------------------------------------------------------------------------
-setplot noise2
-let out_total = onoise_total
-let select_kit = sqrt(onoise_total.m.xpixsig.xselect.msky130_fd_pr__nfet_g5v0d10v5.id^2 + onoise_total.m.xpixref.xselect.msky130_fd_pr__nfet_g5v0d10v5.id^2)
-let select_out = sqrt(onoise_total_rnsig^2 + onoise_total_rnref^2)
-let followers = onoise_total.m.xpixsig.xfollow.msky130_fd_pr__nfet_g5v0d10v5^2 + onoise_total.m.xpixref.xfollow.msky130_fd_pr__nfet_g5v0d10v5^2
-let selects = onoise_total.m.xpixsig.xselect.msky130_fd_pr__nfet_g5v0d10v5^2 + onoise_total.m.xpixref.xselect.msky130_fd_pr__nfet_g5v0d10v5^2 - select_kit^2 + select_out^2
-let resets = onoise_total.m.xpixsig.xreset.msky130_fd_pr__pfet_g5v0d10v5^2 + onoise_total.m.xpixref.xreset.msky130_fd_pr__pfet_g5v0d10v5^2
-let loads = onoise_total.m.xldsig.xsink.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xldref.xsink.msky130_fd_pr__nfet_01v8^2
-let column_out = sqrt(followers + selects + resets + loads)
-let channel_out = sqrt(out_total^2 - select_kit^2)
-if channel_out^2 - column_out^2 le 0
-  echo "ERROR: the column shares exceed the channel's noise"
+alter vaz dc = $high
+alter vazb dc = 0
+op
+let cm_error_mv = 1000 * max(abs(v(outp) - v(vcm)), abs(v(outn) - v(vcm)))
+set az_cm_error_mv = "$&cm_error_mv"
+if cm_error_mv > 40
+  echo "ERROR: the auto-zero operating point is $az_cm_error_mv mV off vcm"
   quit 1
 end
-let ota_out = sqrt(channel_out^2 - column_out^2)
+noise v(azout) vdsig dec 50 1k 1g 1
+let total = onoise_total
+set az_total = "$&total"
+setplot previous
+write noise_az.raw
 
 * ------------------------------------------------------------------------------
-* Same spectra, flat and CDS-weighted
+* Scalars for the estimate
 * ------------------------------------------------------------------------------
-* Each interval takes the mean of the weight over it, because the weight
-* swings faster than the log grid above a few MHz.
-setplot noise1
-let f = frequency
-let points = length(f)
-let f1 = f[0,points-2]
-let f2 = f[1,points-1]
-let df = f2 - f1
-let tcds = 400n
-let weight = 2 - 2 * (sin(2*pi*f2*tcds) - sin(2*pi*f1*tcds)) / (2*pi*tcds*df)
-let psd_all = onoise_spectrum^2 - onoise.m.xpixsig.xselect.msky130_fd_pr__nfet_g5v0d10v5.id^2 - onoise.m.xpixref.xselect.msky130_fd_pr__nfet_g5v0d10v5.id^2
-let psd_column = onoise.m.xpixsig.xfollow.msky130_fd_pr__nfet_g5v0d10v5^2 + onoise.m.xpixref.xfollow.msky130_fd_pr__nfet_g5v0d10v5^2 + onoise.m.xpixsig.xselect.msky130_fd_pr__nfet_g5v0d10v5^2 + onoise.m.xpixref.xselect.msky130_fd_pr__nfet_g5v0d10v5^2 - onoise.m.xpixsig.xselect.msky130_fd_pr__nfet_g5v0d10v5.id^2 - onoise.m.xpixref.xselect.msky130_fd_pr__nfet_g5v0d10v5.id^2 + onoise_rnsig^2 + onoise_rnref^2 + onoise.m.xpixsig.xreset.msky130_fd_pr__pfet_g5v0d10v5^2 + onoise.m.xpixref.xreset.msky130_fd_pr__pfet_g5v0d10v5^2 + onoise.m.xldsig.xsink.msky130_fd_pr__nfet_01v8^2 + onoise.m.xldref.xsink.msky130_fd_pr__nfet_01v8^2
-let band_all = (psd_all[0,points-2] + psd_all[1,points-1]) / 2
-let band_column = (psd_column[0,points-2] + psd_column[1,points-1]) / 2
-let flat_all = mean(band_all * df) * (points - 1)
-let cds_all = mean(band_all * df * weight) * (points - 1)
-let cds_column = mean(band_column * df * weight) * (points - 1)
-
-* The trapezoid sum must reproduce ngspice's own integral of the same band.
-let integral_error = abs(flat_all / noise2.channel_out^2 - 1)
-echo "integral_error = $&integral_error"
-if integral_error > 0.05
-  echo "ERROR: the band integral does not match the noise analysis"
-  quit 1
-end
-
-if cds_all - cds_column le 0
-  echo "ERROR: the weighted column share exceeds the channel's noise"
-  quit 1
-end
-
-* ------------------------------------------------------------------------------
-* Input-referred figures
-* ------------------------------------------------------------------------------
-let ota_uv = 1e6 * noise2.ota_out / ac1.gain
-let column_uv = 1e6 * noise2.column_out / ac1.gain
-let follower_uv = 1e6 * sqrt(noise2.followers) / ac1.gain
-let load_uv = 1e6 * sqrt(noise2.loads) / ac1.gain
-let select_uv = 1e6 * noise2.select_out / ac1.gain
-let select_kit_uv = 1e6 * noise2.select_kit / ac1.gain
-let kt = 1.380649e-23 * op1.tkelvin
-let ktc_uv = 1e6 * sqrt(2 * kt * 705e-15) / 500e-15
-let input_uv = sqrt(2 * ota_uv^2 + 2 * column_uv^2 + ktc_uv^2)
-let cds_column_uv = 1e6 * sqrt(cds_column) / ac1.gain
-let cds_ota_uv = 1e6 * sqrt(cds_all - cds_column) / ac1.gain
-let cds_input_uv = sqrt(cds_ota_uv^2 + cds_column_uv^2 + ktc_uv^2)
-echo "ota_uv = $&ota_uv"
-echo "column_uv = $&column_uv"
-echo "follower_uv = $&follower_uv"
-echo "load_uv = $&load_uv"
-echo "select_uv = $&select_uv"
-echo "select_kit_uv = $&select_kit_uv"
-echo "ktc_uv = $&ktc_uv"
-echo "input_uv = $&input_uv"
-echo "cds_ota_uv = $&cds_ota_uv"
-echo "cds_column_uv = $&cds_column_uv"
-echo "cds_input_uv = $&cds_input_uv"
+echo "gain = $gain"               >  noise_run.txt
+echo "tkelvin = $tkelvin"         >> noise_run.txt
+echo "cs_ff = $cs_ff"             >> noise_run.txt
+echo "cf_ff = $cf_ff"             >> noise_run.txt
+echo "ctot_ff = $ctot_ff"         >> noise_run.txt
+echo "amp_total_v = $amp_total"   >> noise_run.txt
+echo "az_total_v = $az_total"     >> noise_run.txt
+echo "op_cm_error_mv = $op_cm_error_mv"
+echo "az_cm_error_mv = $az_cm_error_mv"
+echo "column_v = $column_v"
+echo "gain = $gain"
+echo "cs_ff = $cs_ff"
+echo "cf_ff = $cf_ff"
+echo "ctot_ff = $ctot_ff"
+echo "k_az = $k_az"
 quit 0
 .endc
 

@@ -13,6 +13,7 @@ source [file join $root scripts mismatch.tcl]
 source [file join $root scripts plots.tcl]
 source [file join $root scripts linearity.tcl]
 source [file join $root scripts model.tcl]
+source [file join $root scripts noise_post.tcl]
 
 set tests {}
 proc test {name body} {
@@ -1152,6 +1153,237 @@ test model_failed_run_log {
 test model_closed_gain {
     near [model::closed_gain 4.0 1.0 0.0 0.0 1e12] 4.0 1e-9
     near [model::closed_gain 4.0 1.0 0.0 0.0 1000.0] [expr {4.0 / 1.005}] 1e-9
+}
+
+# ------------------------------------------------------------------------------
+# Noise: CDS weighting and the estimate from two runs
+# ------------------------------------------------------------------------------
+# Log grid of the noise bench, 1 kHz to 1 GHz at 50 points a decade
+proc noise_grid {} {
+    set grid {}
+    for {set k 0} {$k <= 300} {incr k} {
+        lappend grid [expr {1e3 * 10 ** ($k / 50.0)}]
+    }
+    return $grid
+}
+
+# Cosine integral: power series below 4, asymptotic series above 40
+proc cosine_integral {x} {
+    if {$x < 4.0} {
+        set sum [expr {0.5772156649015329 + log($x)}]
+        set term 1.0
+        for {set k 1} {$k < 40} {incr k} {
+            set term [expr {-$term * $x * $x / ((2 * $k - 1) * (2 * $k))}]
+            set sum [expr {$sum + $term / (2 * $k)}]
+        }
+        return $sum
+    }
+    if {$x < 40.0} { error "no series for Ci($x)" }
+    set f [expr {(1.0 - 2.0 / ($x * $x) + 24.0 / $x ** 4) / $x}]
+    set g [expr {(1.0 - 6.0 / ($x * $x) + 120.0 / $x ** 4) / ($x * $x)}]
+    return [expr {$f * sin($x) - $g * cos($x)}]
+}
+
+# An ASCII rawfile of one noise plot, as ngspice writes it
+proc write_noise_raw {path vectors} {
+    set names [dict keys $vectors]
+    set channel [open $path w]
+    puts $channel "Title: test case\nPlotname: Noise Spectral Density Curves\nFlags: real"
+    puts $channel "No. Variables: [llength $names]\nNo. Points: [llength [dict get $vectors frequency]]\nVariables:"
+    set k 0
+    foreach name $names {
+        puts $channel "\t$k\t$name\tvoltage-density"
+        incr k
+    }
+    puts $channel "Values:"
+    set p 0
+    foreach f [dict get $vectors frequency] {
+        set first 1
+        foreach name $names {
+            set value [lindex [dict get $vectors $name] $p]
+            if {$first} {
+                puts $channel " $p\t$value"
+                set first 0
+            } else {
+                puts $channel "\t$value"
+            }
+        }
+        puts $channel ""
+        incr p
+    }
+    close $channel
+    ::lappend ::temporary $path
+}
+
+# Two runs of three devices: white follower noise of density s in both
+# samples, the OTA in the amplify sample alone, the select with a kit term
+# that is dropped, and a PGA switch in both (its auto-zero part is kT/C).
+proc noise_case {name {gain 4.0} {s 1e-16}} {
+    set grid [noise_grid]
+    set follow [expr {sqrt($s)}]
+    set points [llength $grid]
+    set amp_follow [lrepeat $points [expr {$gain * $follow}]]
+    set amp_ota [lrepeat $points [expr {$gain * $follow}]]
+    set amp_select [lrepeat $points [expr {$gain * $follow}]]
+    set amp_select_id [lrepeat $points [expr {$gain * $follow}]]
+    set amp_switch [lrepeat $points 0.0]
+    set total [lrepeat $points [expr {$gain * $follow * sqrt(3.0)}]]
+    set amplify [dict create frequency $grid onoise_spectrum $total \
+        onoise.m.xpixsig.xfollow.msky130_fd_pr__nfet_g5v0d10v5 $amp_follow \
+        onoise.m.xpixsig.xfollow.msky130_fd_pr__nfet_g5v0d10v5.1overf $amp_follow \
+        onoise.m.xota.xin1.msky130_fd_pr__nfet_01v8_lvt $amp_ota \
+        onoise.m.xpixsig.xselect.msky130_fd_pr__nfet_g5v0d10v5 $amp_select \
+        onoise.m.xpixsig.xselect.msky130_fd_pr__nfet_g5v0d10v5.id $amp_select_id \
+        onoise_r.xcaps.xcolp.rbody $amp_switch \
+        onoise_r.xcaps.xcolp.rbody_thermal $amp_switch]
+    set az_switch [lrepeat $points $follow]
+    set autozero [dict create frequency $grid \
+        onoise_spectrum [lrepeat $points [expr {$follow * sqrt(2.0)}]] \
+        onoise.m.xpixsig.xfollow.msky130_fd_pr__nfet_g5v0d10v5 [lrepeat $points $follow] \
+        onoise_r.xcaps.xcolp.rbody $az_switch]
+    set folder [file join [pwd] build tests noise_$name]
+    file mkdir $folder
+    write_noise_raw [file join $folder noise_amp.raw] $amplify
+    write_noise_raw [file join $folder noise_az.raw] $autozero
+    set channel [open [file join $folder noise_run.txt] w]
+    puts $channel "gain = $gain\ntkelvin = 300\ncs_ff = 500\ncf_ff = 125\nctot_ff = 750"
+    close $channel
+    ::lappend ::temporary $folder
+    return $folder
+}
+
+test noise_white_twice {
+    set grid [noise_grid]
+    set white [lrepeat [llength $grid] 1e-16]
+    set parts [noise::weigh $grid $white $white 400e-9]
+    set weighted [expr {[dict get $parts az] + [dict get $parts amp] - 2 * [dict get $parts cross]}]
+    near [expr {$weighted / (2e-16 * (1e9 - 1e3))}] 1.0 0.001
+    near [expr {[dict get $parts amp] / (1e-16 * (1e9 - 1e3))}] 1.0 0.001
+}
+
+test noise_flicker_closed_form {
+    set grid [noise_grid]
+    set flicker [lmap f $grid {expr {1e-10 / $f}}]
+    set parts [noise::weigh $grid $flicker $flicker 400e-9]
+    set weighted [expr {[dict get $parts az] + [dict get $parts amp] - 2 * [dict get $parts cross]}]
+    set w [expr {2 * acos(-1) * 400e-9}]
+    set exact [expr {2e-10 * (log(1e9 / 1e3) - [cosine_integral [expr {$w * 1e9}]] + [cosine_integral [expr {$w * 1e3}]])}]
+    near [expr {$weighted / $exact}] 1.0 0.01
+    # the same flicker counted flat in both samples is far larger
+    if {[dict get $parts az] + [dict get $parts amp] < 1.5 * $weighted} {
+        error "flat flicker [dict get $parts az] is not above its weighted $weighted"
+    }
+}
+
+test noise_low_tone_removed {
+    set grid [noise_grid]
+    set tone [lrepeat [llength $grid] 0.0]
+    # one grid point at 10 kHz
+    lset tone 50 1e-8
+    set parts [noise::weigh $grid $tone $tone 400e-9]
+    set weighted [expr {[dict get $parts az] + [dict get $parts amp] - 2 * [dict get $parts cross]}]
+    if {$weighted > 1e-3 * [dict get $parts amp]} {
+        error "tone kept: $weighted of [dict get $parts amp]"
+    }
+}
+
+test noise_weigh_bad_spectra {
+    set grid [noise_grid]
+    set white [lrepeat [llength $grid] 1e-16]
+    fails {noise::weigh $grid [lrange $white 1 end] $white} "*points*"
+    set negative $white
+    lset negative 7 -1e-16
+    fails {noise::weigh $grid $white $negative} "*not a power*"
+    fails {noise::weigh [lreverse $grid] $white $white} "*falls*"
+}
+
+test noise_estimate_known_answer {
+    set figures [exec tclsh [file join $::root scripts noise_post.tcl] [noise_case known]]
+    set values [dict create]
+    foreach line [split $figures "\n"] {
+        regexp {^(\w+) = (\S+)$} $line -> name value
+        dict set values $name $value
+    }
+    # 1e-16 V^2/Hz over 1 GHz is 316 uV a sample at the column
+    set sample [expr {1e6 * sqrt(1e-16 * (1e9 - 1e3))}]
+    near [dict get $values follower_uv] [expr {sqrt(2) * $sample}] 1.0
+    near [dict get $values flat_follower_uv] [expr {sqrt(2) * $sample}] 1.0
+    near [dict get $values ota_amp_uv] $sample 1.0
+    near [dict get $values ota_az_uv] 0.0 0.01
+    near [dict get $values select_uv] 0.0 0.01
+    near [dict get $values switch_uv] 0.0 0.01
+    near [dict get $values ktc_uv] 157.6 0.2
+    near [dict get $values input_uv] [expr {sqrt(3 * $sample ** 2 + 157.6 ** 2)}] 1.0
+}
+
+test noise_estimate_through_gain {
+    set values [dict create]
+    foreach line [split [exec tclsh [file join $::root scripts noise_post.tcl] [noise_case gain 1.0]] "\n"] {
+        regexp {^(\w+) = (\S+)$} $line -> name value
+        dict set values $name $value
+    }
+    set sample [expr {1e6 * sqrt(1e-16 * (1e9 - 1e3))}]
+    near [dict get $values ota_amp_uv] $sample 1.0
+}
+
+test noise_missing_run {
+    set folder [noise_case missing]
+    file delete [file join $folder noise_az.raw]
+    fails {exec tclsh [file join $::root scripts noise_post.tcl] $folder} "*noise_az.raw is missing*"
+}
+
+test noise_garbled_run {
+    set folder [noise_case garbled]
+    set path [file join $folder noise_amp.raw]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [regsub {(Values:\n 0\t[^\n]+\n\t)[^\n]+} $text {\1 4e-0x}]
+    close $channel
+    fails {exec tclsh [file join $::root scripts noise_post.tcl] $folder} "*not a number*"
+}
+
+test noise_device_lost {
+    set grid [noise_grid]
+    set folder [noise_case lost]
+    set run [noise::read_raw [file join $folder noise_amp.raw]]
+    dict unset run onoise.m.xota.xin1.msky130_fd_pr__nfet_01v8_lvt
+    fails {noise::shares $run} "*differs from the total*"
+}
+
+test noise_without_total {
+    set folder [noise_case untotalled]
+    set run [noise::read_raw [file join $folder noise_az.raw]]
+    dict unset run onoise_spectrum
+    write_noise_raw [file join $folder noise_az.raw] $run
+    fails {noise::read_raw [file join $folder noise_az.raw]} "*no onoise_spectrum*"
+}
+
+test noise_scalars_garbled {
+    set folder [noise_case scalars]
+    set channel [open [file join $folder noise_run.txt] w]
+    puts $channel "gain = 4\ntkelvin = 300\ncs_ff = 5e-13x\ncf_ff = 125\nctot_ff = 750"
+    close $channel
+    fails {noise::read_scalars [file join $folder noise_run.txt]} "*not a number*"
+    set channel [open [file join $folder noise_run.txt] w]
+    puts $channel "gain = 4\ntkelvin = 300\ncf_ff = 125\nctot_ff = 750"
+    close $channel
+    fails {noise::read_scalars [file join $folder noise_run.txt]} "*no cs_ff*"
+}
+
+test noise_device_names {
+    near [string length [noise::device onoise.m.xpixsig.xfollow.msky130_fd_pr__nfet_g5v0d10v5.1overf]] 0 0
+    if {[noise::device onoise.m.xpixsig.xfollow.msky130_fd_pr__nfet_g5v0d10v5] ne "xpixsig.xfollow"} {
+        error "follower not found"
+    }
+    if {[noise::device onoise_r.xbias.xres.rbody] ne "xbias.xres"} { error "kit resistor not found" }
+    if {[noise::device onoise_rnsig] ne "rnsig"} { error "select stand-in not found" }
+    if {[noise::device onoise_rnsig_thermal] ne ""} { error "a resistor's term taken as a device" }
+    if {[noise::group xldsig.xdeg] ne "load" || [noise::group xpixref.xselect] ne "select"
+            || [noise::group xota.xin1] ne "ota" || [noise::group xcaps_c.xazp] ne "ota"} {
+        error "grouping is off"
+    }
 }
 
 # ------------------------------------------------------------------------------
