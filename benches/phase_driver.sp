@@ -1,4 +1,4 @@
-phase_driver -- early and late phase, Cr non-overlap and supply current
+phase_driver -- auto-zero latch, early and late phase, Cr non-overlap and supply current
 * ==============================================================================
 * phase_driver.sp -- phase driver timing and current testbench
 * ==============================================================================
@@ -16,23 +16,41 @@ rph2   ph2_src  ph2  100
 * ------------------------------------------------------------------------------
 * Sequencer outputs
 * ------------------------------------------------------------------------------
-* Cycles start on the rising edge of ph2 at 25.5 ns + k 50 ns. Power-down ends
-* mid-cycle, two reads follow (PRE until k = 5, AZ 5-6, RST 7-8, AMP 9-14,
-* HOLD 15-17, SEL 18-19, AZ 20-21, RST 22-23, AMP 24-29, HOLD 30-31) and
-* power-down returns at 1636 ns. Each state input moves 0.5 ns after ph2 has
-* risen, as the sequencer's outputs do.
-vpd     pd_src     0  pwl(0 {vdd} 60n {vdd} 60.5n 0 1636n 0 1636.5n {vdd})
-vpre    s_pre_src  0  pwl(0 {vdd} 276n {vdd} 276.5n 0 1637n 0 1637.5n {vdd})
-vota    s_ota_src  0  pwl(0 0 276n 0 276.5n {vdd} 1637n {vdd} 1637.5n 0)
-vaz     s_az_src   0  pwl(0 0 276n 0 276.5n {vdd} 376n {vdd} 376.5n 0
-+                          1026n 0 1026.5n {vdd} 1126n {vdd} 1126.5n 0)
-vcrclk  s_crclk_src 0 pwl(0 0 276n 0 276.5n {vdd} 476n {vdd} 476.5n 0
-+                          1026n 0 1026.5n {vdd} 1226n {vdd} 1226.5n 0)
-vcol    s_col_src  0  pwl(0 0 476n 0 476.5n {vdd} 776n {vdd} 776.5n 0
-+                          1226n 0 1226.5n {vdd} 1526n {vdd} 1526.5n 0)
-vped    s_ped_src  0  pwl(0 0 476n 0 476.5n {vdd} 1026n {vdd} 1026.5n 0
-+                          1226n 0 1226.5n {vdd} 1637n {vdd} 1637.5n 0)
-vg4     s_g4_src   0  pwl(0 0 926n 0 926.5n {vdd} 1637n {vdd} 1637.5n 0)
+* The outputs are those of rtl/sequencer.sv run in Icarus with this pd and
+* with row dropped as valid rises and raised again in the third HOLD cycle,
+* each moving 0.5 ns after ph2 (or pd) has started to rise. Cycle k starts on
+* the ph2 edge at 25.5 ns + k 50 ns.
+*
+*   pd released at 60 ns, sync 1-2, PRE 3-6, read 1 at gain 1 accepted there
+*   AZ 7-8, RST 9-10, AMP 11-16, HOLD 17-19
+*   SEL 20-21, read 2 at gain 4: AZ 22-23, RST 24-25, AMP 26-31, HOLD 32-34
+*   SEL 35-36, read 3 at gain 1: AZ 37-38, cut by pd from 1935.5 to 2060 ns
+*   sync 41-42, PRE 43-46, read 3 again: AZ 47-48, RST 49-50, AMP from 51
+vpd     pd_src      0  pwl(0 {vdd}  60n {vdd}  60.5n 0
++                          1935.5n 0  1936n {vdd}  2060n {vdd}  2060.5n 0)
+vpre    s_pre_src   0  pwl(0 {vdd}  376n {vdd}  376.5n 0
++                          1026n 0  1026.5n {vdd}  1126n {vdd}  1126.5n 0
++                          1776n 0  1776.5n {vdd}  1876n {vdd}  1876.5n 0
++                          1936n 0  1936.5n {vdd}  2376n {vdd}  2376.5n 0)
+vota    s_ota_src   0  pwl(0 0  226n 0  226.5n {vdd}
++                          1936n {vdd}  1936.5n 0  2226n 0  2226.5n {vdd})
+vaz     s_az_src    0  pwl(0 0  426n 0  426.5n {vdd}  476n {vdd}  476.5n 0
++                          1176n 0  1176.5n {vdd}  1226n {vdd}  1226.5n 0
++                          1926n 0  1926.5n {vdd}  1936n {vdd}  1936.5n 0
++                          2426n 0  2426.5n {vdd}  2476n {vdd}  2476.5n 0)
+vcrclk  s_crclk_src 0  pwl(0 0  376n 0  376.5n {vdd}  576n {vdd}  576.5n 0
++                          1126n 0  1126.5n {vdd}  1326n {vdd}  1326.5n 0
++                          1876n 0  1876.5n {vdd}  1936n {vdd}  1936.5n 0
++                          2376n 0  2376.5n {vdd}  2576n {vdd}  2576.5n 0)
+vcol    s_col_src   0  pwl(0 0  576n 0  576.5n {vdd}  876n {vdd}  876.5n 0
++                          1026n 0  1026.5n {vdd}  1126n {vdd}  1126.5n 0
++                          1326n 0  1326.5n {vdd}  1626n {vdd}  1626.5n 0
++                          1776n 0  1776.5n {vdd}  1876n {vdd}  1876.5n 0
++                          2576n 0  2576.5n {vdd})
+vped    s_ped_src   0  pwl(0 0  576n 0  576.5n {vdd}  1026n {vdd}  1026.5n 0
++                          1326n 0  1326.5n {vdd}  1776n {vdd}  1776.5n 0
++                          2576n 0  2576.5n {vdd})
+vg4     s_g4_src    0  pwl(0 0  1026n 0  1026.5n {vdd}  1776n {vdd}  1776.5n 0)
 
 rpd     pd_src      pd      100
 rpre    s_pre_src   s_pre   100
@@ -193,25 +211,29 @@ cw_clk    clk    0  10f
 
 .control
 set num_threads=1
-tran 5p 1700n 0 20p
+tran 5p 2600n 0 20p
 
 * ------------------------------------------------------------------------------
-* Early to late phase at the last ph1 of the first AZ state
+* Auto-zero windows
 * ------------------------------------------------------------------------------
-let half = mean(v(vdd))/2
-let early_late_ns = -1e99
-meas tran az_fall  when v(az)=$&half  fall=1 td=365n
-meas tran col_fall when v(col)=$&half fall=1 td=365n
-let early_late_ns = (col_fall - az_fall)*1e9
-if early_late_ns le -1e98
-  quit 1
-end
+* A read runs from its precharge to the next one. az must be closed from 5 ns
+* into the precharge until the last ph1 of AZ starts to fall, open once, and be
+* open 5 ns into the pd that cuts read 3.
+compose read_start  values 60n   1026n  2060n
+compose read_closed values 65n   1031n  2065n
+compose read_open   values 473n  1223n  2473n
+compose read_end    values 1026n 1776n  2600n
+let cut_closed = 1781n
+let pd_on      = 1935.5n
+let pd_open    = 1940.5n
+let pd_off     = 2060n
 
 * ------------------------------------------------------------------------------
 * Smallest crs to crr non-overlap
 * ------------------------------------------------------------------------------
 * Every interval in which both gates are below half the supply is a gap. An
 * overlap, where both are above it at once, is printed as a negative gap.
+let half = mean(v(vdd))/2
 let upper = (v(crs) + v(crr) + abs(v(crs) - v(crr)))/2
 let lower = (v(crs) + v(crr) - abs(v(crs) - v(crr)))/2
 let both_low = upper lt half
@@ -247,17 +269,18 @@ if crs_crr_gap_ns le -1e98
 end
 
 * ------------------------------------------------------------------------------
-* Mean supply current over the two reads
+* Mean supply current over reads 1 and 2
 * ------------------------------------------------------------------------------
 let idd_ua = -1e99
-meas tran idd_mean avg i(vdd) from=226n to=1626n
+meas tran idd_mean avg i(vdd) from=326n to=1776n
 let idd_ua = -idd_mean*1e6
 if idd_ua le -1e98
   quit 1
 end
 
-echo "early_late_ns = $&early_late_ns"
 echo "crs_crr_gap_ns = $&crs_crr_gap_ns"
 echo "idd_ua = $&idd_ua"
 .endc
+
+.include benches/include/az_latch_measure.spice
 .end

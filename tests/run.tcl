@@ -440,9 +440,9 @@ test wake_history_reads_counted {
 # ------------------------------------------------------------------------------
 # OTA gain search, on amplifiers of known gain
 # ------------------------------------------------------------------------------
-# Runs a case deck through ngspice from the project root, with the bench's own
+# Runs a case deck through ngspice from the project root, with a bench's own
 # measure included, and returns its "name = value" figures, or the error.
-proc ota_measure {name} {
+proc case_figures {name} {
     set deck [file join $::cases $name]
     if {[catch {exec sh -c "cd [list $::root] && ngspice -b [list $deck] 2>&1"} output]} {
         set lines [lsearch -all -inline [split $output "\n"] "ERROR:*"]
@@ -460,7 +460,7 @@ proc ota_measure {name} {
 test ota_gain_known_answer {
     # g (1 - (vod/A)^2) with g = 2000 and A = 1 V: 64.06 dB at -0.45 V,
     # 66.02 dB at 0, 62.89 dB at +0.55 V, the least at the upper end
-    set figures [ota_measure ota_gain_sym.sp]
+    set figures [case_figures ota_gain_sym.sp]
     near [dict get $figures low_db] 64.055 0.01
     near [dict get $figures mid_db] 66.021 0.01
     near [dict get $figures high_db] 62.892 0.01
@@ -469,15 +469,77 @@ test ota_gain_known_answer {
 
 test ota_gain_low_end_worse {
     # A = 0.6 V below zero: 58.84 dB at -0.45 V is now the least
-    near [dict get [ota_measure ota_gain_lowworse.sp] min_db] 58.84 0.01
+    near [dict get [case_figures ota_gain_lowworse.sp] min_db] 58.84 0.01
 }
 
 test ota_gain_swing_short {
-    fails {ota_measure ota_gain_short.sp} "*never reaches 0.55 V*"
+    fails {case_figures ota_gain_short.sp} "*never reaches 0.55 V*"
 }
 
 test ota_gain_never_balanced {
-    fails {ota_measure ota_gain_offset.sp} "*never balance*"
+    fails {case_figures ota_gain_offset.sp} "*never balance*"
+}
+
+# ------------------------------------------------------------------------------
+# Auto-zero openings, on az, az_b and col waveforms of known timing
+# ------------------------------------------------------------------------------
+test az_once_known_answer {
+    # az 0.4 and 0.6 ns after the last ph1 starts to fall, col 0.8 and 1.5 ns later
+    set figures [case_figures az_once.sp]
+    near [dict get $figures az_openings] 1 0
+    near [dict get $figures az_early_openings] 0 0
+    near [dict get $figures az_open_delay_ns] 0.6 0.01
+    near [dict get $figures early_late_ns] 0.8 0.01
+    near [dict get $figures early_late_max_ns] 1.5 0.01
+    near [dict get $figures az_pd_v] 0 0.001
+}
+
+test az_once_later_read_faster {
+    set figures [case_figures az_once_swapped.sp]
+    near [dict get $figures az_open_delay_ns] 0.6 0.01
+    near [dict get $figures early_late_ns] 0.8 0.01
+    near [dict get $figures early_late_max_ns] 1.5 0.01
+}
+
+test az_twice_first_read {
+    set figures [case_figures az_twice.sp]
+    near [dict get $figures az_openings] 2 0
+    near [dict get $figures az_early_openings] 1 0
+    near [dict get $figures early_late_ns] 0.8 0.01
+}
+
+test az_twice_second_read {
+    # the cut read's az, open where its window starts, adds one early opening
+    set figures [case_figures az_twice_late.sp]
+    near [dict get $figures az_openings] 2 0
+    near [dict get $figures az_early_openings] 2 0
+}
+
+test az_open_on_later_ph1 {
+    set figures [case_figures az_open_late.sp]
+    near [dict get $figures az_openings] 1 0
+    near [dict get $figures az_open_delay_ns] 50.6 0.01
+}
+
+test az_not_cleared_by_pd {
+    near [dict get [case_figures az_not_cleared.sp] az_pd_v] 1.2 0.001
+}
+
+test az_b_not_cleared_by_pd {
+    # az at 0.6 V, az_b at 0.3 V: the PMOS line's 1.5 V is the larger
+    near [dict get [case_figures az_b_not_cleared.sp] az_pd_v] 1.5 0.001
+}
+
+test az_never_closes {
+    fails {case_figures az_never_closes.sp} "*az never closes in read 2*"
+}
+
+test az_never_opens {
+    fails {case_figures az_never_opens.sp} "*az never opens in read 1*"
+}
+
+test az_missing_node {
+    fails {case_figures az_missing.sp} "*v(az) or v(az_b) missing*"
 }
 
 # ------------------------------------------------------------------------------
