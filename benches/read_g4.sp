@@ -26,7 +26,7 @@ read_g4 -- dark, low, settling and full-scale reads at gain 4
 
 * column differences of the lit reads
 .param clow   = 0.06
-.param csettle = 0.229
+.param csettle = 0.234
 .param cfull  = 0.24
 
 * ------------------------------------------------------------------------------

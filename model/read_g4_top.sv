@@ -21,7 +21,7 @@ module read_g4_top;
 
     // column differences of the lit reads, and the light's off level
     localparam real CLOW     = 0.06;
-    localparam real CSETTLE  = 0.229;
+    localparam real CSETTLE  = 0.234;
     localparam real CFULL    = 0.24;
     localparam real DARK     = -0.1;
 
@@ -102,18 +102,19 @@ module read_g4_top;
     // Bench light servo
     // -------------------------------------------------------------------------
     // The light stops on the difference of two replica columns, each an exact
-    // function of its diode. The current is renewed every 20 ps, far inside
-    // the servo's time constant of about 1.5 ns.
-    function automatic real replica(input real diode);
-        real swing;
-        swing = diode - VD_RESET;
+    // function of its diode's swing. As the bench's replica diodes do, the
+    // swing is the one that the diode's charge leaves once its column has
+    // settled, without the column's lag coupled back through the follower.
+    // The current is renewed every 20 ps, far inside the servo's time
+    // constant of about 1.5 ns.
+    function automatic real replica(input real swing);
         return REP_GAIN * swing + REP_CURV * swing * swing;
     endfunction
 
     initial forever begin
         real share;
         #0.02;
-        share = (light - (replica(diode_ref) - replica(diode_sig))) / BAND;
+        share = (light - (replica(channel.pixel_ref.dv) - replica(channel.pixel_sig.dv))) / BAND;
         i_sig = I_LIGHT * (share < 0.0 ? 0.0 : (share > 1.0 ? 1.0 : share));
     end
 
