@@ -170,7 +170,9 @@ xts    ts     pdb    vss    vss  sky130_fd_pr__nfet_01v8
 * One quarter of a column load
 xclp   vbncol pg     vdd    vdd  sky130_fd_pr__pfet_01v8
 + w=5    l=1     ad=1.45  as=1.45  pd=10.58  ps=10.58
-xcln   vbncol vbncol vss    vss  sky130_fd_pr__nfet_01v8
-+ w=1    l=4     ad=0.29  as=0.29  pd=2.58   ps=2.58
+xcln   vbncol vbncol clr    vss  sky130_fd_pr__nfet_01v8
++ w=2    l=2     ad=0.58  as=0.58  pd=4.58   ps=4.58   nf=2
+xclr   clr    vss    vss         sky130_fd_pr__res_high_po
++ w=0.69 l=240
 
 .ends bias
