@@ -7,28 +7,28 @@
 // -----------------------------------------------------------------------------
 // Bias
 // -----------------------------------------------------------------------------
-localparam real T_BIAS_START = 2.2086198e-07;  // PD release to bias currents within 1%, s
+localparam real T_BIAS_START = 2.20895138e-07;  // PD release to bias currents within 1%, s
 
 // -----------------------------------------------------------------------------
 // Pixel and column load
 // -----------------------------------------------------------------------------
-localparam real VD_RESET     = 2.5603498;  // diode after the reset release, column settled, V
-localparam real CD_RESET     = 1.95319378e-14;  // diode node capacitance at VD_RESET, F
-localparam real CD_SLOPE     = -2.70662867e-15;  // its slope against the diode voltage, F/V
-localparam real COL_RESET    = 1.31291439;  // column with the diode at VD_RESET, V
-localparam real COL_GAIN     = 0.822111563;  // column against the diode swing
-localparam real COL_CURV     = -0.0103149;  // column curvature, 1/V
-localparam real REP_GAIN     = 0.826650917;  // replica column against the diode swing
-localparam real REP_CURV     = -0.00909418795;  // replica column curvature, 1/V
-localparam real TAU_COL      = 1.69065757e-08;  // column with Cs on it, s
-localparam real SLEW_COL     = 6982076.61;  // column's fastest fall with Cs on it, V/s
-localparam real CGS_RATIO    = 0.0551331998;  // diode move per volt of its column's move
+localparam real VD_RESET     = 2.54172656;  // diode after the reset release, column settled, V
+localparam real CD_RESET     = 2.95983314e-14;  // diode node capacitance at VD_RESET, F
+localparam real CD_SLOPE     = -2.96521297e-15;  // its slope against the diode voltage, F/V
+localparam real COL_RESET    = 1.23205319;  // column with the diode at VD_RESET, V
+localparam real COL_GAIN     = 0.799767918;  // column against the diode swing
+localparam real COL_CURV     = 0.0155970086;  // column curvature, 1/V
+localparam real REP_GAIN     = 0.800827653;  // replica column against the diode swing
+localparam real REP_CURV     = 0.0156538322;  // replica column curvature, 1/V
+localparam real TAU_COL      = 1.01423626e-08;  // column with Cs on it, s
+localparam real SLEW_COL     = 6161686.58;  // column's fastest fall with Cs on it, V/s
+localparam real CGS_RATIO    = 0.45115863;  // diode move per volt of its column's move
 
 // -----------------------------------------------------------------------------
 // OTA with its capacitors
 // -----------------------------------------------------------------------------
-localparam real A0           = 5615.72436;  // open-loop gain to the read's output
-localparam real GM           = 0.000454522515;  // differential transconductance, S
+localparam real A0           = 5615.72433;  // open-loop gain to the read's output
+localparam real GM           = 0.000454522511;  // differential transconductance, S
 localparam real I_SLEW       = 2.25053699e-05;  // mean of source and sink current, A
 localparam real C_LOAD       = 1.355e-12;  // load on each output in amplify, F
 
