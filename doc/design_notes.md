@@ -452,7 +452,7 @@ bring it down. None of them was run.
 
 | # | Block | Failure | Cause | Fix |
 |---|---|---|---|---|
-| 50 | `noise` | The row selects gave 20.07 uV at tt, against 26.37 uV for 4kT gds at their operating point | The kit gives a fully-on `nfet_g5v0d10v5` a wrong channel thermal noise, low here (low or NaN in general) | The select's own generator is left out of the sums, and a resistor at 1/gds, copied across each select by a current-controlled source, stands in for it; both figures are printed (`select_kit_uv`, `select_uv`) |
+| 50 | `noise` | The row selects gave 20.07 uV at tt, against 26.37 uV for 4kT gds at their operating point | The kit gives a fully-on `nfet_g5v0d10v5` a wrong channel thermal noise, low here (low or NaN in general) | The select's own generator is left out of the sums, and a resistor at 1/gds, copied across each select by a current-controlled source, stands in for it; both figures were printed (`select_kit_uv`, `select_uv`) until the estimate of section 17, which prints the stand-in's share alone |
 
 ## 16. Benches as loaded, and CI time
 
@@ -479,3 +479,111 @@ The whole CI run on a clean clone of commit d535e5e, with `wake_history`, the re
 nothing else running, against 1423 and 1534 s recorded for the runs on commits 11fb4ab and 862828b,
 which had neither the new benches nor the shorter `power` and `ota_gain`. Its longest phases were
 the spec runs of `signoff run signoff/oricol.toml` (1077 s) and its faults (224 s).
+
+## 17. Noise as CDS sees it
+
+`noise` runs `.noise` twice on the same channel at gain 4 and combines the two samples of a read
+device by device. The auto-zero run closes the auto-zero switches, so the OTA is in unity feedback,
+and its output is the charge that Cs keeps when they open, referred to the column: the column
+difference less k = (Ctot - Cf)/Cs times the summing-node difference. The amplify run is the
+output referred through the mid-band gain. A held copy of the capacitor network and the OTA gives
+Cs, Cf and the summing-node total Ctot of the corner from 1 MHz AC currents, and kT/C is
+2 kT Ctot / Cs^2. For each device the referred spectra a (auto-zero) and b (amplify) give
+a + b - 2 sqrt(a b) cos(2 pi f T) with T = 400 ns, the difference of two samples T apart, which
+doubles white noise and removes noise below about 1/(6T). The cosine term assumes that the two
+networks are in phase where it matters, below about 1/T = 2.5 MHz. The PGA's switches are left out
+of the auto-zero run, because what they sample there is the kT/C term (133.8 uV alone at tt). The
+OTA's cross term is shared evenly between its two samples. `scripts/noise_post.tcl` makes the
+figures from the spectra that the deck writes, with known-answer tests of the weighting (white
+noise, 1/f against its closed form, a low tone).
+
+The table gives the shares of the channel as it stood before the work of sections 18 and 19
+(commit 82e9f9d with the circuits of c2aaeaa, schematic), CDS-weighted and, after the slash, in the
+earlier flat form, the amplify spectra doubled from 1 kHz to 1 GHz, in uV at the column.
+
+| Share | tt | ss | ff |
+|---|---|---|---|
+| Followers | 314.95 / 423.55 | 274.56 / 371.67 | 357.42 / 477.65 |
+| Column loads | 117.32 / 109.55 | 104.85 / 98.34 | 134.35 / 124.72 |
+| Row selects | 45.02 / 39.20 | 42.82 / 37.75 | 50.29 / 43.88 |
+| PGA switches, amplify | 19.37 / 27.39 | 18.08 / 25.57 | 36.51 / 51.64 |
+| OTA, auto-zero sample | 156.76 / 102.80 | 124.33 / 91.67 | 191.03 / 116.75 |
+| OTA, amplify sample | 98.65 / 102.80 | 87.14 / 91.67 | 112.78 / 116.75 |
+| kT/C | 158.52 | 133.35 | 190.32 |
+| Total | 418.08 / 489.85 | 359.69 / 429.51 | 484.87 / 558.38 |
+| Cs, Cf, Ctot (fF) | 499.3, 124.8, 755.8 | 583.8, 146.0, 866.9 | 423.2, 105.8, 656.1 |
+
+The auto-zero sample of the OTA alone is 159.4 uV at tt (k = 1.264). The flat form is no bound on
+the weighted one: once the column's flicker noise was gone (section 18) the flat total fell to
+238.2 uV at tt and the weighted one to 268.7 uV, because the column's thermal noise reaches Cs in
+auto-zero through the column's own pole, about 16 MHz, wider than the amplify loop.
+
+| # | Block | Failure | Cause | Fix |
+|---|---|---|---|---|
+| 52 | `noise` | The first run of the two-run deck gave no figures: the capacitances, the gain and the integrated totals read as unknown vectors | Every ngspice analysis makes a new plot, and a vector of an earlier plot is not found from a later one, so `let` lines that mixed them failed | Each scalar is kept as a control variable right after its analysis, the spectra are written from the plot before the integrated one (`setplot previous`), and any ngspice error voids the run |
+
+## 18. Column noise shares
+
+The followers, the column loads and the row selects were brought to their budgets of 100, 60 and
+30 uV at tt. The follower has 16 times the gate area of the old 1.5/0.5 device at W/L = 8
+(10/1.2), the same in the dark pixel, because flicker noise falls with area and a wider device
+keeps the column up for the load's degeneration. The select is 7/0.5. The sink is 8/2 over four
+`res_high_po` units of 0.69/240 in parallel (about 28 kohm, 0.3 V), which cuts its noise current
+by more than half, and the `vbncol` reference diode is 2/2 over one such unit, so that the 4:1
+ratio holds at every resistor corner. The shares on commit e7a7d88 (schematic), against those of
+section 17, are given in the table in uV at the column. A run of the merged main (29c7640) gave the
+same figures.
+
+| Share | Budget (tt) | tt | ss | ff |
+|---|---|---|---|---|
+| Followers | 100 | 314.95 to 91.80 | 274.56 to 80.09 | 357.42 to 105.21 |
+| Column loads | 60 | 117.32 to 42.31 | 104.85 to 36.08 | 134.35 to 49.62 |
+| Row selects | 30 | 45.02 to 23.63 | 42.82 to 22.14 | 50.29 to 26.81 |
+| Total | | 418.08 to 268.73 | 359.69 to 225.12 | 484.87 to 320.43 |
+
+The follower's gate loads the diode. The pixel block run of the `model` bench at tt gives a diode
+capacitance of 29.60 fF at the reset level (19.53 before), a gate-source coupling ratio of 0.451
+(0.055) and a column time constant of 10.1 ns (16.9), so the reads settle faster (`settle_g4`
+150.5 ns at tt against 181.3) and the switches' residue is smaller. The conversion gain falls from
+6.74 to 4.33 uV per electron, so the channel's noise in electrons stays about 62 e- while a 0.5 V
+column swing holds 115k rather than 74k electrons, 3.9 dB more range. The pixel's own reset noise
+grows in electrons with the diode's capacitance. The column's lowest level, the reset level less
+0.5 V, is 0.703, 0.652 and 0.744 V at tt, ss and ff (0.759, 0.686 and 0.836 before), 0.246, 0.268
+and 0.192 V above the sink's saturation (from a DC sweep of a scratch copy of the noise deck), and
+its highest is 1.236, 1.195 and 1.287 V (`read_g4.col_max_v`). The reads on the new cells (commit
+3318a1f with the light of 19707be) hold every row at tt, ss and ff.
+
+| # | Block | Failure | Cause | Fix |
+|---|---|---|---|---|
+| 53 | bench light | With the new follower `read_g4` stopped at tt on a settling step of 0.6295 V | The servo stopped the light on replica pixels that copy each diode as it stands. The follower's gate capacitance, 19.5 fF against 0.95 fF, makes the diode follow 45 % of the column's lag, so after the light stopped the diode fell another 48 mV as the column settled | The replica diodes track the channel's diodes between windows and take the same photocurrent on their own during a window, with a column that never lags, so the servo stops on the level that the charge leaves once the column has settled (19707be). The settle read's target is 0.234 V (a 0.50 V step at every corner), and the model's servo reads the same settled swing |
+| 54 | `col_load` | A first sizing (sink 16/4 over 0.69/200 units, select 5 wide) left the loads at 55.8 uV and the selects at 27.8 uV at tt, well above the flat estimate | The long, wide sink's gate capacitance bypassed the degeneration above about 17 MHz, and the auto-zero sample passes that band through the column's pole | A shorter sink, 8/2 |
+
+## 20. Phase driver bench on the sequencer's protocol
+
+`phase_driver` drives the driver with the sequencer's outputs as the RTL gives them, taken from an
+Icarus run of `rtl/sequencer.sv`: a read from PRE at gain 1, a read from HOLD through SEL at gain 4,
+a third read cut by `pd` 10 ns into its last AZ cycle, and the read taken again after the wake.
+`benches/include/az_latch_measure.spice` counts the auto-zero openings of each read (az above half
+the supply and `az_b` below it is closed), the openings between the precharge and the last ph1 of
+AZ, the delay from that ph1's fall to az's, the early-to-late phase at the one opening of each
+read, and the drive left on az in power-down. Tests run it on small decks of known answer in
+`tests/cases/az_*.sp`. The figures on commit e3c3d1a (schematic) are given in the table, against
+the old bench on c2aaeaa.
+
+| Figure | tt | ss | ff | Row |
+|---|---|---|---|---|
+| `early_late_ns`, old bench | 0.7417 | 1.2234 | 0.5533 | |
+| `early_late_ns`, smallest of the reads | 0.7428 | 1.225 | 0.553 | `early_late` |
+| `early_late_max_ns`, largest | 0.743 | 1.226 | 0.5542 | `early_late_slowest` |
+| `crs_crr_gap_ns` | 2.227 | 2.059 | 2.291 | `cr_overlap` |
+| `az_openings`, most in one read | 1 | 1 | 1 | `az_openings` (exactly 1) |
+| `az_early_openings` | 0 | 0 | 0 | `az_early_openings` |
+| `az_open_delay_ns` | 0.8455 | 1.194 | 0.69 | `az_open_delay` (at most 2) |
+| `az_pd_v`, az drive in power-down | 6.9e-8 | 1.0e-6 | 7.8e-8 | `az_pd_open` (at most 0.1 V) |
+
+Three one-line slips of the latch, each on a scratch copy at tt, fail the new rows: a latch that
+never sets (two openings a read, four early), one cleared on every ph1 (the same) and one that
+`pd` does not clear (`az_pd_v` 1.8 V). The old bench passed the first. The supply current is now
+averaged over 326 to 1776 ns, so `idd_ua` (4.87 uA at tt) is not comparable with the old figure.
+The bench takes 155 s at tt against 96 s.
+
