@@ -77,23 +77,24 @@ xvnn   vnc    vbn    vns    vss  sky130_fd_pr__nfet_01v8
 xvns   vns    pdb    vss    vss  sky130_fd_pr__nfet_01v8
 + w=1    l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58
 
-* vbp, 20 uA
+* vbp, 10 uA
 * Cascoded and switched as the OTA sources, whose drain sits 1 V off the
 * diode level. The OTA sources carry 100 uA against a 45 uA controlled tail,
 * so the Vth mismatch of xvpp and xvpn set most of the output CM spread at
-* 5 uA; four times the area halves it.
+* 5 uA. The replica follows vbp, so four times the area gave no less spread
+* than twice (DC output CM sigma 2.98 against 3.00 mV at sf, 1.62 V, -20 C).
 xvpn   vpn    vbn    vpns   vss  sky130_fd_pr__nfet_01v8
-+ w=16   l=1     ad=4.64  as=4.64  pd=32.58  ps=32.58  nf=4
++ w=8    l=1     ad=2.32  as=2.32  pd=16.58  ps=16.58  nf=2
 xvpns  vpns   pdb    vss    vss  sky130_fd_pr__nfet_01v8
-+ w=4    l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58   nf=4
++ w=2    l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58   nf=2
 xvpnc  vbp    vbcn   vpn    vss  sky130_fd_pr__nfet_01v8
-+ w=16   l=1     ad=4.64  as=4.64  pd=32.58  ps=32.58  nf=4
++ w=8    l=1     ad=2.32  as=2.32  pd=16.58  ps=16.58  nf=2
 xvpc   vbp    vbcp   vpc    vdd  sky130_fd_pr__pfet_01v8
-+ w=64   l=1     ad=18.56 as=18.56 pd=128.58 ps=128.58 nf=8
++ w=32   l=1     ad=9.28  as=9.28  pd=64.58  ps=64.58  nf=4
 xvpp   vps    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8
-+ w=20   l=0.5   ad=5.8   as=5.8   pd=40.58  ps=40.58  nf=4
++ w=10   l=0.5   ad=2.9   as=2.9   pd=20.58  ps=20.58  nf=2
 xvps   vpc    pd     vps    vdd  sky130_fd_pr__pfet_01v8
-+ w=8    l=0.15  ad=2.32  as=2.32  pd=16.58  ps=16.58  nf=4
++ w=4    l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58   nf=2
 
 * vbcn, 2.5 uA
 * Long enough to give the OTA sinks 0.2 V or more at ss, which the low end
@@ -103,68 +104,71 @@ xcnp   vbcn   pg     vdd    vdd  sky130_fd_pr__pfet_01v8
 xcnd   vbcn   vbcn   vss    vss  sky130_fd_pr__nfet_01v8
 + w=1    l=8     ad=0.29  as=0.29  pd=2.58   ps=2.58
 
-* vbcp, 10 uA
+* vbcp, 5 uA
 * vbcp drives the OTA cascode gates, and vbp follows it through xvpc. At
 * 2.5 uA it slewed for 300 ns at ss and held the tail replica out of 1%,
-* so xcpn is four fingers of the old device.
+* so xcpn is two fingers of the old device.
 xcpn   vbcp   vbn    vss    vss  sky130_fd_pr__nfet_01v8
-+ w=8    l=1     ad=2.32  as=2.32  pd=16.58  ps=16.58  nf=4
++ w=4    l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58   nf=2
 * A diode at the cascodes' density over a resistor puts the folding nodes
 * one IR drop (about 0.2 V) below vdd. The beta-multiplier current makes IR
 * rise with temperature, as the sources' saturation voltage does. A dense
 * diode alone left the sources 0.28 V and the cascodes 0.15 V at 1.62 V and
 * 85 C.
-xcpr   vdd    vcpr   vss          sky130_fd_pr__res_high_po
+* Two segments of the resistor hold IR at half the current. One of twice
+* the length left vbcp 3 mV high, because its end resistance is not doubled.
+xcpr1  vdd    vcpm   vss          sky130_fd_pr__res_high_po
++ w=0.69 l=40
+xcpr2  vcpm   vcpr   vss          sky130_fd_pr__res_high_po
 + w=0.69 l=40
 xcpd   vbcp   vbcp   vcpr   vdd  sky130_fd_pr__pfet_01v8
-+ w=32   l=1     ad=9.28  as=9.28  pd=64.58  ps=64.58  nf=4
++ w=16   l=1     ad=4.64  as=4.64  pd=32.58  ps=32.58  nf=2
 
 * ------------------------------------------------------------------------------
 * Tail replica and column reference
 * ------------------------------------------------------------------------------
 
-* vbtail, 25 uA
-* A copy of one OTA side on vbp, eleven source fingers (55 uA) with their
-* switch and cascode, feeds six sink fingers on vbn (30 uA) at its folding
-* node, as the OTA's 20 source fingers feed 11 sink and fixed tail fingers.
-* The 25 uA left for the diode follows the OTA sources and sinks, so the
-* errors of the vbp and vbn references reach the replica as they reach the
-* tail, and at sf and fs the two skew apart in both alike.
+* vbtail, 15 uA
+* A copy of part of one OTA side on vbp, six source fingers (30 uA) with
+* their switch and cascode, feeds three sink fingers on vbn (15 uA) at its
+* folding node, as the OTA's 20 source fingers feed 11 sink and fixed tail
+* fingers. The 15 uA left for the diode follows the OTA sources and sinks,
+* so the errors of the vbp and vbn references reach the replica as they
+* reach the tail, and at sf and fs the two skew apart in both alike.
+* Scaled from eleven, six and five fingers by finger count at the OTA's
+* widths, which holds vbtail within 1.1 mV at tt, ss, ff, sf and fs. At half
+* the widths the diode carried 80% rather than 50% at ss and vbtail rose
+* 35 mV. The DC output CM sigma at sf, 1.62 V, -20 C rose from 2.98 to
+* 3.3 mV; three, two and one fingers gave 6.0 mV.
 xtpp   tps    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8
-+ w=55   l=0.5   ad=15.95 as=15.95 pd=110.58 ps=110.58 nf=11
++ w=30   l=0.5   ad=8.7   as=8.7   pd=60.58  ps=60.58  nf=6
 xtps   tfold  pd     tps    vdd  sky130_fd_pr__pfet_01v8
-+ w=22   l=0.15  ad=6.38  as=6.38  pd=44.58  ps=44.58  nf=11
++ w=12   l=0.15  ad=3.48  as=3.48  pd=24.58  ps=24.58  nf=6
 xtpc   vbtail vbcp   tfold  vdd  sky130_fd_pr__pfet_01v8
-+ w=80   l=1     ad=23.2  as=23.2  pd=160.58 ps=160.58 nf=10
++ w=48   l=1     ad=13.92 as=13.92 pd=96.58  ps=96.58  nf=6
 xtnc   tfold  vbcn   tsink  vss  sky130_fd_pr__nfet_01v8
-+ w=24   l=1     ad=6.96  as=6.96  pd=48.58  ps=48.58  nf=6
++ w=12   l=1     ad=3.48  as=3.48  pd=24.58  ps=24.58  nf=3
 xtnn   tsink  vbn    tsw    vss  sky130_fd_pr__nfet_01v8
-+ w=24   l=1     ad=6.96  as=6.96  pd=48.58  ps=48.58  nf=6
-* The switch is six single-finger devices because one w=6 nf=6 device made
-* the operating point of the bias fail in ngspice's default mode.
++ w=12   l=1     ad=3.48  as=3.48  pd=24.58  ps=24.58  nf=3
+* The switch is made of single-finger devices because one w=6 nf=6 device
+* made the operating point of the bias fail in ngspice's default mode.
 xtns1  tsw    pdb    vss    vss  sky130_fd_pr__nfet_01v8
 + w=1    l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58
 xtns2  tsw    pdb    vss    vss  sky130_fd_pr__nfet_01v8
 + w=1    l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58
 xtns3  tsw    pdb    vss    vss  sky130_fd_pr__nfet_01v8
 + w=1    l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58
-xtns4  tsw    pdb    vss    vss  sky130_fd_pr__nfet_01v8
-+ w=1    l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58
-xtns5  tsw    pdb    vss    vss  sky130_fd_pr__nfet_01v8
-+ w=1    l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58
-xtns6  tsw    pdb    vss    vss  sky130_fd_pr__nfet_01v8
-+ w=1    l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58
 
-* Five of the nine fingers of the OTA controlled tail and its enable switch.
-* At one fifth of the old 25 uA tail the OTA enable in PRE pulled vbtail out
-* of 1% for 150 ns through the precharge switch. vmeas reads the replica
-* drain current for the start-up testbench.
+* Three of the nine fingers of the OTA controlled tail and its enable
+* switch. At one fifth of the old 25 uA tail the OTA enable in PRE pulled
+* vbtail out of 1% for 150 ns through the precharge switch. vmeas reads the
+* replica drain current for the start-up testbench.
 vmeas  vbtail rd     0
 * xtn and xts are drawn as fingers of xtailc and xtails, junctions included
 xtn    rd     vbtail ts     vss  sky130_fd_pr__nfet_01v8
-+ w=20   l=1     ad=5.8   as=5.8   pd=40.58  ps=40.58  nf=5
++ w=12   l=1     ad=3.48  as=3.48  pd=24.58  ps=24.58  nf=3
 xts    ts     pdb    vss    vss  sky130_fd_pr__nfet_01v8
-+ w=5    l=0.15  ad=1.45  as=1.45  pd=10.58  ps=10.58  nf=5
++ w=3    l=0.15  ad=0.87  as=0.87  pd=6.58   ps=6.58   nf=3
 
 * vbncol, 2.5 uA
 * One quarter of a column load

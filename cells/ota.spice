@@ -37,7 +37,7 @@ xtails tsrc  en    vss   vss  sky130_fd_pr__nfet_01v8
 * ------------------------------------------------------------------------------
 
 * PMOS sources, 50 uA each
-* 2.5 x the bias vbp reference and its switch. Short L keeps the gate load
+* 5 x the bias vbp reference and its switch. Short L keeps the gate load
 * on vbp small for the bias start. The enable switch sits on the drain side:
 * a source switch let the source float low when off, and the source step
 * at enable kicked vbp by 0.17 V through Cgs, which rang for 150 ns.
