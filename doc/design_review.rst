@@ -10,9 +10,12 @@ specification, and each finding was fixed in the plan (R1 to R8). The first
 transistor-level channel was then reviewed from its netlists and waveforms
 (C1 to C4, D1 to D6), and the plan of the drawn core and the model from its
 sections on matching, routing and the model (L1 to L4). The built channel with
-its drawn core, model, sequencer flow and datasheet was reviewed last (V1 to
-V10). The table gives each failing case, its severity, the fix and the test or
-run that covers it.
+its drawn core, model, sequencer flow and datasheet was reviewed next (V1 to
+V10). The wake and noise work was reviewed from its benches, a reproduced
+noise run and an operating point of the bias block (N1 to N4), and the noise
+budget and power plan from runs of an auto-zero-configured PGA, the poly
+resistor and the column at ss (P1 to P4). The table gives each failing case,
+its severity, the fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -344,3 +347,78 @@ run that covers it.
      - ``read_g4_worst_first_on_ref``, ``read_g4_worst_last_on_sig``,
        ``read_g4_hold_move_picks`` and ``read_g4_column_max_without_ref`` of
        ``make test``.
+   * - N1
+     - The noise row's figure doubled the amplify-phase spectra from 1 kHz
+       to 1 GHz, so the followers' flicker noise, which CDS largely removes,
+       was counted twice, and the figure moved with the band's lower end.
+     - high
+     - ``noise.input_uv`` is the CDS-weighted estimate, each device's two
+       samples combined as a + b - 2 sqrt(a b) cos(2 pi f T) over the 400 ns
+       from the auto-zero opening to the hold; the flat doubled figure is
+       printed beside it as ``flat_input_uv``, every share in both forms.
+     - ``noise`` at tt, ss and ff (rows ``noise`` and ``noise_corners``,
+       stretch); known-answer tests ``noise_white_twice``,
+       ``noise_flicker_closed_form`` and ``noise_low_tone_removed``, and the
+       missing, garbled and incomplete-run tests of ``make test``.
+   * - N2
+     - The auto-zero sample was weighted through the PGA's closed loop,
+       the OTA's auto-zero sample was taken from the amplify run, and kT/C
+       used the same capacitors at every corner.
+     - medium
+     - A second ``.noise`` run in auto-zero, the OTA in unity feedback,
+       whose output is the column difference less (Ctot - Cf)/Cs times the
+       summing-node difference; Cs, Cf and Ctot of the corner from a held
+       copy of the network, for k and for kT/C.
+     - ``noise`` at tt, ss and ff, printing ``cs_ff``, ``cf_ff``,
+       ``ctot_ff`` and ``k_az`` (design notes section 17).
+   * - N3
+     - The ``phase_driver`` bench drove the old protocol, so az opened twice
+       and a latch that failed to set or hold passed.
+     - medium
+     - The stimulus is the sequencer's, from an Icarus run of the RTL, with
+       a read from HOLD through SEL and a ``pd`` in mid-AZ; a tested include
+       counts the openings of each read, the early openings and the drive
+       left by ``pd``.
+     - ``phase_driver`` at every corner (rows ``az_openings``,
+       ``az_early_openings``, ``az_open_delay``, ``az_pd_open``,
+       ``early_late``, ``early_late_slowest``, ``cr_overlap``); three latch
+       slips on scratch copies fail them (design notes section 20).
+   * - N4
+     - The datasheet said that CDS removes flicker noise well below
+       2.5 MHz; the weight falls below 1 only under about 417 kHz.
+     - low
+     - The datasheet states the weighting as it is, and the followers, loads
+       and selects are sized against the weighted budget.
+     - Datasheet section 9; rows ``noise_followers``, ``noise_loads`` and
+       ``noise_selects`` at tt.
+   * - P1
+     - The OTA's auto-zero sample in unity feedback is a share of its own,
+       and the OTA's noise comes from its folding sources and sinks more
+       than from its pair, so a quieter pair alone cannot reach the budget.
+     - high
+     - The auto-zero and amplify samples are printed as shares of their own
+       (``ota_az_uv``, ``ota_amp_uv``). Open: bringing them to 95 and 75 uV
+       goes with the OTA's redesign and the core's redraw.
+     - ``noise`` at tt, ss and ff; the stretch rows ``noise`` and
+       ``noise_corners`` print the total until then.
+   * - P2
+     - The tail replica at half its finger widths carried 80 % rather than
+       50 % of its diode current at ss and raised ``vbtail`` by 35 mV.
+     - high
+     - The replica is scaled by its finger count at the OTA's widths.
+     - ``bias_op`` at tt, ss, ff, sf and fs; ``cm``, ``bias_start`` and
+       ``make mismatch`` (design notes section 19).
+   * - P3
+     - The power cuts of the plan did not reach the 200 uA aim.
+     - medium
+     - The replica at six of eleven source fingers, the vbp and vbcp
+       references at half their area.
+     - ``power`` at tt (row ``i_active_aim``).
+   * - P4
+     - kT/C was 160 uV with the corner's capacitors, not 153, and each
+       100 fF on the summing nodes adds about 10 uV.
+     - medium
+     - kT/C is taken from Cs and the summing-node total of the same corner.
+       Open: the summing-node parasitic is budgeted with the OTA's redesign.
+     - ``noise`` at tt, ss and ff (``ktc_uv``).
+
