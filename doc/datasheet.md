@@ -187,27 +187,30 @@ power-down with the clock running, from both supplies and from the `vcm` and `vr
 ## 9. Noise
 
 The noise is an estimate from `.noise` plus kT/C, because ngspice has no periodic noise analysis.
-The amplify-phase noise of the OTA, the two pixel followers with their row selects, the column
-loads and the dark reference column, from 1 kHz to 1 GHz, is counted twice, because auto-zero
-samples the same noise onto Cs, and the kT/C charge of each summing node is added. The pixel reset
-noise is left out. Every share is referred to the signal column at gain 4 (`noise`, schematic, same
-CI run, at tt, where the row is judged), in uV rms. The ss and ff figures of a run on commit
-0038abb, before the replica bias, are given in `doc/design_notes.md` section 15.
+Each device's noise is taken through the network of each sample of a read (auto-zero with the OTA
+in unity feedback and the column's pole at Cs, amplify in the closed loop), and the two spectra are
+combined as the difference of two samples 400 ns apart, which doubles white noise and removes
+noise below about 417 kHz, with the kT/C charge of the summing nodes added for the corner's
+capacitors. The shares at gain 4 are referred to the signal column in uV rms, with the pixel reset
+noise left out (`noise`, schematic, same CI run). The table gives each against its budget at tt,
+with the total also in the earlier flat form, the amplify spectra from 1 kHz to 1 GHz doubled.
 
-| Share | tt |
-|---|---|
-| OTA | 104.6 |
-| Pixel followers | 299.4 |
-| Column loads | 77.4 |
-| Row selects | 26.4 |
-| kT/C | 152.9 |
-| Total | 488.0 |
-| Total, CDS-weighted over 400 ns | 381.2 |
+| Share | Budget at tt | tt | ss | ff |
+|---|---|---|---|---|
+| Pixel followers, both columns | 100 | 91.8 | 80.0 | 105.3 |
+| Column loads | 60 | 42.3 | 36.0 | 49.7 |
+| Row selects | 30 | 23.6 | 22.1 | 26.8 |
+| PGA switches, amplify sample | | 20.9 | 19.3 | 36.4 |
+| OTA, auto-zero sample | 95 | 160.9 | 128.6 | 194.4 |
+| OTA, amplify sample | 75 | 99.9 | 88.6 | 114.1 |
+| kT/C | 140 | 158.5 | 133.4 | 190.3 |
+| Total | 220 | 268.7 | 225.2 | 320.4 |
+| Total, flat form | | 238.2 | 206.7 | 280.8 |
 
-The estimate exceeds the specification's 250 uV stretch limit at tt. The followers' flicker noise
-sets it, and CDS removes flicker noise only well below 2.5 MHz. A larger follower gate area, a
-narrower noise bandwidth or a shorter CDS interval would bring it down; none of them is built
-(`doc/design_notes.md` section 15).
+The total exceeds the specification's 250 uV stretch limit at tt. The followers, the loads and the
+selects are within their budgets at tt, and the OTA's two samples and kT/C now set the figure. At
+the conversion gain of 4.33 uV per electron at tt (section 11), the channel adds about 62
+electrons rms at the diode.
 
 ## 10. Wake
 

@@ -558,6 +558,34 @@ its highest is 1.236, 1.195 and 1.287 V (`read_g4.col_max_v`). The reads on the 
 | 53 | bench light | With the new follower `read_g4` stopped at tt on a settling step of 0.6295 V | The servo stopped the light on replica pixels that copy each diode as it stands. The follower's gate capacitance, 19.5 fF against 0.95 fF, makes the diode follow 45 % of the column's lag, so after the light stopped the diode fell another 48 mV as the column settled | The replica diodes track the channel's diodes between windows and take the same photocurrent on their own during a window, with a column that never lags, so the servo stops on the level that the charge leaves once the column has settled (19707be). The settle read's target is 0.234 V (a 0.50 V step at every corner), and the model's servo reads the same settled swing |
 | 54 | `col_load` | A first sizing (sink 16/4 over 0.69/200 units, select 5 wide) left the loads at 55.8 uV and the selects at 27.8 uV at tt, well above the flat estimate | The long, wide sink's gate capacitance bypassed the degeneration above about 17 MHz, and the auto-zero sample passes that band through the column's pole | A shorter sink, 8/2 |
 
+## 19. Bias at the current it needs
+
+The tail replica is scaled by its finger count at the OTA's finger widths: six source fingers with
+their switch and cascode feed three sink fingers at its folding node, and the diode is three of the
+nine fingers of the OTA's controlled tail. The vbp and vbcp references run at half their area and
+current, and vbcp's resistor is two 40 um segments in series, because one segment of twice the
+length left `vbcp` 3 mV high (its end resistance is not doubled). `bias_op` gives the bias block's
+levels and its branches from `vdd` under the channel's loads. Before is commit c2aaeaa, after is
+commit 4f063c5, schematic, and the table gives `vbtail` at five corners and the branches at tt.
+
+| Figure | Before | After |
+|---|---|---|
+| `vbtail` at tt, ss, ff (V) | 0.67135, 0.69822, 0.64908 | 0.67136, 0.69816, 0.64914 |
+| `vbtail` at sf and fs, 1.62 V, -20 C (V) | 0.65697, 0.71810 | 0.65804, 0.71702 |
+| Tail replica (uA) | 52.24 | 28.49 |
+| vbp reference (uA) | 19.00 | 9.50 |
+| vbcp reference (uA) | 10.18 | 5.09 |
+| Beta-multiplier core (uA) | 9.50 | 9.50 |
+| vbn, vbcn, vbncol references (uA) | 4.75, 2.71, 2.72 | 4.75, 2.71, 2.72 |
+| Start-up (uA) | 0.54 | 0.54 |
+| Bias block (uA) | 101.64 | 63.31 |
+
+`vbtail` stays within 1.1 mV of its earlier level at all five corners. In `power` at tt the
+channel draws 194.15 uA from both supplies (232.5 before), 171.96 uA of it from `vdd`, so the
+project row `i_active_aim` (200 uA) is met. A replica of three, two and one fingers doubled the DC
+output CM spread at sf (sigma 6.0 against 3.3 mV in a scratch sweep), and four times the vbp
+reference's area gave no less spread than twice, because the replica follows `vbp`.
+
 ## 20. Phase driver bench on the sequencer's protocol
 
 `phase_driver` drives the driver with the sequencer's outputs as the RTL gives them, taken from an
