@@ -161,8 +161,10 @@ xtns3  tsw    pdb    vss    vss  sky130_fd_pr__nfet_01v8
 
 * Three of the nine fingers of the OTA controlled tail and its enable
 * switch. At one fifth of the old 25 uA tail the OTA enable in PRE pulled
-* vbtail out of 1% for 150 ns through the precharge switch. vmeas reads the
-* replica drain current for the start-up testbench.
+* vbtail out of 1% for 150 ns through the precharge switch. With the vbp
+* and vbcp references at half, three fingers start in 259 ns at ss and one
+* finger in 283 ns.
+* vmeas reads the replica drain current for the start-up testbench.
 vmeas  vbtail rd     0
 * xtn and xts are drawn as fingers of xtailc and xtails, junctions included
 xtn    rd     vbtail ts     vss  sky130_fd_pr__nfet_01v8
