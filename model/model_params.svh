@@ -7,14 +7,14 @@
 // -----------------------------------------------------------------------------
 // Bias
 // -----------------------------------------------------------------------------
-localparam real T_BIAS_START = 2.20895138e-07;  // PD release to bias currents within 1%, s
+localparam real T_BIAS_START = 2.36933563e-07;  // PD release to bias currents within 1%, s
 
 // -----------------------------------------------------------------------------
 // Pixel and column load
 // -----------------------------------------------------------------------------
 localparam real VD_RESET     = 2.54172656;  // diode after the reset release, column settled, V
 localparam real CD_RESET     = 2.95983314e-14;  // diode node capacitance at VD_RESET, F
-localparam real CD_SLOPE     = -2.96521297e-15;  // its slope against the diode voltage, F/V
+localparam real CD_SLOPE     = -2.96521295e-15;  // its slope against the diode voltage, F/V
 localparam real COL_RESET    = 1.23205319;  // column with the diode at VD_RESET, V
 localparam real COL_GAIN     = 0.799767918;  // column against the diode swing
 localparam real COL_CURV     = 0.0155970086;  // column curvature, 1/V
@@ -22,30 +22,30 @@ localparam real REP_GAIN     = 0.800827653;  // replica column against the diode
 localparam real REP_CURV     = 0.0156538322;  // replica column curvature, 1/V
 localparam real TAU_COL      = 1.01423626e-08;  // column with Cs on it, s
 localparam real SLEW_COL     = 6161686.58;  // column's fastest fall with Cs on it, V/s
-localparam real CGS_RATIO    = 0.45115863;  // diode move per volt of its column's move
+localparam real CGS_RATIO    = 0.451158631;  // diode move per volt of its column's move
 
 // -----------------------------------------------------------------------------
 // OTA with its capacitors
 // -----------------------------------------------------------------------------
-localparam real A0           = 5615.72433;  // open-loop gain to the read's output
-localparam real GM           = 0.000454522511;  // differential transconductance, S
-localparam real I_SLEW       = 2.25053699e-05;  // mean of source and sink current, A
-localparam real C_LOAD       = 1.355e-12;  // load on each output in amplify, F
+localparam real A0           = 4683.14703;  // open-loop gain to the read's output
+localparam real GM           = 0.000446297933;  // differential transconductance, S
+localparam real I_SLEW       = 2.20952182e-05;  // mean of source and sink current, A
+localparam real C_LOAD       = 1.35507e-12;  // load on each output in amplify, F
 
 // -----------------------------------------------------------------------------
 // Capacitor network
 // -----------------------------------------------------------------------------
 localparam real CS_P         = 4.99271e-13;  // sampling capacitor, signal half, F
 localparam real CS_N         = 4.99271e-13;  // sampling capacitor, reference half, F
-localparam real CF_P         = 1.24843e-13;  // fixed feedback capacitor, signal half, F
-localparam real CF_N         = 1.24844e-13;  // fixed feedback capacitor, reference half, F
+localparam real CF_P         = 1.24846e-13;  // fixed feedback capacitor, signal half, F
+localparam real CF_N         = 1.24846e-13;  // fixed feedback capacitor, reference half, F
 localparam real CG_P         = 3.74458e-13;  // gain-1 section, signal half, F
-localparam real CG_N         = 3.74457e-13;  // gain-1 section, reference half, F
+localparam real CG_N         = 3.74458e-13;  // gain-1 section, reference half, F
 localparam real CPED_P       = 3.1205e-14;  // pedestal capacitor, signal half, F
 localparam real CPED_N       = 3.1205e-14;  // pedestal capacitor, reference half, F
-localparam real CX_P         = 1.13169e-13;  // other summing-node capacitance, signal half, F
-localparam real CX_N         = 1.15042e-13;  // other summing-node capacitance, reference half, F
-localparam real CC           = 1.045885e-13;  // CMFB sense capacitor, each side, F
+localparam real CX_P         = 1.13168e-13;  // other summing-node capacitance, signal half, F
+localparam real CX_N         = 1.15043e-13;  // other summing-node capacitance, reference half, F
+localparam real CC           = 1.04584e-13;  // CMFB sense capacitor, each side, F
 localparam real CR           = 5.7703e-14;  // CMFB refresh capacitor, each side, F
 
 // -----------------------------------------------------------------------------
