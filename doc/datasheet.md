@@ -80,7 +80,7 @@ devices and low resistors and capacitors.
 ## 5. Electrical characteristics
 
 The characteristics below come from one CI run, `bash .ci/run` on a clean clone of commit
-d535e5e (`signoff run signoff/oricol.toml`), at the three corners of section 4, unless a row says
+5858529 (`signoff run signoff/oricol.toml`), at the three corners of section 4, unless a row says
 otherwise. The column Source says which netlist made each figure: extracted means the channel's
 schematic with the extracted `pga_core`, schematic means the block's schematic alone, and model
 means the real-number model with the parameters that the `model` bench's block runs gave at the
@@ -89,34 +89,35 @@ against the column difference that the pixels drive before the PGA's switches an
 
 | Parameter | Condition | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| Gain, gain 4 | slope between two reads | 3.9978 | 3.9991 | 3.9994 | 3.96 to 4.04 | V/V | extracted |
-| Gain, gain 1 | slope between two reads | 1.00006 | 1.00018 | 1.00028 | 0.99 to 1.01 | V/V | extracted |
-| Gain, gain 4 | (Cs/Cf)/(1 + 1/(A0 beta)) from block runs | 3.9936 | 3.9948 | 3.9948 | 3.96 to 4.04 | V/V | model |
-| Gain, gain 1 | as above | 0.99946 | 0.99953 | 0.99956 | | V/V | model |
-| Full-scale read error | gain 4, against 4 x the column difference | 0.013 | 0.023 | 0.057 | at most 1 | % | extracted |
-| Switch residue on the column difference | at the sample, gain 4 | 0.0063 | 0.0079 | 0.0237 | at most 0.1 | mV | extracted |
-| Switch residue on the column difference | at the sample, gain 1 | 0.0096 | 0.0129 | 0.0367 | at most 0.1 | mV | extracted |
-| Output step settling to 0.1 % | gain 4, 0.5 V step | 158.2 | 181.3 | 210.9 | at most 300 | ns | extracted |
-| Output step settling to 0.1 % | gain 1, 0.5 V column step | 110.9 | 124.1 | 141.5 | | ns | extracted |
-| Wake, PD release to the first sample within 0.1 % of the converged read | gain 4, 0.5 V step | 686.0 | 693.5 | 715.3 | at most 1000 | ns | extracted |
-| First read after PD release against the converged read | in % of its step | 0.0019 | 0.0022 | 0.0038 | at most 0.1 | % | extracted |
-| Bias start, PD release to the tail current within 1 % | in the channel | 208.9 | 221.1 | 235.6 | at most 300 | ns | extracted |
-| Output CM less vcm in a 2 us hold | gain 1 | 1.0 | 2.5 | 3.4 | at most 40 | mV | extracted |
-| Output CM less vcm in a 2 us hold | gain 4 | 2.3 | 2.3 | 3.3 | at most 40 | mV | extracted |
-| Output CM less vcm in a 2 us hold | 8 mismatch samples a corner, both gains | | | 14.9 | at most 40 | mV | extracted |
-| Highest column-line voltage | | 1.227 | 1.318 | 1.405 | at most 1.62 | V | extracted |
-| Held sample movement | at the pixel reset release | | 0.0002 | 0.0002 | at most 0.5 | mV | extracted |
+| Gain, gain 4 | slope between two reads | 3.9983 | 3.9991 | 3.9995 | 3.96 to 4.04 | V/V | extracted |
+| Gain, gain 1 | slope between two reads | 1.00001 | 1.00018 | 1.00030 | 0.99 to 1.01 | V/V | extracted |
+| Gain, gain 4 | (Cs/Cf)/(1 + 1/(A0 beta)) from block runs | 3.9926 | 3.9938 | 3.9938 | 3.96 to 4.04 | V/V | model |
+| Gain, gain 1 | as above | 0.99940 | 0.99945 | 0.99945 | | V/V | model |
+| Full-scale read error | gain 4, against 4 x the column difference | 0.012 | 0.023 | 0.047 | at most 1 | % | extracted |
+| Switch residue on the column difference | at the sample, gain 4 | 0.0026 | 0.0026 | 0.0085 | at most 0.1 | mV | extracted |
+| Switch residue on the column difference | at the sample, gain 1 | 0.0040 | 0.0049 | 0.0108 | at most 0.1 | mV | extracted |
+| Output step settling to 0.1 % | gain 4, 0.5 V step | 128.9 | 150.5 | 176.9 | at most 300 | ns | extracted |
+| Output step settling to 0.1 % | gain 1, 0.5 V column step | 73.3 | 84.2 | 96.9 | | ns | extracted |
+| Wake, PD release to the first sample within 0.1 % of the converged read | gain 4, 0.5 V step | 653.6 | 665.0 | 686.4 | at most 1000 | ns | extracted |
+| First read after PD release against the converged read | in % of its step | 0.0074 | 0.0128 | 0.0128 | at most 0.1 | % | extracted |
+| Bias start, PD release to the tail current within 1 % | in the channel | 222.7 | 237.4 | 259.3 | at most 300 | ns | extracted |
+| Output CM less vcm in a 2 us hold | gain 1 | 1.2 | 2.7 | 3.0 | at most 40 | mV | extracted |
+| Output CM less vcm in a 2 us hold | gain 4 | 1.4 | 1.4 | 2.6 | at most 40 | mV | extracted |
+| Output CM less vcm in a 2 us hold | 8 mismatch samples a corner, both gains | | | 8.5 | at most 40 | mV | extracted |
+| Highest column-line voltage | | 1.199 | 1.236 | 1.287 | at most 1.62 | V | extracted |
+| Held sample movement | at the pixel reset release | | 0.0001 | 0.0003 | at most 0.5 | mV | extracted |
 | Largest output between reads | outside amplify and hold | 0.014 | 0.017 | 0.020 | at most 1 | V | extracted |
-| Differential loop phase margin | gain 1, loop break | 82.0 | 83.3 | 83.3 | at least 60 | deg | schematic |
-| Differential loop unity-gain frequency | gain 1 | 23.5 | 27.8 | 32.4 | | MHz | schematic |
-| CM loop phase margin | CMFB in amplify, loop break | 71.2 | 71.2 | 71.4 | at least 50 | deg | schematic |
-| CM loop unity-gain frequency | | 29.3 | 33.8 | 38.7 | | MHz | schematic |
-| OTA open-loop gain | at the ends of the read's swing | 70.2 | 73.1 | 73.1 | at least 66 | dB | schematic |
+| Differential loop phase margin | gain 1, loop break | 81.9 | 83.3 | 83.3 | at least 60 | deg | schematic |
+| Differential loop unity-gain frequency | gain 1 | 23.3 | 27.8 | 32.5 | | MHz | schematic |
+| CM loop phase margin | CMFB in amplify, loop break | 68.6 | 68.6 | 68.9 | at least 50 | deg | schematic |
+| CM loop unity-gain frequency | | 27.2 | 32.4 | 37.7 | | MHz | schematic |
+| OTA open-loop gain | at the ends of the read's swing | 69.9 | 73.1 | 73.1 | at least 66 | dB | schematic |
 | OTA open-loop gain | ends of the swing, 1.62 V, 85 C, ss and ff | 64.5 | | 66.9 | at least 66 | dB | schematic, missed at ff |
 | Switch on-resistance | 0.4 to 1.5 V, worst switch | 1.98 | 2.46 | 4.38 | at most 5 | kohm | schematic |
-| Auto-zero to column gate fall | at the switch gates, as loaded | 0.55 | 0.74 | 1.22 | 0.3 to 2 | ns | schematic |
+| Auto-zero to column gate fall | at the switch gates, as loaded, each read | 0.553 | 0.743 | 1.226 | 0.3 to 2 | ns | schematic |
+| Auto-zero openings a read | precharge to the next read | 1 | 1 | 1 | exactly 1 | | schematic |
 | Cr sense to refresh gap | as loaded | 2.06 | 2.23 | 2.29 | at least 0.1 | ns | schematic |
-| Model against transistors | settled gain-4 sample | 0.28 | 0.76 | 2.14 | at most 3 at tt | mV | model and extracted |
+| Model against transistors | settled gain-4 sample | 0.40 | 0.60 | 0.77 | at most 3 at tt | mV | model and extracted |
 
 ## 6. Timing
 
@@ -162,13 +163,29 @@ given in the table.
 
 | Current | tt | ff | Limit | Unit |
 |---|---|---|---|---|
-| `vdd`, bias block | 101.6 | 136.5 | | uA |
-| `vdd`, OTA, CMFB and logic | 108.6 | 144.7 | | uA |
-| `vdd`, total | 210.3 | 281.2 | | uA |
-| `vddpix`, two pixels and column loads | 22.2 | 29.0 | | uA |
-| Both supplies | 232.5 | 310.2 | at most 260 at tt | uA |
+| `vdd`, bias block | 63.3 | 85.2 | | uA |
+| `vdd`, OTA, CMFB and logic | 108.6 | 144.9 | | uA |
+| `vdd`, total | 171.9 | 230.2 | | uA |
+| `vddpix`, two pixels and column loads | 21.9 | 28.9 | | uA |
+| Both supplies | 193.8 | 259.1 | at most 260 at tt | uA |
 
-At tt the channel draws 452 uW from the two supplies.
+At tt the channel draws 382 uW from the two supplies. The bias block's branches at tt, from its
+operating point under the channel's loads (`bias_op`, schematic, commit 4f063c5 against the
+earlier bias of c2aaeaa), are given in the table. The tail replica is scaled by its finger count at
+the OTA's finger widths, so `vbtail` stays within 1.1 mV of its earlier level at tt, ss, ff and
+at sf and fs (1.62 V, -20 C).
+
+| Branch | Before | Now | Unit |
+|---|---|---|---|
+| Tail replica (`vbtail`) | 52.2 | 28.5 | uA |
+| `vbp` reference | 19.0 | 9.5 | uA |
+| `vbcp` reference | 10.2 | 5.1 | uA |
+| Beta-multiplier core | 9.5 | 9.5 | uA |
+| `vbn` reference | 4.7 | 4.7 | uA |
+| `vbcn` reference | 2.7 | 2.7 | uA |
+| `vbncol` reference | 2.7 | 2.7 | uA |
+| Start-up | 0.5 | 0.5 | uA |
+| Bias block | 101.6 | 63.3 | uA |
 
 ## 8. Power-down
 
@@ -180,9 +197,9 @@ power-down with the clock running, from both supplies and from the `vcm` and `vr
 
 | Current | tt | ff | Limit | Unit |
 |---|---|---|---|---|
-| `vdd` | 0.0070 | 0.0751 | | uA |
+| `vdd` | 0.0054 | 0.0735 | | uA |
 | `vcm` and `vrst` | 6.2e-06 | 0.0028 | | uA |
-| All, `vddpix` included | 0.0072 | 0.0788 | at most 1 at ff | uA |
+| All, `vddpix` included | 0.0065 | 0.0781 | at most 1 at ff | uA |
 
 ## 9. Noise
 
@@ -207,8 +224,9 @@ with the total also in the earlier flat form, the amplify spectra from 1 kHz to 
 | Total | 220 | 268.7 | 225.2 | 320.4 |
 | Total, flat form | | 238.2 | 206.7 | 280.8 |
 
-The total exceeds the specification's 250 uV stretch limit at tt. The followers, the loads and the
-selects are within their budgets at tt, and the OTA's two samples and kT/C now set the figure. At
+The total exceeds the specification's 250 uV stretch limit at tt and ff. The followers, the loads
+and the selects are within their budgets at tt, and the OTA's two samples and kT/C now set the
+figure. At
 the conversion gain of 4.33 uV per electron at tt (section 11), the channel adds about 62
 electrons rms at the diode.
 
@@ -224,20 +242,22 @@ of column step taken out (same CI run, extracted).
 
 | Figure | tt | ss | ff | Limit | Unit |
 |---|---|---|---|---|---|
-| PD release to the first accurate sample | 693.5 | 715.3 | 686.0 | at most 1000 | ns |
-| First read against the converged read | 0.011 | 0.019 | 0.010 | | mV |
-| First read's column step against the converged read's | 0.0028 | 0.0052 | 0.0025 | | mV |
-| First read's output CM against the converged read's | 0.003 | -0.010 | -0.002 | | mV |
-| Read after a wake that cut a read, channel's error | 0.0007 | 0.0025 | 0.0003 | at most 0.1 | % |
-| Read from idle, channel's error | 0.0017 | 0.0058 | 0.0045 | at most 0.1 | % |
-| Read from idle, whole error | 0.0369 | 0.0272 | 0.0833 | | % |
+| PD release to the first accurate sample | 665.0 | 686.4 | 653.6 | at most 1000 | ns |
+| First read against the converged read | -0.063 | -0.063 | -0.037 | | mV |
+| First read's column step against the converged read's | -0.016 | -0.013 | -0.009 | | mV |
+| First read's output CM against the converged read's | -0.005 | -0.054 | -0.005 | | mV |
+| Read after a wake that cut a read, channel's error | 0.0002 | 0.0015 | 0.0001 | at most 0.1 | % |
+| Read from idle, channel's error | 0.0004 | 0.0018 | 0.0027 | at most 0.1 | % |
+| Read from idle, whole error | 0.0269 | 0.0235 | 0.0673 | | % |
 
 A read from idle integrates the diodes' leakage for about 2 us longer than a read from hold, which
-its undisturbed column step shows (-0.113 mV at ff).
+its undisturbed column step shows (-0.087 mV at ff). The first read's error is larger than with
+the earlier, smaller follower (0.002 to 0.004 %), because the follower's gate now couples 45 % of
+the column's movement onto the diode. It stays about eight times inside its limit.
 
-Without the CMFB precharge, on the same channel (`make wake-compare` on commit 265027a, extracted),
-the first accurate sample comes later and the output CM converges only after four reads, as the
-table shows.
+Without the CMFB precharge, on the channel with the earlier pixel, column load and bias
+(`make wake-compare` on commit 265027a, extracted), the first accurate sample comes later and the
+output CM converges only after four reads, as the table shows.
 
 | Corner | Precharged: first accurate sample | Conventional: first accurate sample | Ratio | Precharged: CM within 1 mV | Conventional: CM within 1 mV | Ratio |
 |---|---|---|---|---|---|---|
@@ -255,21 +275,23 @@ run are given in the table, and `model/model_params.svh` holds the set at tt.
 
 | Parameter | Block run | tt | ss | ff | Unit |
 |---|---|---|---|---|---|
-| `T_BIAS_START` | bias | 2.209e-07 | 2.347e-07 | 2.087e-07 | s |
-| `VD_RESET` | pixel | 2.5604 | 2.5482 | 2.5779 | V |
-| `CD_RESET` | pixel | 1.953e-14 | 2.202e-14 | 1.665e-14 | F |
-| `COL_GAIN` | pixel | 0.8221 | 0.8041 | 0.8275 | V/V |
-| `TAU_COL` | pixel | 1.691e-08 | 1.823e-08 | 1.578e-08 | s |
-| `CGS_RATIO` | pixel | 0.0551 | 0.0489 | 0.0651 | |
-| `A0` | OTA | 5616 | 4857 | 4914 | V/V |
-| `GM` | OTA | 0.0004545 | 0.0003958 | 0.0004381 | S |
+| `T_BIAS_START` | bias | 2.369e-07 | 2.602e-07 | 2.224e-07 | s |
+| `VD_RESET` | pixel | 2.5417 | 2.5348 | 2.5510 | V |
+| `CD_RESET` | pixel | 2.960e-14 | 3.207e-14 | 2.676e-14 | F |
+| `COL_GAIN` | pixel | 0.7998 | 0.7974 | 0.7999 | V/V |
+| `TAU_COL` | pixel | 1.014e-08 | 1.052e-08 | 9.458e-09 | s |
+| `CGS_RATIO` | pixel | 0.4512 | 0.4283 | 0.4804 | |
+| `A0` | OTA | 4683 | 3620 | 4792 | V/V |
+| `GM` | OTA | 0.0004463 | 0.0003778 | 0.0005240 | S |
 | `CS_P` | capacitors | 4.993e-13 | 5.838e-13 | 4.232e-13 | F |
-| `CF_P` | capacitors | 1.248e-13 | 1.46e-13 | 1.058e-13 | F |
-| Model gain, gain 4 | | 3.9948 | 3.9943 | 3.9936 | V/V |
-| Model against transistors | | 0.76 | 0.28 | 2.14 | mV |
+| `CF_P` | capacitors | 1.248e-13 | 1.460e-13 | 1.058e-13 | F |
+| Conversion gain at the column, q `COL_GAIN` / `CD_RESET` | pixel | 4.33 | 3.98 | 4.79 | uV/e- |
+| Model gain, gain 4 | | 3.9938 | 3.9926 | 3.9934 | V/V |
+| Model against transistors | | 0.60 | 0.77 | 0.40 | mV |
 
 The model agrees with the transistors within the specification's 3 mV at tt, where the row is
-judged, and within it at ss and ff as well in this run. Its transfer over 64 light levels a gain, from `make linearity` on commit 347d231, bows by
+judged, and within it at ss and ff as well in this run. Its transfer over 64 light levels a gain,
+from `make linearity` on commit 347d231 with the earlier pixel, bows by
 at most 0.28 % of full scale from its fitted line (`doc/design_notes.md` section 11).
 
 ## 12. Plots

@@ -480,6 +480,19 @@ nothing else running, against 1423 and 1534 s recorded for the runs on commits 1
 which had neither the new benches nor the shorter `power` and `ota_gain`. Its longest phases were
 the spec runs of `signoff run signoff/oricol.toml` (1077 s) and its faults (224 s).
 
+The CI run on a clean clone of commit 5858529, with the CDS-weighted noise bench at three corners,
+the longer `phase_driver` bench, the larger pixel and the light's charge replica, took 1908 s on 8
+cores with nothing else running, 108 s over the 30 minutes that CI aims at. Its spec runs took
+1454 s and its faults 259 s. The decks used 10259 s of CPU (`cm` with its 24 mismatch samples
+5782 s, `power` 1196 s, `wake_history` 820 s, `seq_gl` 573 s, `phase_driver` 487 s, `read_g4`
+457 s), so the spec runs are bound by CPU, and the two `power` runs, the longest (578 and 618 s),
+start only after every `cm` run has been dispatched, because signoff takes the benches in the order
+of their first row and `power`'s is the locked `i_active`. A `read_g4` run at tt took 178 s with the
+charge replica and 155 s with the earlier light on the same cells (both running beside other work,
+and the earlier light misses the step there), so the replica costs about 15 % of a channel read
+and the larger pixel devices much of the rest. A cheaper light servo or fewer time steps in the
+holds of `cm` would bring CI back under 30 minutes; neither was run.
+
 ## 17. Noise as CDS sees it
 
 `noise` runs `.noise` twice on the same channel at gain 4 and combines the two samples of a read
@@ -585,6 +598,52 @@ channel draws 194.15 uA from both supplies (232.5 before), 171.96 uA of it from 
 project row `i_active_aim` (200 uA) is met. A replica of three, two and one fingers doubled the DC
 output CM spread at sf (sigma 6.0 against 3.3 mV in a scratch sweep), and four times the vbp
 reference's area gave no less spread than twice, because the replica follows `vbp`.
+
+The replica's size was chosen from a scratch DC run of the bias, the OTA, the CMFB and the
+capacitors under the loop benches' closure, 30 mismatch samples each, by the sigma of the output CM
+at sf and fs (1.62 V, -20 C), with `bias_start` at ss, as the table shows. The smaller replica
+starts later, because its diode charges `vbtail` and the precharge load with less current.
+
+| Replica fingers (source, sink, diode) | vbp reference | Sigma at sf, fs (mV) | `bias_start` at ss (ns) |
+|---|---|---|---|
+| 11, 6, 5 (before) | full | 2.98, 3.10 | 235.6 |
+| 6, 3, 3 | full | 3.41, 3.48 | |
+| 6, 3, 3 (built) | half | 3.25 to 3.49, 3.43 to 3.69 | 259.3 |
+| 5, 3, 2 | half | 3.99, 4.26 | 267.9 |
+| 3, 2, 1 | half | 6.00, 6.26 | 283.4 |
+
+On commit 4f063c5 (schematic channel with the extracted core, circuits of c2aaeaa but the bias)
+`bias_start` gives 237.4, 259.3 and 222.7 ns at tt, ss and ff (221.1, 235.6 and 208.9 before),
+`wake` 693.5, 716.5 and 685.8 ns with the first read 0.0024, 0.0032 and 0.0016 % from the
+converged one, `cm` 2.33 and 2.45 mV at tt and at most 4.36 mV (ff, gain 4), and `settle_g4`
+181.3, 211.9 and 157.9 ns. `make mismatch` on the same commit, 30 samples a corner on the
+extracted core, gives the output CM statistics of the table in mV (section 8 has the earlier
+runs). Every sample lies within 40 mV.
+
+| Figure | Corner | Mean | Sigma | Worst | Mean + 3 sigma |
+|---|---|---|---|---|---|
+| `error_g1_mv` | ss | 5.09 | 3.09 | 13.77 | 14.36 |
+| `error_g4_mv` | ss | 5.44 | 3.29 | 14.58 | 15.32 |
+| `error_g1_mv` | ff | 6.52 | 3.23 | 15.31 | 16.22 |
+| `error_g4_mv` | ff | 7.26 | 3.41 | 16.64 | 17.50 |
+| `error_g1_mv` | sf, 1.62 V, -20 C | 13.64 | 5.37 | 26.72 | 29.74 |
+| `error_g4_mv` | sf, 1.62 V, -20 C | 11.57 | 5.33 | 24.66 | 27.56 |
+| `error_g1_mv` | fs, 1.62 V, -20 C | 11.89 | 5.10 | 24.05 | 27.20 |
+| `error_g4_mv` | fs, 1.62 V, -20 C | 13.66 | 5.34 | 25.86 | 29.67 |
+
+The mismatch run had the pixel and column load of c2aaeaa, not those of section 18, which change
+the columns' level and noise but not the output CM. `make crossings` on commit 7b5157b, which holds
+the bias, the pixel and the column load of this release (its table names d7bc08c, which adds only
+documents), ran the block benches, `read_g4`, `wake` and `cm` at the seven crossings of section 9
+in 1803 s on 3 jobs. Every row holds at every crossing except `ota_gain_swing_hot` at ff_low_hot
+(64.47 dB), as before: `bias_start` at most 248.4 ns (fs_low_cold), `settle_g4` at most 183.7 ns
+(ss_hot), `wake` at most 693.4 ns, `cm` at most 14.37 mV (sf_low_cold, gain 1), `pm_dm` at least
+79.95 deg and `pm_cm` at least 66.96 deg.
+
+The model's OTA block run gives A0 = 4683 at tt after the bias change (5616 before), while
+`ota_gain` still gives 73.1 dB at the ends of the swing; the model's gain at gain 4 is 3.9938 and
+`agree_mv` 0.60 mV at tt (`make model-params` on fb213f9). The cause of the change in the block
+run's secant gain was not looked into.
 
 ## 20. Phase driver bench on the sequencer's protocol
 
