@@ -33,7 +33,8 @@ are in `doc/design_notes.md`.
 ## 2. Results
 
 The figures come from one whole CI run, `bash .ci/run` on a clean clone of commit 5858529 with an
-empty HOME (1908 s on 8 cores), read from its reports. The commits after it change documents only.
+empty HOME (1908 s on 8 cores, 108 s over the 30 minutes that CI aims at, section 16 of
+`doc/design_notes.md`), read from its reports. The commits after it change documents only.
 `signoff run signoff/oricol_core.toml` ended SIGNOFF PASS. In `signoff run signoff/oricol.toml` the channel benches (`read_g4`, `read_g1`,
 `wake`, `wake_history`, `cm`, `power`, `bias_start`) and the model bench's transistor read simulate
 the **extracted** `pga_core` (capacitance only) in a schematic channel. The loop, noise, switch,
@@ -128,9 +129,9 @@ switches were held closed through AZ, the gain against the undisturbed columns w
 3.9935 at ss, with a residue of 0.196 and 0.112 mV at the sample (section 14).
 
 `make wake-compare` on commit 265027a (section 10 of `doc/design_notes.md`), on the extracted core
-at tt, ss and ff with the earlier pixel, column load and bias, finds the first sample within 0.1 % of the converged read at the first read with
-the precharge (0.69 to 0.71 us after the release) and at the second (tt) or third (ss, ff) read
-without it, 2.1 to 3.1 times as late. The output CM is within 1 mV of its converged value from the
+at tt, ss and ff with the earlier pixel, column load and bias, finds the first sample within 0.1 %
+of the converged read at the first read with the precharge (0.69 to 0.71 us after the release)
+and at the second (tt) or third (ss, ff) read without it, 2.1 to 3.1 times as late. The output CM is within 1 mV of its converged value from the
 first read with the precharge and from the fourth without it, 3.4 times as late (2990 ns against
 890 ns), and the conventional circuit's first read holds it 66 to 97 mV away.
 
@@ -144,9 +145,10 @@ at seven crossings of process, supply, temperature and passives: every row that 
 at all seven, and only `ota_gain_swing_hot` misses, at ff_low_hot (64.5 dB).
 
 The model's transfer over 64 light levels a gain (`make linearity` on commit 347d231, with the
-earlier pixel, section 11 of `doc/design_notes.md`) deviates from its fitted line by at most 2.79 mV at gain 4 and 2.74 mV
-at gain 1 (0.28 % of full scale, a bow from the diode's capacitance), and follows the transistors
-(extracted core, tt) within 0.4 mV at five gain-4 levels and 1.5 mV at three gain-1 levels.
+earlier pixel, section 11 of `doc/design_notes.md`) deviates from its fitted line by at most
+2.79 mV at gain 4 and 2.74 mV at gain 1 (0.28 % of full scale, a bow from the diode's
+capacitance), and follows the transistors (extracted core, tt) within 0.4 mV at five gain-4 levels
+and 1.5 mV at three gain-1 levels.
 
 The plots below are drawn by `make plots` from `signoff sim` runs that the target makes itself,
 and each names its gnuplot script and its run in its lower left corner. The reads, the wake and

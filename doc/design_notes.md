@@ -559,12 +559,12 @@ capacitance of 29.60 fF at the reset level (19.53 before), a gate-source couplin
 (0.055) and a column time constant of 10.1 ns (16.9), so the reads settle faster (`settle_g4`
 150.5 ns at tt against 181.3) and the switches' residue is smaller. The conversion gain falls from
 6.74 to 4.33 uV per electron, so the channel's noise in electrons stays about 62 e- while a 0.5 V
-column swing holds 115k rather than 74k electrons, 3.9 dB more range. The pixel's own reset noise
+column swing holds 115k rather than 74k electrons, 3.8 dB more range. The pixel's own reset noise
 grows in electrons with the diode's capacitance. The column's lowest level, the reset level less
 0.5 V, is 0.703, 0.652 and 0.744 V at tt, ss and ff (0.759, 0.686 and 0.836 before), 0.246, 0.268
 and 0.192 V above the sink's saturation (from a DC sweep of a scratch copy of the noise deck), and
-its highest is 1.236, 1.195 and 1.287 V (`read_g4.col_max_v`). The reads on the new cells (commit
-3318a1f with the light of 19707be) hold every row at tt, ss and ff.
+its highest is 1.236, 1.199 and 1.287 V (`read_g4.col_max_v` in the CI run on 5858529). The reads
+on the new cells (commit 3318a1f with the light of 19707be) hold every row at tt, ss and ff.
 
 | # | Block | Failure | Cause | Fix |
 |---|---|---|---|---|
@@ -593,9 +593,10 @@ commit 4f063c5, schematic, and the table gives `vbtail` at five corners and the 
 | Start-up (uA) | 0.54 | 0.54 |
 | Bias block (uA) | 101.64 | 63.31 |
 
-`vbtail` stays within 1.1 mV of its earlier level at all five corners. In `power` at tt the
-channel draws 194.15 uA from both supplies (232.5 before), 171.96 uA of it from `vdd`, so the
-project row `i_active_aim` (200 uA) is met. A replica of three, two and one fingers doubled the DC
+`vbtail` stays within 1.1 mV of its earlier level at all five corners. In `power` at tt on
+4f063c5 the channel draws 194.15 uA from both supplies (232.5 before), 171.96 uA of it from `vdd`,
+and 193.8 uA in the CI run on 5858529 with the column of section 18, so the project row
+`i_active_aim` (200 uA) is met. A replica of three, two and one fingers doubled the DC
 output CM spread at sf (sigma 6.0 against 3.3 mV in a scratch sweep), and four times the vbp
 reference's area gave no less spread than twice, because the replica follows `vbp`.
 
