@@ -120,7 +120,6 @@ btemp tempc 0 v='temper'
 .control
 set num_threads=1
 set filetype=ascii
-let w = 2 * pi * 1meg
 
 * ------------------------------------------------------------------------------
 * Capacitors of the corner
