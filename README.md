@@ -152,7 +152,9 @@ capacitance), and follows the transistors (extracted core, tt) within 0.4 mV at 
 and 1.5 mV at three gain-1 levels.
 
 The plots below are drawn by `make plots` from `signoff sim` runs that the target makes itself,
-and each names its gnuplot script and its run in its lower left corner. The reads, the wake and
+and each names its gnuplot script and its run in its lower left corner. They were redrawn on
+commit 5858529, whose circuits the CI run above simulated; the uncommitted changes that their
+labels name were documents. The reads, the wake and
 the hold simulate the extracted core, and the loop benches are schematic only.
 
 | Plot | Contents |

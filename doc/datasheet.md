@@ -297,7 +297,8 @@ at most 0.28 % of full scale from its fitted line (`doc/design_notes.md` section
 ## 12. Plots
 
 The plots are drawn by `make plots` from `signoff sim` runs, each naming its gnuplot script and its
-run in its lower left corner.
+run in its lower left corner. They were drawn on commit 5858529, the circuits of section 5; the
+uncommitted changes that their labels name were documents.
 
 | Plot | Contents |
 |---|---|
