@@ -135,11 +135,8 @@ xcpd   vbcp   vbcp   vcpr   vdd  sky130_fd_pr__pfet_01v8
 * fingers. The 15 uA left for the diode follows the OTA sources and sinks,
 * so the errors of the vbp and vbn references reach the replica as they
 * reach the tail, and at sf and fs the two skew apart in both alike.
-* Scaled from eleven, six and five fingers by finger count at the OTA's
-* widths, which holds vbtail within 1.1 mV at tt, ss, ff, sf and fs. At half
-* the widths the diode carried 80% rather than 50% at ss and vbtail rose
-* 35 mV. The DC output CM sigma at sf, 1.62 V, -20 C rose from 2.98 to
-* 3.3 mV; three, two and one fingers gave 6.0 mV.
+* Scaled by finger count, never by finger width: at half the widths the
+* diode carried 80% rather than 50% at ss and vbtail rose 35 mV.
 xtpp   tps    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8
 + w=30   l=0.5   ad=8.7   as=8.7   pd=60.58  ps=60.58  nf=6
 xtps   tfold  pd     tps    vdd  sky130_fd_pr__pfet_01v8

@@ -79,7 +79,6 @@ proc noise::read_raw {path} {
     if {[llength $tokens] != $points * ($count + 1)} {
         error "$path: [llength $tokens] values for $points points of $count variables"
     }
-    set columns [lrepeat $count {}]
     set position 0
     for {set p 0} {$p < $points} {incr p} {
         if {[lindex $tokens $position] ne $p} {
@@ -90,16 +89,15 @@ proc noise::read_raw {path} {
             set value [lindex $tokens $position]
             incr position
             check_number $value "$path, point $p, [lindex $names $k]"
-            set column [lindex $columns $k]
-            lset columns $k {}
-            lappend column $value
-            lset columns $k $column
+            lappend column($k) $value
         }
     }
 
     set vectors [dict create]
-    foreach name $names column $columns {
-        dict set vectors $name $column
+    set k 0
+    foreach name $names {
+        dict set vectors $name $column($k)
+        incr k
     }
     foreach needed {frequency onoise_spectrum} {
         if {![dict exists $vectors $needed]} {
