@@ -644,8 +644,8 @@ in 1803 s on 3 jobs. Every row holds at every crossing except `ota_gain_swing_ho
 The model's OTA block run gives A0 = 4683 at tt after the bias change (5616 before), while
 `ota_gain` still gives 73.1 dB at the ends of the swing; the model's gain at gain 4 is 3.9938 and
 `agree_mv` 0.60 mV at tt (`make model-params` on fb213f9). The cause of the change in the block
-run's secant gain was not looked into. In the CI run on 5858529 `pm_cm` reads 68.6, 68.7 and 68.9 deg at
-tt, ss and ff against 71.2 to 71.4 before, still well above its 50 deg; which change of this
+run's secant gain was not looked into. In the CI run on 5858529 `pm_cm` reads 68.6, 68.7 and 68.9
+deg at tt, ss and ff against 71.2 to 71.4 before, still well above its 50 deg; which change of this
 release moved it was not run down either.
 
 ## 20. Phase driver bench on the sequencer's protocol
