@@ -35,7 +35,9 @@ are in `doc/design_notes.md`.
 The figures come from one whole CI run, `bash .ci/run` on a clean clone of commit 5858529 with an
 empty HOME (1908 s on 8 cores, 108 s over the 30 minutes that CI aims at, section 16 of
 `doc/design_notes.md`), read from its reports. The commits after it change documents and the
-plots, and drop an unused vector from the noise bench, which gave the same figures at tt.
+plots, drop an unused vector from the noise bench and tidy a loop of the noise figures' reader and
+a comment of the bias block. A second whole CI run, on a clean clone of 05dea6e, gave every row's
+figure the same to the printed digit, in 2159 s.
 `signoff run signoff/oricol_core.toml` ended SIGNOFF PASS. In `signoff run signoff/oricol.toml` the channel benches (`read_g4`, `read_g1`,
 `wake`, `wake_history`, `cm`, `power`, `bias_start`) and the model bench's transistor read simulate
 the **extracted** `pga_core` (capacitance only) in a schematic channel. The loop, noise, switch,

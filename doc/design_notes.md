@@ -491,7 +491,9 @@ of their first row and `power`'s is the locked `i_active`. A `read_g4` run at tt
 charge replica and 155 s with the earlier light on the same cells (both running beside other work,
 and the earlier light misses the step there), so the replica costs about 15 % of a channel read
 and the larger pixel devices much of the rest. A cheaper light servo or fewer time steps in the
-holds of `cm` would bring CI back under 30 minutes; neither was run.
+holds of `cm` would bring CI back under 30 minutes; neither was run. A second CI run, on commit
+05dea6e with the same circuits and benches, gave the same figures in 2159 s (spec runs 1616 s,
+faults 307 s), so the time also varies by some minutes from run to run on this machine.
 
 ## 17. Noise as CDS sees it
 
