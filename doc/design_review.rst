@@ -14,8 +14,10 @@ its drawn core, model, sequencer flow and datasheet was reviewed next (V1 to
 V10). The wake and noise work was reviewed from its benches, a reproduced
 noise run and an operating point of the bias block (N1 to N4), and the noise
 budget and power plan from runs of an auto-zero-configured PGA, the poly
-resistor and the column at ss (P1 to P4). The table gives each failing case,
-its severity, the fix and the test or run that covers it.
+resistor and the column at ss (P1 to P4). Gate-level and transistor runs of
+the synthesised sequencer then found two gaps in the datasheet (S1). The table
+gives each failing case, its severity, the fix and the test or run that covers
+it.
 
 .. list-table::
    :header-rows: 1
@@ -421,4 +423,9 @@ its severity, the fix and the test or run that covers it.
      - kT/C is taken from Cs and the summing-node total of the same corner.
        Open: the summing-node parasitic is budgeted with the OTA's redesign.
      - ``noise`` at tt, ss and ff (``ktc_uv``).
-
+   * - S1
+     - The datasheet gave no power-up condition on ``pd``, the sequencer's
+       only reset, and showed ``row`` and ``g4`` as synchronised.
+     - medium
+     - Datasheet sections 3, 6 and 8 and both block diagrams state both.
+     - The datasheet, read from top to bottom.

@@ -22,7 +22,7 @@ SystemVerilog row sequencer and a transistor-level phase driver complete the cha
    ^ vbncol          ^   ^  ^          ^ vbtail
  [row_driver]   ph1/ph2  |  pd    [bias] <- pd (raw pin)
    ^                     |
-   +--------[sequencer] <- row, g4, pd (synchronised)
+   +--------[sequencer] <- row, g4 (sampled on ph2), pd (synchronised)
 ```
 
 The datasheet is `doc/datasheet.md`. The OTA and the CMFB are drawn together as the leaf `pga_core`, which the channel simulates from

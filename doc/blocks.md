@@ -68,10 +68,11 @@ corner. The pixel's follower is 10/1.2 um, sixteen times the gate area of the ea
 ## 3. Sequencer states
 
 The sequencer runs on the rising edge of `clk` (ph2). It leaves reset through a two-flop
-synchroniser (asynchronous assert on `pd`, synchronous release). `row` is a level request: a read
-is accepted on a rising `clk` edge where `row` is high, the sequencer is at the end of `PRE`, in
-`IDLE` or in `HOLD`, and `row` has been seen low since the last acceptance (after reset it counts as
-seen low). `g4` is latched at acceptance. The host holds `row` high until `valid` rises.
+synchroniser (asynchronous assert on `pd`, synchronous release), and `pd` is its only reset, so it
+must be high at power-up (datasheet section 8). `row` is a level request: a read is accepted on a
+rising `clk` edge where `row` is high, the sequencer is at the end of `PRE`, in `IDLE` or in
+`HOLD`, and `row` has been seen low since the last acceptance (after reset it counts as seen low).
+`g4` is latched at acceptance. The host holds `row` high until `valid` rises.
 
 | State | Cycles | Next | s_pre | s_sel | s_ota | s_az | s_rst | s_col | s_ped | s_crclk | valid |
 |---|---|---|---|---|---|---|---|---|---|---|---|

@@ -32,7 +32,7 @@ The blocks and their connections are shown below. The OTA and the CMFB form the 
    ^ vbncol          ^   ^  ^          ^ vbtail
  [row_driver]   ph1/ph2  |  pd    [bias] <- pd (raw pin)
    ^                     |
-   +--------[sequencer] <- row, g4, pd (synchronised)
+   +--------[sequencer] <- row, g4 (sampled on ph2), pd (synchronised)
 ```
 
 ## 3. Pins
@@ -42,9 +42,9 @@ The channel's pins are listed in the table.
 | Pin | Direction | Supply | Function |
 |---|---|---|---|
 | `ph1`, `ph2` | input | vdd | two-phase non-overlapping clock, 20 MHz (`ph2` rising clocks the sequencer) |
-| `pd` | input | vdd | power-down, asynchronous, active high |
-| `row` | input | vdd | read request, a level held by the host until `valid` rises |
-| `g4` | input | vdd | gain select (high: gain 4), latched when a read is accepted |
+| `pd` | input | vdd | power-down, asynchronous, active high, and the sequencer's only reset, so it must be high while the supplies come up (section 8) |
+| `row` | input | vdd | read request, a level held by the host until `valid` rises, changed only in the window of section 6 |
+| `g4` | input | vdd | gain select (high: gain 4), latched when a read is accepted, changed only in the window of section 6 |
 | `vcm` | input | | common-mode reference, 0.9 V |
 | `vrst` | input | | pixel reset level, 2.5 V |
 | `outp`, `outn` | output | vdd | differential sample to the ADC's sampling network, 1 V full scale at gain 4, 0.5 V at gain 1 |
@@ -127,7 +127,16 @@ there. A read accepted in IDLE or HOLD starts with two cycles of SEL, in which t
 precharged while Cs follows the column. It then runs auto-zero (AZ, 2 cycles), pixel reset (RST,
 2 cycles) and amplify (AMP, 6 cycles), and holds the sample with `valid` high. The hold ends at the
 next accepted request or after 40 cycles (2 us), when `valid` falls and the channel returns to
-precharge. The read's phases are given in the table, at the 20 MHz clock.
+precharge.
+
+`row` and `g4` pass through no synchroniser. The sequencer samples them on the rising edge of
+`ph2` as it reaches its flops, which lags the `ph2` pin by the phase driver's clock gate and the
+clock tree, and its flow is timed for inputs that change from 0 to 10 ns after that edge. They
+must change only in that window, so a host in another clock domain must synchronise them to
+`ph2`. A `row` change just before the edge can lose the request, or leave the sequencer in a
+state with no exit, so that no read starts until `pd` is pulsed.
+
+The read's phases are given in the table, at the 20 MHz clock.
 
 | Phase | Cycles | Time | Channel |
 |---|---|---|---|
@@ -192,8 +201,15 @@ at sf and fs (1.62 V, -20 C).
 `pd` stops the bias, gates the clock off from the sequencer, releases the pixel and opens every
 switch but the discharge switches, which hold the summing nodes, the bottom plates, the outputs
 and the Cr plates at VSS. Nothing is held, and the first read after the release starts from the
-precharge and a pixel reset. The power-down current is the mean of the last 200 ns of 2 us of
-power-down with the clock running, from both supplies and from the `vcm` and `vrst` references.
+precharge and a pixel reset.
+
+`pd` is also the sequencer's only reset, so it must be high while the supplies come up. With `pd`
+low at power-up, the synchroniser flops can come up released, so that no reset reaches the state
+flops, and these can come up in a state with no exit. No read then starts, whatever `row` does,
+until `pd` is pulsed.
+
+The power-down current is the mean of the last 200 ns of 2 us of power-down with the clock
+running, from both supplies and from the `vcm` and `vrst` references.
 
 | Current | tt | ff | Limit | Unit |
 |---|---|---|---|---|
