@@ -424,8 +424,9 @@ it.
        Open: the summing-node parasitic is budgeted with the OTA's redesign.
      - ``noise`` at tt, ss and ff (``ktc_uv``).
    * - S1
-     - The datasheet gave no power-up condition on ``pd``, the sequencer's
-       only reset, and showed ``row`` and ``g4`` as synchronised.
+     - No power-up condition on ``pd``, the only reset, was given, and
+       ``row`` and ``g4`` were shown synchronised.
      - medium
-     - Datasheet sections 3, 6 and 8 and both block diagrams state both.
-     - The datasheet, read from top to bottom.
+     - Documented in datasheet sections 2, 3, 6, 8. Open: the synthesised
+       state register keeps a no-exit code.
+     - Datasheet read through.

@@ -42,7 +42,7 @@ The channel's pins are listed in the table.
 | Pin | Direction | Supply | Function |
 |---|---|---|---|
 | `ph1`, `ph2` | input | vdd | two-phase non-overlapping clock, 20 MHz (`ph2` rising clocks the sequencer) |
-| `pd` | input | vdd | power-down, asynchronous, active high, and the sequencer's only reset, so it must be high while the supplies come up (section 8) |
+| `pd` | input | vdd | power-down, asynchronous, active high, must be held high while the supplies come up (section 8) |
 | `row` | input | vdd | read request, a level held by the host until `valid` rises, changed only in the window of section 6 |
 | `g4` | input | vdd | gain select (high: gain 4), latched when a read is accepted, changed only in the window of section 6 |
 | `vcm` | input | | common-mode reference, 0.9 V |
@@ -133,8 +133,8 @@ precharge.
 `ph2` as it reaches its flops, which lags the `ph2` pin by the phase driver's clock gate and the
 clock tree, and its flow is timed for inputs that change from 0 to 10 ns after that edge. They
 must change only in that window, so a host in another clock domain must synchronise them to
-`ph2`. A `row` change just before the edge can lose the request, or leave the sequencer in a
-state with no exit, so that no read starts until `pd` is pulsed.
+`ph2`. A `row` change just before the edge can lose the request, or leave the sequencer in the
+state with no exit of section 8.
 
 The read's phases are given in the table, at the 20 MHz clock.
 
